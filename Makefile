@@ -1,0 +1,68 @@
+# Olarect build graph (architecture section 4). Every built file lies under build/KIT/...
+#   make        set-up (.venv) and the main job: netlists, layouts and pictures of every cell
+#   make test   set-up, the main job, pytest, `signoff run` on each configuration, then signoff/pending
+KIT ?= sky130
+CELLS := tcd_n tcd_p rbias
+VENV := .venv
+PY := $(VENV)/bin/python
+OLARECT := $(PY) -m olarect.cli
+B := build/$(KIT)
+HOME ?= $(CURDIR)/build/home
+
+LAYOUT_SOURCES := $(wildcard olarect/layout/*.py) olarect/kits/$(KIT).toml designs/$(KIT).toml olarect/design.py olarect/kit.py
+XSCHEM := xschem --rcfile $(CURDIR)/xschem/$(KIT)/xschemrc --tcl 'set undo_type memory' \
+          --tcl 'set lvs_netlist 1; set top_subckt 1' -r -n -s -q -x
+
+.PHONY: all setup netlists layouts pictures test pytest signoff pending clean
+.DELETE_ON_ERROR:
+
+all: netlists layouts pictures
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-deps -e .
+	touch $@
+
+$(HOME)/.xschem:
+	mkdir -p $@
+
+$(B)/xschem/sizes.tcl: designs/$(KIT).toml olarect/schematic.py | $(VENV)/.installed
+	$(OLARECT) sizes --kit $(KIT)
+
+# xschem writes the netlist only on success; a missing size stops it in the rc file.
+$(B)/netlist/%.spice: xschem/$(KIT)/%.sch $(B)/xschem/sizes.tcl xschem/$(KIT)/xschemrc | $(HOME)/.xschem
+	mkdir -p $(B)/netlist
+	$(XSCHEM) -o $(B)/netlist $<
+	test -s $@
+	! grep -q '=?' $@
+
+$(B)/gds/%.gds: $(LAYOUT_SOURCES) | $(VENV)/.installed
+	$(OLARECT) layout --kit $(KIT) --cell $*
+
+$(B)/png/%.png: $(B)/gds/%.gds | $(VENV)/.installed
+	klayout -zz -r olarect/render.py -rd gds=$< -rd png=$@
+
+netlists: $(CELLS:%=$(B)/netlist/%.spice)
+layouts: $(CELLS:%=$(B)/gds/%.gds)
+pictures: $(CELLS:%=$(B)/png/%.png)
+
+pytest: all
+	$(PY) -m pytest -q tests
+
+# signoff's verdict is its last line; OPEN passes only because every open item is listed in signoff/pending.
+signoff: all
+	signoff run signoff/rect5_$(KIT).toml
+
+pending:
+	@echo "signoff/pending (what is not met or not built yet):"
+	@cat signoff/pending
+
+test: pytest
+	status=0; signoff run signoff/rect5_$(KIT).toml || status=$$?; \
+	  $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

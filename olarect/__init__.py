@@ -1,0 +1,1 @@
+"""Olarect: sizing and layout of threshold-compensated (TCD, ISC) CMOS rectifiers."""

@@ -1,0 +1,57 @@
+"""The olarect command: one sub-command per step."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .errors import OlarectError
+
+
+def _layout(args: argparse.Namespace) -> None:
+    from .layout import CELLS, write_gds
+    from .kit import load_kit
+    load_kit(args.kit)
+    for cell in args.cell or CELLS:
+        path = write_gds(args.kit, cell, Path(args.out) / args.kit / "gds" / f"{cell}.gds")
+        print(f"wrote {path}")
+
+
+def _sizes(args: argparse.Namespace) -> None:
+    from .design import record_path
+    from .kit import load_kit
+    from .schematic import write_sizes_tcl
+    load_kit(args.kit)
+    out = Path(args.out) / args.kit / "xschem" / "sizes.tcl"
+    write_sizes_tcl(args.kit, record_path(args.kit), out)
+    print(f"wrote {out}")
+
+
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="olarect", description="Sizing and layout of TCD/ISC CMOS rectifiers.")
+    sub = top.add_subparsers(dest="command", required=True)
+    layout = sub.add_parser("layout", help="draw cells from the design record into build/K/gds/")
+    layout.add_argument("--kit", required=True)
+    layout.add_argument("--cell", action="append", help="one cell (repeatable); default: every cell")
+    layout.add_argument("--out", default="build")
+    layout.set_defaults(run=_layout)
+    sizes = sub.add_parser("sizes", help="write build/K/xschem/sizes.tcl, the sizes the schematics read")
+    sizes.add_argument("--kit", required=True)
+    sizes.add_argument("--out", default="build")
+    sizes.set_defaults(run=_sizes)
+    return top
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = parser().parse_args(argv)
+    try:
+        args.run(args)
+    except OlarectError as error:
+        print(f"olarect: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

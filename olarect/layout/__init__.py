@@ -1,0 +1,41 @@
+"""Layout: every cell drawn from the design record with the kit's own primitive module."""
+from __future__ import annotations
+
+import importlib
+from pathlib import Path
+from types import ModuleType
+
+import klayout.db as db
+
+from ..design import load_record, record_path
+from ..errors import OlarectError
+from ..kit import load_kit
+
+CELLS = ("tcd_n", "tcd_p", "rbias")
+
+
+def primitives(kit_name: str) -> ModuleType:
+    return importlib.import_module(f"olarect.layout.{kit_name}")
+
+
+def draw_cell(kit_name: str, cell: str, record: dict):
+    from . import cells
+    kit = load_kit(kit_name)
+    if cell not in CELLS:
+        raise OlarectError(f"unknown cell '{cell}': cells are {', '.join(CELLS)}")
+    return getattr(cells, cell)(kit, primitives(kit_name), record)
+
+
+def write_gds(kit_name: str, cell: str, out: Path, root: Path | None = None) -> Path:
+    """Draw one cell and write build/K/gds/CELL.gds; a failure leaves no file behind."""
+    kit = load_kit(kit_name)
+    record = load_record(record_path(kit_name, root), kit_name)
+    drawing = draw_cell(kit_name, cell, record)
+    layout = db.Layout()
+    layout.dbu = kit.data["kit"]["dbu_um"]
+    drawing.write(layout)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_suffix(".part.gds")
+    layout.write(str(partial))
+    partial.replace(out)
+    return out

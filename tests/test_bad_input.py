@@ -1,0 +1,84 @@
+"""olarect stops with one clear line and writes nothing half-done on a wrong kit, a missing or garbled
+design record, or a missing PDK_ROOT."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from olarect.cli import main
+
+from .conftest import files_under
+
+COMMANDS = [["layout", "--kit", "{kit}", "--cell", "tcd_n"], ["sizes", "--kit", "{kit}"]]
+
+
+def run(argv: list[str], kit: str = "sky130") -> int:
+    return main([word.format(kit=kit) for word in argv])
+
+
+def one_line_error(capsys: pytest.CaptureFixture[str], *words: str) -> str:
+    err = capsys.readouterr().err.strip()
+    assert err.startswith("olarect: ") and "\n" not in err, err
+    for word in words:
+        assert word in err, err
+    return err
+
+
+@pytest.mark.parametrize("argv", COMMANDS)
+def test_unknown_kit(workdir: Path, capsys: pytest.CaptureFixture[str], argv: list[str]) -> None:
+    assert run(argv, kit="nokit") == 2
+    one_line_error(capsys, "unknown kit 'nokit'", "sky130")
+    assert files_under(workdir) == []
+
+
+@pytest.mark.parametrize("argv", COMMANDS)
+def test_missing_record(workdir: Path, capsys: pytest.CaptureFixture[str], argv: list[str]) -> None:
+    (workdir / "designs" / "sky130.toml").unlink()
+    assert run(argv) == 2
+    one_line_error(capsys, "design record", "missing")
+    assert files_under(workdir) == []
+
+
+@pytest.mark.parametrize("argv", COMMANDS)
+@pytest.mark.parametrize("text, words", [
+    ("[record\nkit = ", ("garbled",)),
+    ("[record]\nkit = \"sky130\"\n", ("no [tcd_n] section",)),
+    ("\x00\xff\xfe", ("garbled",)),
+])
+def test_garbled_record(workdir: Path, capsys: pytest.CaptureFixture[str], argv: list[str], text: str,
+                        words: tuple[str, ...]) -> None:
+    (workdir / "designs" / "sky130.toml").write_bytes(text.encode("latin-1"))
+    assert run(argv) == 2
+    one_line_error(capsys, *words)
+    assert files_under(workdir) == []
+
+
+@pytest.mark.parametrize("argv", COMMANDS)
+def test_wrong_size_value(workdir: Path, capsys: pytest.CaptureFixture[str], argv: list[str]) -> None:
+    path = workdir / "designs" / "sky130.toml"
+    path.write_text(path.read_text().replace("mn_w_um = 8.0", "mn_w_um = -8.0"))
+    assert run(argv) == 2
+    one_line_error(capsys, "mn_w_um", "positive")
+    assert files_under(workdir) == []
+
+
+@pytest.mark.parametrize("argv", COMMANDS)
+def test_missing_pdk_root(workdir: Path, capsys: pytest.CaptureFixture[str], monkeypatch: pytest.MonkeyPatch,
+                          argv: list[str]) -> None:
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert run(argv) == 2
+    one_line_error(capsys, "PDK_ROOT is not set")
+    assert files_under(workdir) == []
+
+
+def test_pdk_root_without_kit(workdir: Path, capsys: pytest.CaptureFixture[str], monkeypatch: pytest.MonkeyPatch) -> None:
+    monkeypatch.setenv("PDK_ROOT", str(workdir))
+    assert run(COMMANDS[0]) == 2
+    one_line_error(capsys, "sky130A does not exist under PDK_ROOT")
+    assert files_under(workdir) == []
+
+
+def test_good_record_builds(workdir: Path) -> None:
+    assert run(COMMANDS[0]) == 0
+    assert [path.relative_to(workdir).as_posix() for path in files_under(workdir)] == ["build/sky130/gds/tcd_n.gds"]

@@ -1,0 +1,145 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 20 -330 20 -350 {lab=A}
+N -20 -300 -40 -300 {lab=G}
+N 20 -270 20 -250 {lab=K}
+N 20 -300 40 -300 {lab=PW}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -300 0 0 {name=MN
+W=tcleval($::tcd_n_mn_w_um)
+L=tcleval($::tcd_n_mn_l_um)
+nf=tcleval($::tcd_n_mn_nf)
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 260 -330 260 -350 {lab=G}
+N 220 -300 200 -300 {lab=G}
+N 260 -270 260 -250 {lab=A}
+N 260 -300 280 -300 {lab=PW}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 -300 0 0 {name=MBN
+W=tcleval($::tcd_n_mbn_w_um)
+L=tcleval($::tcd_n_mbn_l_um)
+nf=tcleval($::tcd_n_mbn_nf)
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 440 -330 440 -350 {lab=G}
+N 440 -270 440 -250 {lab=A}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -300 0 0 {name=CB model=cap_mim_m3_1 W=tcleval($::tcd_n_cb_w_um) L=tcleval($::tcd_n_cb_l_um) MF=1 spiceprefix=X}
+N 20 -90 20 -110 {lab=A}
+N -20 -60 -40 -60 {lab=K}
+N 20 -30 20 -10 {lab=PW}
+N 20 -60 40 -60 {lab=PW}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -60 0 0 {name=MSN1
+W=tcleval($::tcd_n_swn_w_um)
+L=tcleval($::tcd_n_swn_l_um)
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 260 -90 260 -110 {lab=K}
+N 220 -60 200 -60 {lab=A}
+N 260 -30 260 -10 {lab=PW}
+N 260 -60 280 -60 {lab=PW}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 -60 0 0 {name=MSN2
+W=tcleval($::tcd_n_swn_w_um)
+L=tcleval($::tcd_n_swn_l_um)
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 500 -30 500 -10 {lab=A}
+N 460 -60 440 -60 {lab=K}
+N 500 -90 500 -110 {lab=NW}
+N 500 -60 520 -60 {lab=NW}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 -60 0 0 {name=MSP1
+W=tcleval($::tcd_n_swp_w_um)
+L=tcleval($::tcd_n_swp_l_um)
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 740 -30 740 -10 {lab=K}
+N 700 -60 680 -60 {lab=A}
+N 740 -90 740 -110 {lab=NW}
+N 740 -60 760 -60 {lab=NW}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -60 0 0 {name=MSP2
+W=tcleval($::tcd_n_swp_w_um)
+L=tcleval($::tcd_n_swp_l_um)
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 -350 0 1 {name=l1 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} -40 -300 0 0 {name=l2 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 20 -250 0 1 {name=l3 sig_type=std_logic lab=K}
+C {devices/lab_pin.sym} 40 -300 0 1 {name=l4 sig_type=std_logic lab=PW}
+C {devices/lab_pin.sym} 260 -350 0 1 {name=l5 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 200 -300 0 0 {name=l6 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 260 -250 0 1 {name=l7 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 280 -300 0 1 {name=l8 sig_type=std_logic lab=PW}
+C {devices/lab_pin.sym} 440 -350 0 1 {name=l9 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 440 -250 0 1 {name=l10 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 20 -110 0 1 {name=l11 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} -40 -60 0 0 {name=l12 sig_type=std_logic lab=K}
+C {devices/lab_pin.sym} 20 -10 0 1 {name=l13 sig_type=std_logic lab=PW}
+C {devices/lab_pin.sym} 40 -60 0 1 {name=l14 sig_type=std_logic lab=PW}
+C {devices/lab_pin.sym} 260 -110 0 1 {name=l15 sig_type=std_logic lab=K}
+C {devices/lab_pin.sym} 200 -60 0 0 {name=l16 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 260 -10 0 1 {name=l17 sig_type=std_logic lab=PW}
+C {devices/lab_pin.sym} 280 -60 0 1 {name=l18 sig_type=std_logic lab=PW}
+C {devices/lab_pin.sym} 500 -10 0 1 {name=l19 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 440 -60 0 0 {name=l20 sig_type=std_logic lab=K}
+C {devices/lab_pin.sym} 500 -110 0 1 {name=l21 sig_type=std_logic lab=NW}
+C {devices/lab_pin.sym} 520 -60 0 1 {name=l22 sig_type=std_logic lab=NW}
+C {devices/lab_pin.sym} 740 -10 0 1 {name=l23 sig_type=std_logic lab=K}
+C {devices/lab_pin.sym} 680 -60 0 0 {name=l24 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 740 -110 0 1 {name=l25 sig_type=std_logic lab=NW}
+C {devices/lab_pin.sym} 760 -60 0 1 {name=l26 sig_type=std_logic lab=NW}
+C {devices/iopin.sym} -260 -340 0 1 {name=p1 lab=A}
+C {devices/iopin.sym} -260 -300 0 1 {name=p2 lab=K}
+C {devices/iopin.sym} -260 -260 0 1 {name=p3 lab=G}
+C {devices/iopin.sym} -260 -220 0 1 {name=p4 lab=VSS}
+T {n-TCD: MN conducts from anode A to cathode K with its gate G held above A by the bias branch
+(MBN, CB here; the bias resistor outside). MSN1/MSN2 tie the isolated p-well PW to the lower of A and K,
+MSP1/MSP2 tie the deep n-well NW to the higher. VSS is the substrate: no device here, the layout's taps.
+Every size is read from the design record (build/sky130/xschem/sizes.tcl).} -260 80 0 0 0.3 0.3 {}

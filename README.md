@@ -1,0 +1,61 @@
+# Olarect
+
+Olarect sizes threshold-compensated CMOS rectifiers for batteryless 13.56 MHz sensor tags and
+delivers them as signed-off analog IP. The tag's coil gives a few hundred millivolts: the
+rectifier must work from a 500 mV RF amplitude and work the same from -40 to +60 C. The kit's
+standard-threshold devices have a threshold above that amplitude, so a plain diode-connected
+MOSFET barely conducts. Each diode is therefore a threshold-compensated diode (TCD): a bias
+branch (resistor, diode-connected bias transistor and decoupling capacitor) holds the gate a bias
+voltage VB above the anode of an n-TCD, or below the cathode of a p-TCD, and so lowers the
+effective threshold.
+
+The macro `rect5` is a five-stage Greinacher (Dickson) multiplier with ports `RF VDD VSS`. Each
+stage has a flying capacitor from RF, an n-TCD and a p-TCD in series, and a storage capacitor to
+VSS. With interstage compensation (ISC) the n-TCD bias resistors connect to VDD and the p-TCD
+bias resistors to VSS instead of to the stage's own nodes, so each bias branch has more voltage
+available than an own-stage branch. Every NMOS sits in an isolated p-well, and bulk switches
+tie each well to the lower (p-well) or higher (n-well) of the diode's two terminals. The
+circuit follows "A Temperature and Process Compensated Ultralow-Voltage Rectifier in Standard
+Threshold CMOS for Energy-Harvesting Applications" (Xu and Ortmanns).
+
+The Python tool `olarect` holds the kit data, the design record `designs/KIT.toml` (the one
+source of every size) and the layout, drawn with our own `klayout.db` primitives. Built so far:
+the SKY130 central cells `tcd_n`, `tcd_p` and `rbias` at first-estimate sizes, each clean in DRC,
+LVS and extraction through `signoff` (docs/cells-sky130.md). The sizing steps of release 1 (the
+half-wave TCD sweep for the optimum gate bias, ISC bias-resistor sizing from solved DC node
+voltages, the four-stage check in ngspice), the rect5 macro and SG13G2 (ihp-sg13g2) follow;
+`signoff/pending` lists each of them until it is built.
+
+## Commands
+
+    make         set-up, then the main job: every netlist and layout built from source
+                 into build/sky130/...
+    make test    set-up, then every test: the build, pytest,
+                 `signoff run signoff/rect5_sky130.toml`, then prints signoff/pending
+
+Set-up makes the Python environment `.venv` with the pins of `requirements.txt` and the
+`olarect` package. `make test` is what CI runs, through `.ci/run`; it fails when a test fails or
+a signoff run ends FAIL or ERROR.
+
+`signoff` is the project's sign-off. It is a tool the project needs, preinstalled on the
+machine and not part of this repository. Only its last line `SIGNOFF PASS` means signed off.
+`SIGNOFF OPEN` means that every item that fails is listed in `signoff/pending`, which is the one
+list of what is not met or not built yet.
+
+## Tools
+
+On PATH: ngspice 45, xschem 3.4, magic, netgen, klayout, openvaf and signoff, with Python 3.11,
+make, patch and git. `PDK_ROOT` must hold sky130A. The pip `klayout` module comes with set-up.
+xschem needs a `~/.xschem` folder; `.ci/run` makes it.
+
+## Repository
+
+    olarect/          the tool; kits/ (kit data), layout/ (primitives and cell drawing)
+    designs/          design records, one per kit: the one source of every size
+    xschem/sky130     schematics drawn with the SKY130 symbols
+    signoff/          signoff configurations, copies of the locked limits, pending
+    tests/            pytest; tests/cases (own inputs), tests/fixtures, tests/faults (fault patches)
+    docs/             datasheets, studies and the CI budget; every figure names the run that made it
+    .ci/run           installs what CI uses and runs `make test`
+
+Everything built lands under `build/KIT/...`; no built file, GDS included, is committed.
