@@ -1,0 +1,75 @@
+"""The rbias cell's resistance: ngspice on the built schematic netlist against a hand calculation from the
+kit model's equations (sky130_fd_pr__res_xhigh_po, tt: 2000 ohm/sq, leff = l - 0.0592 um,
+weff = w - 0.056 um less the 0.0672 x (0.69 - w) current-crowding term, 188.2 / (weff' + 1.41) ohm per head).
+Tight enough to catch a wrong segment count, a factor of 2 or a wrong width."""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from olarect.errors import OlarectError
+
+from .conftest import ROOT
+
+NETLIST = ROOT / "build" / "sky130" / "netlist" / "rbias.spice"
+
+
+def hand_resistance_ohm(l_um: float, w_um: float = 0.35, rsh_ohm: float = 2000.0) -> float:
+    weff_um = w_um - 0.056 - 0.0672 * max(0.69 - w_um, 0.0)
+    head_ohm = 188.2 / (weff_um + 1.41)
+    return rsh_ohm * (l_um - 0.0592) / weff_um + 2 * head_ohm
+
+
+def simulated_resistance_ohm(netlist: Path, workdir: Path) -> float:
+    if not netlist.is_file():
+        raise OlarectError(f"{netlist} is missing: run `make netlists` first")
+    lib = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    deck = workdir / "rbias_dc.spice"
+    deck.write_text(f"""rbias DC resistance at 1.0 V, tt, 27 C
+* Drives P with 1.0 V against N and VSS at ground; prints the current into P.
+.lib {lib} tt
+.include {netlist}
+X1 p 0 0 rbias
+V1 p 0 1.0
+.control
+set num_threads=1
+op
+print -i(V1)
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=workdir)
+    found = re.search(r"^-i\(v1\)\s*=\s*(\S+)", run.stdout, re.M | re.I)
+    if run.returncode != 0 or not found:
+        raise OlarectError(f"ngspice gave no current (exit {run.returncode}): {run.stdout[-400:]}{run.stderr[-400:]}")
+    return 1.0 / float(found[1])
+
+
+def test_rbias_matches_hand_calculation(tmp_path: Path, record: dict) -> None:
+    sizes = record["rbias"]
+    total_l_um = sizes["segment_l_um"] * sizes["segments"]
+    sim_ohm = simulated_resistance_ohm(NETLIST, tmp_path)
+    hand_ohm = hand_resistance_ohm(total_l_um)
+    assert abs(sim_ohm / hand_ohm - 1) < 0.01, (sim_ohm, hand_ohm)
+    # The design record's target: about 10 MOhm.
+    assert 9.5e6 < sim_ohm < 10.5e6, sim_ohm
+
+
+def test_hand_calculation_catches_half_length() -> None:
+    assert hand_resistance_ohm(678.0) < 0.51 * hand_resistance_ohm(1356.0)
+
+
+def test_missing_netlist_fails(tmp_path: Path) -> None:
+    import pytest
+    with pytest.raises(OlarectError, match="missing"):
+        simulated_resistance_ohm(tmp_path / "absent.spice", tmp_path)
+
+
+def test_garbled_netlist_fails(tmp_path: Path) -> None:
+    import pytest
+    bad = tmp_path / "rbias.spice"
+    bad.write_text(".subckt rbias P N VSS\nXR N P VSS no_such_model L=1\n.ends\n")
+    with pytest.raises(OlarectError, match="ngspice gave no current"):
+        simulated_resistance_ohm(bad, tmp_path)
