@@ -1,0 +1,14 @@
+# CI budget
+
+Measured with `bash .ci/run` (CI=true, an empty HOME, a fresh clone) on this project's own machine.
+Each figure names its run. The per-part simulation budget of the plan (architecture section 8: benches
+in ngspice processes and RF cycles, 45 core-minutes per kit at most) is not measured yet, because no
+bench exists; it stays open in signoff/pending as `olarect:ci:budget` until the rect5 issue measures it.
+
+| run | cores | commit | wall time | parts |
+|---|---|---|---|---|
+| `bash .ci/run` | 8 | 5742915 | 57 s | venv and pip install about 30 s; build (xschem netlists, layouts, pictures) and pytest (38 tests, 0.6 s); signoff: drc 5 s, lvs 1 s, pex 1 s |
+| `taskset -c 0,1 bash .ci/run` | 2 | ca1c9f4 | 69 s | pytest 42 tests in 13.6 s (two ngspice runs of the rbias netlist); signoff: drc 6 s, lvs 2 s, pex 2 s |
+
+Both runs ended `SIGNOFF OPEN` with every open item on the pending list, and `.ci/run` exited 0. The
+limit is 60 minutes on 8 and on 2 cores.
