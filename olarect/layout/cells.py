@@ -22,12 +22,11 @@ class Channel:
 
 
 def _riser(d: Drawing, p: ModuleType, pad: Box, x: float, y_track: float) -> None:
-    half = (pad.y2 - pad.y1) / 2
+    """Gate pad over to a met1 riser beside the device, down to the gate net's track."""
     w = p.snap_up(d.kit.rule("via1_w") / 2 + d.kit.rule("m1_over_via1"))
     d.rect("m1", Box(x - w, pad.y1, pad.x2, pad.y2))
     d.rect("m1", Box(x - w, y_track - w, x + w, pad.y2))
     p.via1(d, x, y_track)
-    del half
 
 
 def _drop(d: Drawing, p: ModuleType, column: Box, y_track: float) -> None:

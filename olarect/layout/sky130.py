@@ -43,11 +43,9 @@ def _contacts_in(span_lo: float, span_hi: float, size: float, space: float) -> l
     return [start + i * (size + space) for i in range(count)]
 
 
-def contact_column(d: Drawing, x: float, y1: float, y2: float, on: str) -> Box:
-    """licon column on diff or tap from y1 to y2 centred at x, li over it, mcon over li, met1 over mcon.
-
-    Returns the met1 box. on is 'diff' (diffusion or tap) and decides nothing but the comment trail.
-    """
+def contact_column(d: Drawing, x: float, y1: float, y2: float) -> Box:
+    """licon column on diff or tap from y1 to y2 centred at x, li over it, mcon over li, met1 over mcon;
+    returns the met1 box."""
     k = d.kit
     lw, ls = k.rule("licon_w"), k.rule("licon_space")
     x1 = x - lw / 2
@@ -87,7 +85,7 @@ def mos(d: Drawing, kind: str, w_um: float, l_um: float, nf: int, x0: float, y0:
     gates_x: list[float] = []
     for i in range(nf + 1):
         sx = x0 + i * (strip + l_um)
-        columns.append(contact_column(d, sx + strip / 2, y0 + inset, y0 + wf - inset, "diff"))
+        columns.append(contact_column(d, sx + strip / 2, y0 + inset, y0 + wf - inset))
         if i < nf:
             gates_x.append(sx + strip)
     # Poly contacts on a bar above the diffusion, each licon at its licon.14 spacing from the diffusion.
@@ -109,9 +107,8 @@ def mos(d: Drawing, kind: str, w_um: float, l_um: float, nf: int, x0: float, y0:
     li_end = k.rule("li_over_licon_end")
     d.rect("li", Box(first - lw / 2 - li_end, licon_y, last + lw / 2 + li_end, licon_y + lw))
     mw = k.rule("mcon_w")
-    cx = gates_x[len(gates_x) // 2] + l_um / 2 if nf % 2 else (first + last) / 2
-    if nf % 2 == 0:
-        cx = gates_x[nf // 2 - 1] + l_um / 2
+    # The met1 gate pad sits over a gate, between two source/drain columns.
+    cx = gates_x[(nf - 1) // 2] + l_um / 2
     my = licon_y
     d.rect("mcon", Box(cx - mw / 2, my, cx + mw / 2, my + mw))
     end = k.rule("m1_over_mcon_end")
@@ -120,7 +117,7 @@ def mos(d: Drawing, kind: str, w_um: float, l_um: float, nf: int, x0: float, y0:
     d.rect("nsdm" if kind == "n" else "psdm", diff.grown(implant))
     if kind == "n":
         d.rect("hvntm", diff.grown(k.rule("hvntm_over_ndiff")))
-    outline = diff.union(bar).union(gate).grown(0)
+    outline = diff.union(bar).union(gate)
     return Mos(columns, gate, diff, outline)
 
 
@@ -129,7 +126,7 @@ def tap(d: Drawing, kind: str, x0: float, y0: float, w_um: float, h_um: float) -
     k = d.kit
     diff = d.rect("tap", Box(x0, y0, x0 + w_um, y0 + h_um))
     inset = k.rule("diff_over_licon")
-    column = contact_column(d, diff.cx, y0 + inset, y0 + h_um - inset, "tap")
+    column = contact_column(d, diff.cx, y0 + inset, y0 + h_um - inset)
     d.rect("psdm" if kind == "p" else "nsdm", diff.grown(k.rule("sdm_over_diff")))
     return Tap(column, diff, diff)
 
@@ -157,34 +154,31 @@ def tap_row(d: Drawing, kind: str, x0: float, y0: float, w_um: float, h_um: floa
     return Tap(m1, diff, diff)
 
 
+def _via(d: Drawing, x: float, y: float, cut: str, lower: str, upper: str,
+         lower_enc: float, upper_enc: float, upper_w: float) -> Box:
+    """A square cut centred at (x, y) with square pads below and above; the upper pad is at least its
+    metal's least width. Returns the upper pad."""
+    v = d.kit.rule(f"{cut}_w") / 2
+    d.rect(cut, Box(x - v, y - v, x + v, y + v))
+    d.rect(lower, Box(x - v - lower_enc, y - v - lower_enc, x + v + lower_enc, y + v + lower_enc))
+    e = snap_up(max(upper_enc, (upper_w - 2 * v) / 2))
+    return d.rect(upper, Box(x - v - e, y - v - e, x + v + e, y + v + e))
+
+
 def via1(d: Drawing, x: float, y: float) -> Box:
-    """via1 centred at (x, y) with met1 and met2 pads that meet both enclosure rules."""
+    """via1 with met1 and met2 pads that meet the two-adjacent-edge enclosure on every side."""
     k = d.kit
-    v = k.rule("via1_w") / 2
-    d.rect("via1", Box(x - v, y - v, x + v, y + v))
-    e1, e2 = k.rule("m1_over_via1_end"), k.rule("m2_over_via1_end")
-    d.rect("m1", Box(x - v - e1, y - v - e1, x + v + e1, y + v + e1))
-    return d.rect("m2", Box(x - v - e2, y - v - e2, x + v + e2, y + v + e2))
+    return _via(d, x, y, "via1", "m1", "m2", k.rule("m1_over_via1_end"), k.rule("m2_over_via1_end"), k.rule("m2_w"))
 
 
 def via2(d: Drawing, x: float, y: float) -> Box:
     k = d.kit
-    v = k.rule("via2_w") / 2
-    d.rect("via2", Box(x - v, y - v, x + v, y + v))
-    e2 = k.rule("m2_over_via2_end")
-    d.rect("m2", Box(x - v - e2, y - v - e2, x + v + e2, y + v + e2))
-    e3 = snap_up(max(k.rule("m3_over_via2"), (k.rule("m3_w") - 2 * v) / 2))
-    return d.rect("m3", Box(x - v - e3, y - v - e3, x + v + e3, y + v + e3))
+    return _via(d, x, y, "via2", "m2", "m3", k.rule("m2_over_via2_end"), k.rule("m3_over_via2"), k.rule("m3_w"))
 
 
 def via3(d: Drawing, x: float, y: float) -> Box:
     k = d.kit
-    v = k.rule("via3_w") / 2
-    d.rect("via3", Box(x - v, y - v, x + v, y + v))
-    e3 = k.rule("m3_over_via3_end")
-    d.rect("m3", Box(x - v - e3, y - v - e3, x + v + e3, y + v + e3))
-    e4 = snap_up(max(k.rule("m4_over_via3"), (k.rule("m4_w") - 2 * v) / 2))
-    return d.rect("m4", Box(x - v - e4, y - v - e4, x + v + e4, y + v + e4))
+    return _via(d, x, y, "via3", "m3", "m4", k.rule("m3_over_via3_end"), k.rule("m4_over_via3"), k.rule("m4_w"))
 
 
 @dataclass

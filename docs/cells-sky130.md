@@ -50,7 +50,7 @@ item listed in signoff/pending. The sizes and wiring capacitances below are that
   (poly.9 spacing 0.48 um), joined in series by li1 and met1 at alternate ends; P and N are the two free
   heads, VSS the contacted substrate p-tap along the top, which is the body terminal of every segment.
 - Its resistance: ngspice on the schematic netlist gives 9.996 MOhm at tt, 27 C, 1.0 V, against
-  10.002 MOhm by hand from the kit model's equations (2000 ohm/sq body over
+  10.002 MOhm calculated in closed form from the kit model's equations (2000 ohm/sq body over
   l - 0.0592 um by w - 0.056 - 0.0672 x (0.69 - w) um, plus 188.2 / (weff + 1.41) ohm per head): test
   tests/test_rbias_resistance.py, same commit, `make test`. The kit symbol's 2000 x L / 0.35 would have given
   12.9 MOhm for 1750 um, which is why the record holds 67.8 um segments rather than 87.5 um.
