@@ -9,12 +9,10 @@ from .errors import OlarectError
 
 
 def _layout(args: argparse.Namespace) -> None:
-    from .layout import CELLS, write_gds
-    from .kit import load_kit
-    load_kit(args.kit)
-    for cell in args.cell or CELLS:
-        path = write_gds(args.kit, cell, Path(args.out) / args.kit / "gds" / f"{cell}.gds")
-        print(f"wrote {path}")
+    from .layout import CELLS, draw_layouts, write_gds
+    layouts = draw_layouts(args.kit, tuple(args.cell or CELLS))
+    for cell, layout in layouts.items():
+        print(f"wrote {write_gds(layout, Path(args.out) / args.kit / 'gds' / f'{cell}.gds')}")
 
 
 def _sizes(args: argparse.Namespace) -> None:

@@ -63,6 +63,19 @@ def test_wrong_size_value(workdir: Path, capsys: pytest.CaptureFixture[str], arg
     assert files_under(workdir) == []
 
 
+@pytest.mark.parametrize("old, new, words", [
+    ("mn_l_um = 0.5", "mn_l_um = 0.495", "least length"),
+    ("segment_l_um = 67.8", "segment_l_um = 0.5", "at least one segment"),
+])
+def test_size_below_kit_least(workdir: Path, capsys: pytest.CaptureFixture[str], old: str, new: str, words: str) -> None:
+    """A size the kit cannot draw stops the layout with one line and leaves no GDS."""
+    path = workdir / "designs" / "sky130.toml"
+    path.write_text(path.read_text().replace(old, new))
+    assert main(["layout", "--kit", "sky130"]) == 2
+    one_line_error(capsys, words)
+    assert files_under(workdir) == []
+
+
 @pytest.mark.parametrize("argv", COMMANDS)
 def test_missing_pdk_root(workdir: Path, capsys: pytest.CaptureFixture[str], monkeypatch: pytest.MonkeyPatch,
                           argv: list[str]) -> None:

@@ -47,6 +47,6 @@ def test_rule_without_kit_rule_name(kit) -> None:
 @pytest.mark.parametrize("w_um, l_um, nf, words", [(4.0, 0.495, 1, "least length"), (0.57, 0.5, 2, "diffusion width")])
 def test_device_below_least_size(kit, w_um: float, l_um: float, nf: int, words: str) -> None:
     """Just past each least size (0.5 um gate, 0.29 um finger) the primitive refuses."""
-    with pytest.raises(ValueError, match=words):
+    with pytest.raises(OlarectError, match=words):
         sky130.mos(Drawing(kit, "m"), "n", w_um, l_um, nf, 0.0, 0.0)
     sky130.mos(Drawing(kit, "m"), "n", 0.58, 0.5, 2, 0.0, 0.0)

@@ -26,14 +26,21 @@ def draw_cell(kit_name: str, cell: str, record: dict):
     return getattr(cells, cell)(kit, primitives(kit_name), record)
 
 
-def write_gds(kit_name: str, cell: str, out: Path, root: Path | None = None) -> Path:
-    """Draw one cell and write build/K/gds/CELL.gds; a failure leaves no file behind."""
+def draw_layouts(kit_name: str, cells: tuple[str, ...], root: Path | None = None) -> dict[str, db.Layout]:
+    """Draw every asked cell before anything is written, so a cell that cannot be drawn leaves no file."""
     kit = load_kit(kit_name)
     record = load_record(record_path(kit_name, root), kit_name)
-    drawing = draw_cell(kit_name, cell, record)
-    layout = db.Layout()
-    layout.dbu = kit.data["kit"]["dbu_um"]
-    drawing.write(layout)
+    layouts: dict[str, db.Layout] = {}
+    for cell in cells:
+        layout = db.Layout()
+        layout.dbu = kit.data["kit"]["dbu_um"]
+        draw_cell(kit_name, cell, record).write(layout)
+        layouts[cell] = layout
+    return layouts
+
+
+def write_gds(layout: db.Layout, out: Path) -> Path:
+    """Written beside the target and renamed, so no reader sees a half-written GDS."""
     out.parent.mkdir(parents=True, exist_ok=True)
     partial = out.with_suffix(".part.gds")
     layout.write(str(partial))

@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from ..errors import OlarectError
 from ..kit import Kit
 
 
@@ -54,7 +55,7 @@ class Drawing:
 
     def rect(self, layer: str, box: Box) -> Box:
         if box.x2 <= box.x1 or box.y2 <= box.y1:
-            raise ValueError(f"{self.name}: empty {layer} rectangle {box}")
+            raise OlarectError(f"{self.name}: empty {layer} rectangle {box}")
         self.kit.layer(layer)
         self.regions.setdefault(layer, db.Region()).insert(
             db.Box(self.nm(box.x1), self.nm(box.y1), self.nm(box.x2), self.nm(box.y2)))

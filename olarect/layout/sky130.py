@@ -8,6 +8,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
+from ..errors import OlarectError
 from .draw import Box, Drawing
 
 GRID = 0.005
@@ -38,7 +39,7 @@ def _contacts_in(span_lo: float, span_hi: float, size: float, space: float) -> l
     count = max(1, int((span_hi - span_lo + space) // (size + space)))
     used = count * size + (count - 1) * space
     if used > span_hi - span_lo + 1e-9:
-        raise ValueError(f"no room for a {size} um contact in {span_hi - span_lo:.3f} um")
+        raise OlarectError(f"no room for a {size} um contact in {span_hi - span_lo:.3f} um")
     start = snap_up(span_lo + (span_hi - span_lo - used) / 2)
     return [start + i * (size + space) for i in range(count)]
 
@@ -69,10 +70,10 @@ def mos(d: Drawing, kind: str, w_um: float, l_um: float, nf: int, x0: float, y0:
     """A 5 V MOS with nf vertical gates, diffusion from (x0, y0); gates joined by a poly bar above the diffusion."""
     k = d.kit
     if l_um < k.rule("mv_gate_l"):
-        raise ValueError(f"gate length {l_um} um is below the 5 V least length")
+        raise OlarectError(f"gate length {l_um} um is below the 5 V least length")
     wf = round(w_um / nf, 6)
     if wf < k.rule("mvdiff_w"):
-        raise ValueError(f"finger width {wf} um is below the 5 V diffusion width")
+        raise OlarectError(f"finger width {wf} um is below the 5 V diffusion width")
     lw = k.rule("licon_w")
     # Strip between gates: licon plus its gate spacing on both sides (0.06 um, above licon.11's 0.055 um).
     gap = snap_up(k.rule("licon_gate_space") + 0.005)
@@ -88,7 +89,6 @@ def mos(d: Drawing, kind: str, w_um: float, l_um: float, nf: int, x0: float, y0:
         columns.append(contact_column(d, sx + strip / 2, y0 + inset, y0 + wf - inset))
         if i < nf:
             gates_x.append(sx + strip)
-    # Poly contacts on a bar above the diffusion, each licon at its licon.14 spacing from the diffusion.
     enc = k.rule("poly_over_licon")
     # The gate licon clears the diffusion (licon.14, and licon.9 + psdm.5a for p-type) and its met1 pad
     # clears the source/drain met1 columns below it.
@@ -281,11 +281,11 @@ def poly_resistor(d: Drawing, w_um: float, segment_l_um: float, segments: int, x
     """
     k = d.kit
     if abs(w_um - d.kit.rule("res_xhigh_w")) > 1e-6:
-        raise ValueError(f"xhigh_po width {w_um} um: the bias resistor is the {k.rule('res_xhigh_w')} um device")
+        raise OlarectError(f"xhigh_po width {w_um} um: the bias resistor is the {k.rule('res_xhigh_w')} um device")
     enc = k.rule("poly_over_licon")
     # Magic takes the body licon.8a shorter at each end and checks that length against the 0.35 um width.
     if segments < 1 or segment_l_um < w_um + 2 * enc - 1e-9:
-        raise ValueError(f"bias resistor of {segments} segments of {segment_l_um} um: "
+        raise OlarectError(f"bias resistor of {segments} segments of {segment_l_um} um: "
                          f"needs at least one segment of at least {w_um + 2 * enc:.2f} um")
     head = enc + d.kit.rule("res_licon_l")
     pitch = snap_up(w_um + d.kit.rule("res_poly_space"))
