@@ -11,9 +11,10 @@ bench exists; it stays open in signoff/pending as `olarect:ci:budget` until the 
 | `taskset -c 0,1 bash .ci/run` | 2 | ca1c9f4 | 69 s | pytest 42 tests in 13.6 s (two ngspice runs of the rbias netlist); signoff: drc 6 s, lvs 2 s, pex 2 s |
 | `bash .ci/run`, with the locked files beside the clone as CI has them | 8 | 0309b13 | 61 s | pytest 56 tests in 13.5 s; signoff: lock PASS, drc 4 s, lvs 1 s, pex 1 s |
 | `taskset -c 0,1 bash .ci/run`, the same | 2 | 0309b13 | 63 s | pytest 56 tests in 14.7 s; signoff: lock PASS, drc 6 s, lvs 2 s, pex 2 s |
+| `bash .ci/run`, the same | 8 | 973eced | 58 s | pytest 58 tests in 13.3 s; signoff: lock PASS, drc 4 s, lvs 1 s, pex 1 s |
 
 Every run ended `SIGNOFF OPEN` with every open item on the pending list, and `.ci/run` exited 0. The
 limit is 60 minutes on 8 and on 2 cores.
 
 The first two runs had no copy of the locked files beside the clone, so signoff's lock check had
-nothing to compare there (N/A); the last two had one, as CI has, and lock passed.
+nothing to compare there (N/A); the later runs had one, as CI has, and lock passed.
