@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import copy
-import os
 import shutil
 from pathlib import Path
 
@@ -47,5 +46,3 @@ def kit_without(kit, rule: str):
 def files_under(folder: Path) -> list[Path]:
     return sorted(path for path in folder.rglob("*") if path.is_file() and "designs" not in path.parts)
 
-
-__all__ = ["kit_without", "files_under", "os"]

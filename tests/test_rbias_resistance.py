@@ -9,6 +9,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import pytest
+
 from olarect.errors import OlarectError
 
 from .conftest import ROOT
@@ -62,13 +64,11 @@ def test_hand_calculation_catches_half_length() -> None:
 
 
 def test_missing_netlist_fails(tmp_path: Path) -> None:
-    import pytest
     with pytest.raises(OlarectError, match="missing"):
         simulated_resistance_ohm(tmp_path / "absent.spice", tmp_path)
 
 
 def test_garbled_netlist_fails(tmp_path: Path) -> None:
-    import pytest
     bad = tmp_path / "rbias.spice"
     bad.write_text(".subckt rbias P N VSS\nXR N P VSS no_such_model L=1\n.ends\n")
     with pytest.raises(OlarectError, match="ngspice gave no current"):

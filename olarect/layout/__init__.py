@@ -9,7 +9,7 @@ import klayout.db as db
 
 from ..design import load_record, record_path
 from ..errors import OlarectError
-from ..kit import load_kit
+from ..kit import Kit, load_kit
 
 CELLS = ("tcd_n", "tcd_p", "rbias")
 
@@ -18,12 +18,11 @@ def primitives(kit_name: str) -> ModuleType:
     return importlib.import_module(f"olarect.layout.{kit_name}")
 
 
-def draw_cell(kit_name: str, cell: str, record: dict):
+def draw_cell(kit: Kit, cell: str, record: dict):
     from . import cells
-    kit = load_kit(kit_name)
     if cell not in CELLS:
         raise OlarectError(f"unknown cell '{cell}': cells are {', '.join(CELLS)}")
-    return getattr(cells, cell)(kit, primitives(kit_name), record)
+    return getattr(cells, cell)(kit, primitives(kit.name), record)
 
 
 def draw_layouts(kit_name: str, cells: tuple[str, ...], root: Path | None = None) -> dict[str, db.Layout]:
@@ -34,7 +33,7 @@ def draw_layouts(kit_name: str, cells: tuple[str, ...], root: Path | None = None
     for cell in cells:
         layout = db.Layout()
         layout.dbu = kit.data["kit"]["dbu_um"]
-        draw_cell(kit_name, cell, record).write(layout)
+        draw_cell(kit, cell, record).write(layout)
         layouts[cell] = layout
     return layouts
 

@@ -280,18 +280,18 @@ def poly_resistor(d: Drawing, w_um: float, segment_l_um: float, segments: int, x
     P is the bottom head of the leftmost segment, N the free head of the rightmost one.
     """
     k = d.kit
-    if abs(w_um - d.kit.rule("res_xhigh_w")) > 1e-6:
+    if abs(w_um - k.rule("res_xhigh_w")) > 1e-6:
         raise OlarectError(f"xhigh_po width {w_um} um: the bias resistor is the {k.rule('res_xhigh_w')} um device")
     enc = k.rule("poly_over_licon")
     # Magic takes the body licon.8a shorter at each end and checks that length against the 0.35 um width.
     if segments < 1 or segment_l_um < w_um + 2 * enc - 1e-9:
         raise OlarectError(f"bias resistor of {segments} segments of {segment_l_um} um: "
                          f"needs at least one segment of at least {w_um + 2 * enc:.2f} um")
-    head = enc + d.kit.rule("res_licon_l")
-    pitch = snap_up(w_um + d.kit.rule("res_poly_space"))
+    head = enc + k.rule("res_licon_l")
+    pitch = snap_up(w_um + k.rule("res_poly_space"))
     seg_h = snap_up(segment_l_um + 2 * head)
     array_w = segments * w_um + (segments - 1) * (pitch - w_um)
-    urpm_over = d.kit.rule("urpm_over_res")
+    urpm_over = k.rule("urpm_over_res")
     # urpm.1a: a narrow array widens its urpm to the least width, centred on the segments.
     urpm_x = max(urpm_over, snap_up((k.rule("urpm_w") - array_w) / 2))
     px, py = x0 + urpm_x, y0 + urpm_over
@@ -302,7 +302,7 @@ def poly_resistor(d: Drawing, w_um: float, segment_l_um: float, segments: int, x
         x = px + i * pitch
         poly = d.rect("poly", Box(x, py, x + w_um, py + seg_h))
         body = d.rect("poly_res", Box(x, poly.y1 + head, x + w_um, poly.y2 - head))
-        bottoms.append(_resistor_head(d, x, w_um, body.y1 - d.kit.rule("res_licon_l")))
+        bottoms.append(_resistor_head(d, x, w_um, body.y1 - k.rule("res_licon_l")))
         tops.append(_resistor_head(d, x, w_um, body.y2))
     # Series links: segment i to i+1 at the top for even i, at the bottom for odd i.
     for i in range(segments - 1):
@@ -315,18 +315,18 @@ def poly_resistor(d: Drawing, w_um: float, segment_l_um: float, segments: int, x
 
     array = Box(px, py, px + array_w, py + seg_h)
     urpm = d.rect("urpm", Box(x0, y0, array.x2 + urpm_x, array.y2 + urpm_over))
-    d.rect("npc", array.grown(d.kit.rule("npc_over_res")))
+    d.rect("npc", array.grown(k.rule("npc_over_res")))
 
     # Substrate p-tap above the segments at the poly.9 spacing to diffusion, the whole array wide.
     # licon.7 enclosure above and below the contact row, so the row may end anywhere along the strip;
     # over one segment the strip fills the urpm width less its psdm, so its met1 still meets m1.6.
-    tap_h = snap_up(k.rule("licon_w") + 2 * d.kit.rule("tap_over_licon_iso"))
+    tap_h = snap_up(k.rule("licon_w") + 2 * k.rule("tap_over_licon_iso"))
     tap_w = max(array_w, k.rule("urpm_w") - 2 * k.rule("sdm_over_diff"))
     tap_x = snap_up(array.cx - tap_w / 2)
-    tap = tap_row(d, "p", tap_x, array.y2 + d.kit.rule("res_poly_space"), tap_w, tap_h)
+    tap = tap_row(d, "p", tap_x, array.y2 + k.rule("res_poly_space"), tap_w, tap_h)
     # One psdm over resistor and tap: their own enclosures (rpm.4, nsd/psd.5a) would leave a gap narrower
     # than the psdm spacing.
-    psdm = array.grown(d.kit.rule("psdm_over_res")).union(tap.diff.grown(k.rule("sdm_over_diff")))
+    psdm = array.grown(k.rule("psdm_over_res")).union(tap.diff.grown(k.rule("sdm_over_diff")))
     d.rect("psdm", psdm)
     outline = urpm.union(psdm)
     return Resistor(p_m1, n_m1, tap.column, outline, segments * segment_l_um)
