@@ -21,7 +21,7 @@ Threshold CMOS for Energy-Harvesting Applications" (Xu and Ortmanns).
 The Python tool `olarect` holds the kit data, the design record `designs/KIT.toml` (the one
 source of every size) and the layout, drawn with our own `klayout.db` primitives. Built so far:
 the SKY130 central cells `tcd_n`, `tcd_p` and `rbias` at first-estimate sizes, each clean in DRC,
-LVS and extraction through `signoff` (docs/cells-sky130.md). The sizing steps of release 1 (the
+LVS and extraction through `signoff` (doc/cells-sky130.md). The sizing steps of release 1 (the
 half-wave TCD sweep for the optimum gate bias, ISC bias-resistor sizing from solved DC node
 voltages, the four-stage check in ngspice), the rect5 macro and SG13G2 (ihp-sg13g2) follow;
 `signoff/pending` lists each of them until it is built.
@@ -55,7 +55,7 @@ xschem needs a `~/.xschem` folder; `.ci/run` makes it.
     xschem/sky130     schematics drawn with the SKY130 symbols
     signoff/          signoff configurations, copies of the locked limits, pending
     tests/            pytest; tests/cases (own inputs), tests/fixtures, tests/faults (fault patches)
-    docs/             datasheets, studies and the CI budget; every figure names the run that made it
+    doc/              datasheets, studies and the CI budget; every figure names the run that made it
     .ci/run           installs what CI uses and runs `make test`
 
 Everything built lands under `build/KIT/...`; no built file, GDS included, is committed.
