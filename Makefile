@@ -1,8 +1,9 @@
-# Olarect build graph (architecture section 4). Every built file lies under build/KIT/...
-#   make        set-up (.venv) and the main job: netlists, layouts and pictures of every cell
-#   make test   set-up, the main job, pytest, `signoff run` on each configuration, then signoff/pending
+# Olarect build
+# Every built file lies under build/KIT/, because both kits use the same cell names.
 KIT ?= sky130
 CELLS := tcd_n tcd_p rbias
+# Cells that hold isolated NMOS.
+ISOLATED := tcd_n
 VENV := .venv
 PY := $(VENV)/bin/python
 OLARECT := $(PY) -m olarect.cli
@@ -13,7 +14,7 @@ LAYOUT_SOURCES := $(wildcard olarect/layout/*.py) olarect/kits/$(KIT).toml desig
 XSCHEM := xschem --rcfile $(CURDIR)/xschem/$(KIT)/xschemrc --tcl 'set undo_type memory' \
           --tcl 'set lvs_netlist 1; set top_subckt 1' -r -n -s -q -x
 
-.PHONY: all setup netlists layouts pictures test pytest signoff pending clean
+.PHONY: all setup netlists layouts pictures checks test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts pictures
@@ -49,6 +50,11 @@ netlists: $(CELLS:%=$(B)/netlist/%.spice)
 layouts: $(CELLS:%=$(B)/gds/%.gds)
 pictures: $(CELLS:%=$(B)/png/%.png)
 
+# Isolation of every NMOS, and a tied tap in every well and the substrate of every cell.
+checks: layouts
+	set -e; for cell in $(ISOLATED); do $(OLARECT) isolation $(B)/gds/$$cell.gds --kit $(KIT) --cell $$cell; done
+	set -e; for cell in $(CELLS); do $(OLARECT) taps $(B)/gds/$$cell.gds --kit $(KIT) --cell $$cell; done
+
 pytest: all
 	$(PY) -m pytest -q tests
 
@@ -60,7 +66,7 @@ pending:
 	@echo "signoff/pending (what is not met or not built yet):"
 	@cat signoff/pending
 
-test: pytest
+test: checks pytest
 	status=0; signoff run signoff/rect5_$(KIT).toml || status=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 

@@ -25,6 +25,11 @@ def _sizes(args: argparse.Namespace) -> None:
     print(f"wrote {out}")
 
 
+def _check(args: argparse.Namespace) -> int:
+    from .isolation import run
+    from .kit import load_kit
+    return run(args.command, Path(args.gds), args.cell, load_kit(args.kit, need_pdk=False))
+
 
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="olarect", description="Sizing and layout of TCD/ISC CMOS rectifiers.")
@@ -38,17 +43,24 @@ def parser() -> argparse.ArgumentParser:
     sizes.add_argument("--kit", required=True)
     sizes.add_argument("--out", default="build")
     sizes.set_defaults(run=_sizes)
+    for name, words in (("isolation", "every NMOS gate inside the kit's isolation well with its enclosure"),
+                        ("taps", "every well and the substrate tied to a contacted tap within latch-up reach")):
+        check = sub.add_parser(name, help=words)
+        check.add_argument("gds")
+        check.add_argument("--kit", required=True)
+        check.add_argument("--cell", required=True)
+        check.set_defaults(run=_check)
     return top
 
 
 def main(argv: list[str] | None = None) -> int:
     args = parser().parse_args(argv)
     try:
-        args.run(args)
+        status = args.run(args)
     except OlarectError as error:
         print(f"olarect: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -34,6 +34,9 @@ class Kit:
 
     def rule(self, key: str) -> float:
         """A rule value in um; every entry names the kit rule it comes from."""
+        return self.rule_entry(key)[0]
+
+    def rule_entry(self, key: str) -> tuple[float, str]:
         try:
             entry = self.data["rules"][key]
             value, name = float(entry["um"]), str(entry["rule"])
@@ -42,7 +45,7 @@ class Kit:
                                f"from olarect/kits/{self.name}.toml") from None
         if not name:
             raise OlarectError(f"kit {self.name}: rule value '{key}' names no kit rule")
-        return value
+        return value, name
 
     def device(self, role: str) -> str:
         try:

@@ -1,0 +1,141 @@
+"""Tap check"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from olarect.cli import main
+from olarect.isolation import Flat, taps
+from olarect.kit import load_kit
+
+from .cases import layout_cases
+from .conftest import built_gds
+
+KITS = ("sky130", "sg13g2")
+
+
+@pytest.fixture(scope="module", params=KITS)
+def cases(request: pytest.FixtureRequest, tmp_path_factory: pytest.TempPathFactory) -> tuple[str, Path]:
+    kit = load_kit(request.param, need_pdk=False)
+    folder = tmp_path_factory.mktemp(f"taps_{kit.name}")
+    print(f"writing {kit.name} test layouts into {folder}")
+    for sketch in layout_cases.all_cases(kit):
+        sketch.write(folder)
+    return kit.name, folder
+
+
+def findings(kit_name: str, gds: Path, cell: str | None = None):
+    return taps(Flat(gds, cell or gds.stem, load_kit(kit_name, need_pdk=False)))
+
+
+def only(results, what: str):
+    [finding] = [finding for finding in results if finding.what == what]
+    return finding
+
+
+def nm(um: float) -> int:
+    return round(um * 1000)
+
+
+@pytest.mark.parametrize("cell", ["tcd_n", "tcd_p", "rbias"])
+def test_built_cells_pass(cell: str) -> None:
+    results = findings("sky130", built_gds(cell), cell)
+    assert all(finding.passed for finding in results), [finding.line() for finding in results]
+    assert only(results, "substrate").passed
+
+
+def test_tcd_n_holds_three_bodies() -> None:
+    results = findings("sky130", built_gds("tcd_n"), "tcd_n")
+    assert sorted(finding.what for finding in results) == ["isolated p-well", "n-well", "substrate"]
+
+
+def test_tcd_p_without_its_substrate_tap_fails(tmp_path: Path) -> None:
+    """The random layout-fault draw's survivor: drc and lvs pass it, the tap check must not."""
+    kit = load_kit("sky130", need_pdk=False)
+    gds = layout_cases.without_substrate_tap(built_gds("tcd_p"), "tcd_p", kit, tmp_path)
+    results = findings("sky130", gds, "tcd_p")
+    substrate = only(results, "substrate")
+    assert not substrate.passed
+    assert "no contacted p-tap" in substrate.detail
+    assert only(results, "n-well").passed
+
+
+@pytest.mark.parametrize("body, case, rule_key", [
+    ("substrate", "substrate_reach_{}nm_vss", "latchup_ptap"),
+    ("n-well", "nwell_reach_{}nm", "latchup_ntap"),
+])
+def test_reach_exactly_at_the_rule_passes(cases: tuple[str, Path], body: str, case: str, rule_key: str) -> None:
+    kit_name, folder = cases
+    limit = load_kit(kit_name, need_pdk=False).rule(rule_key)
+    finding = only(findings(kit_name, folder / f"{case.format(nm(limit))}.gds"), body)
+    assert finding.passed, finding.line()
+    assert f" {limit:.3f} um from one" in finding.detail
+
+
+@pytest.mark.parametrize("body, case, rule_key", [
+    ("substrate", "substrate_reach_{}nm_vss", "latchup_ptap"),
+    ("n-well", "nwell_reach_{}nm", "latchup_ntap"),
+])
+def test_reach_one_grid_step_past_fails(cases: tuple[str, Path], body: str, case: str, rule_key: str) -> None:
+    kit_name, folder = cases
+    limit = load_kit(kit_name, need_pdk=False).rule(rule_key)
+    finding = only(findings(kit_name, folder / f"{case.format(nm(limit) + 5)}.gds"), body)
+    assert not finding.passed
+    assert f" {limit + 0.005:.3f} um from one" in finding.detail
+
+
+@pytest.mark.parametrize("order", ["5000nm_12000nm", "12000nm_5000nm"])
+def test_farthest_diffusion_in_either_order(cases: tuple[str, Path], order: str) -> None:
+    """The figure is the drawn distance of the farther diffusion, whichever is drawn first."""
+    kit_name, folder = cases
+    finding = only(findings(kit_name, folder / f"substrate_reach_{order}_vss.gds"), "substrate")
+    assert finding.passed
+    assert "farthest n-diffusion 12.000 um" in finding.detail
+
+
+def test_substrate_tap_on_another_net_fails(cases: tuple[str, Path]) -> None:
+    kit_name, folder = cases
+    finding = only(findings(kit_name, folder / "substrate_reach_5000nm_gnd.gds"), "substrate")
+    assert not finding.passed
+    assert "on VSS" in finding.detail and "GND" in finding.detail
+
+
+def test_contact_without_metal_fails(cases: tuple[str, Path]) -> None:
+    kit_name, folder = cases
+    finding = only(findings(kit_name, folder / "substrate_contact_only.gds"), "substrate")
+    assert not finding.passed
+    assert "no contacted p-tap" in finding.detail
+
+
+def run(argv: list[str]) -> int:
+    print("olarect", " ".join(argv))
+    return main(argv)
+
+
+def test_exit_status(cases: tuple[str, Path], capsys: pytest.CaptureFixture[str]) -> None:
+    kit_name, folder = cases
+    assert run(["taps", str(folder / "substrate_reach_5000nm_12000nm_vss.gds"), "--kit", kit_name,
+                "--cell", "substrate_reach_5000nm_12000nm_vss"]) == 0
+    assert run(["taps", str(folder / "substrate_contact_only.gds"), "--kit", kit_name,
+                "--cell", "substrate_contact_only"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1].endswith("1 checked, 0 pass, 1 fail: FAIL")
+
+
+@pytest.mark.parametrize("content, words", [
+    (None, "is missing"),
+    (b"", "is empty"),
+    (b"\x00\x06\x00\x02\x02\x58garbled", "cannot be read"),
+])
+def test_bad_layout_file(tmp_path: Path, capsys: pytest.CaptureFixture[str], content: bytes | None, words: str) -> None:
+    gds = tmp_path / "cell.gds"
+    if content is not None:
+        gds.write_bytes(content)
+    assert run(["taps", str(gds), "--kit", "sky130", "--cell", "cell"]) == 2
+    err = capsys.readouterr().err.strip()
+    assert err.startswith("olarect: ") and "\n" not in err and words in err, err
+
+
+def test_unknown_kit(capsys: pytest.CaptureFixture[str]) -> None:
+    assert run(["taps", str(built_gds("rbias")), "--kit", "nokit", "--cell", "rbias"]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err

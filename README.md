@@ -21,7 +21,8 @@ Threshold CMOS for Energy-Harvesting Applications" (Xu and Ortmanns).
 The Python tool `olarect` holds the kit data, the design record `designs/KIT.toml` (the one
 source of every size) and the layout, drawn with our own `klayout.db` primitives. Built so far:
 the SKY130 central cells `tcd_n`, `tcd_p` and `rbias` at first-estimate sizes, each clean in DRC,
-LVS and extraction through `signoff` (doc/cells-sky130.md). The sizing steps of release 1 (the
+LVS and extraction through `signoff` (doc/cells-sky130.md), with the project's own isolation
+and tap checks on their layouts (doc/isolation.md). The sizing steps of release 1 (the
 half-wave TCD sweep for the optimum gate bias, ISC bias-resistor sizing from solved DC node
 voltages, the four-stage check in ngspice), the rect5 macro and SG13G2 (ihp-sg13g2) follow;
 `signoff/pending` lists each of them until it is built.
@@ -30,8 +31,9 @@ voltages, the four-stage check in ngspice), the rect5 macro and SG13G2 (ihp-sg13
 
     make         set-up, then the main job: every netlist and layout built from source
                  into build/sky130/...
-    make test    set-up, then every test: the build, pytest,
-                 `signoff run signoff/rect5_sky130.toml`, then prints signoff/pending
+    make test    set-up, then every test: the build, the isolation and tap checks, pytest,
+                 `signoff run signoff/rect5_sky130.toml` (with its planted faults),
+                 then prints signoff/pending
 
 Set-up makes the Python environment `.venv` with the pins of `requirements.txt` and the
 `olarect` package. `make test` is what CI runs, through `.ci/run`; it fails when a test fails or
