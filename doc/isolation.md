@@ -1,0 +1,90 @@
+# Isolation and tap checks
+
+Every NMOS of rect5 stands in an isolated p-well, and every well and the substrate under a cell must
+be tied to its net by a contacted tap. signoff's drc and lvs do not hold either of these in full: a
+missing deep n-well does fail lvs, but a cell whose substrate has no tap passes both when no device
+of its schematic connects to the substrate. Two commands of `olarect` check them on a built layout.
+
+    olarect isolation build/sky130/gds/tcd_n.gds --kit sky130 --cell tcd_n
+    olarect taps build/sky130/gds/tcd_p.gds --kit sky130 --cell tcd_p
+
+`make checks` runs the isolation check on every cell that holds isolated NMOS and the tap check on
+every cell, and `make test` runs `make checks` before pytest. Each command prints one line per device
+or body and a last line with the count.
+
+| exit status | meaning |
+|---|---|
+| 0 | every line passes |
+| 1 | at least one line fails |
+| 2 | the check could not run: a missing, empty or unreadable GDS, a cell not in the file, an unknown kit, kit data missing, or nothing to check (the isolation check on a cell without NMOS) |
+
+## What is checked
+
+The isolation check finds every NMOS gate of the flattened cell (gate poly over n-type diffusion,
+outside the n-well) and holds it inside the kit's isolation layer by the kit's enclosure. It prints
+the enclosure found for each gate.
+
+| kit | isolation layer | enclosure of the gate | rule |
+|---|---|---|---|
+| SKY130 | dnwell (64/18) | 1.03 um | nwell.6, the deep n-well's enclosure of the n-well hole that forms the p-well |
+| SG13G2 | nBuLay (32/0) | 0.62 um | NW.d1, the ring's spacing to thick-oxide N+Activ, with nBuLay under the whole hole |
+
+The tap check splits the cell into bodies: each n-well (joined with the isolation layer under it,
+which it contacts), each isolated p-well (the isolation layer outside the n-well) and the substrate
+(the rest of the cell's bounding box). Each body must hold a tap of its own type whose contact
+reaches metal 1 through the kit's contact stack. The substrate's tap must also be on the net
+labelled VSS. Every diffusion of the opposite type in a body must lie within the latch-up distance
+of one such contact.
+
+| kit | n-diffusion to p-tap | p-diffusion to n-tap |
+|---|---|---|
+| SKY130 | 15 um (LU.2, LU.2.1 in deep n-well) | 15 um (LU.3) |
+| SG13G2 | 20 um (LU.b) | 20 um (LU.a) |
+
+The distance is measured from the centre of a tap contact and grown square, as Magic grows a tap
+contact for LU.2 and LU.3, and the growth is kept inside the body. The SG13G2 rules measure to the
+tie's edge, so the check is stricter there by the contact's enclosure. The well nets are only held to
+reach metal 1; the check does not compare them with the schematic's PW and NW, which lvs does.
+
+The layer names, the contact stack, the label layers and the substrate net come from the `[checks]`
+section of olarect/kits/K.toml, and the distances from its `[rules]`.
+
+## Results on the SKY130 cells
+
+`make checks` at commit 776d539, on the layouts built from the first-estimate design record:
+
+| cell | check | result |
+|---|---|---|
+| tcd_n | isolation | 5 NMOS gates (MSN1, MSN2, the two fingers of MN, MBN), enclosed by 2.365 to 5.550 um |
+| tcd_n | taps | n-well: 53 n-tap contacts, farthest p-diffusion 5.920 um; isolated p-well: 3 p-tap contacts, farthest n-diffusion 12.010 um; substrate: 71 p-tap contacts on VSS |
+| tcd_p | taps | n-well: 3 n-tap contacts, farthest p-diffusion 12.010 um; substrate: 42 p-tap contacts on VSS |
+| rbias | taps | substrate: 47 p-tap contacts on VSS |
+
+Every line passed.
+
+## Faults and test cases
+
+The planted fault missing_isolation (tests/faults/missing_isolation.patch) stops the SKY130
+primitives from drawing the deep n-well, so tcd_n's NMOS stand in the substrate. It has two entries
+in signoff/rect5_sky130.toml: missing_isolation_check runs the isolation check, which prints
+"outside dnwell" for all five gates and exits 1, and missing_isolation_lvs fails lvs on tcd_n,
+because Magic then extracts the p-well as part of VSS. `signoff run signoff/rect5_sky130.toml -v` at
+commit 776d539 caught both (faults PASS, 2 of 2), with drc, lvs and pex still PASS on the clean cells,
+and ended SIGNOFF OPEN. Its lvs report for the fault reads: in the layout, port VSS also has the body
+of four nfet_g5v0d10v5, and the schematic's net pw is unmatched.
+
+A random draw of layout faults on the SKY130 cells left one survivor that signoff cannot catch:
+tcd_p with its substrate tap row deleted. The test generator tests/cases/layout_cases.py deletes
+that tap from a copy of the built tcd_p, and tests/test_taps.py holds the tap check to fail it.
+
+The other cases are small layouts written by the same generator into a scratch folder for each kit
+(no GDS is committed): an enclosure exactly at the rule and one grid step short, one isolated and one
+bare NMOS in both orders, a diffusion exactly at the latch-up distance and one grid step past it, two
+diffusions at 5 and 12 um in both orders, a substrate tap on another net, and a tap with a contact but
+no metal. Each distance that a case draws is compared with the figure that the check prints. The
+count of unisolated gates is also compared with a plain KLayout boolean (gate AND n-diffusion NOT
+isolation layer) written apart in tests/test_isolation.py.
+
+SG13G2 has no drawn cells yet, so its check data is exercised only by these generated cases
+(`olarect:check:isolation_sg13g2`, `olarect:check:taps_sg13g2` and
+`olarect:fault:missing_isolation_sg13g2` stay in signoff/pending).
