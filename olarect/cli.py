@@ -1,4 +1,4 @@
-"""The olarect command: one sub-command per step."""
+"""The olarect command"""
 from __future__ import annotations
 
 import argparse

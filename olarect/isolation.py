@@ -111,6 +111,7 @@ def isolation(flat: Flat) -> list[Finding]:
     for polygon in gates.each():
         gate = db.Region(polygon)
         x, y = flat.center(gate)
+        # Place the gate against the isolation layer, then measure its enclosure
         outside = gate - isolation_region
         if (gate & isolation_region).is_empty():
             findings.append(Finding("NMOS gate", x, y, False, f"outside {layer}"))
@@ -134,6 +135,7 @@ class Nets:
         self.flat = flat
         iterator = db.RecursiveShapeIterator(flat.layout, flat.cell, [])
         self.l2n = db.LayoutToNetlist(iterator)
+        # Join taps, cuts and metals in stack order
         stack = list(flat.setting("stack"))
         self.layers = {key: self.l2n.make_layer(flat.layer_index(key), key) for key in stack}
         tap_key = flat.setting("tap")
@@ -144,6 +146,8 @@ class Nets:
             self.l2n.connect(self.layers[lower])
             self.l2n.connect(self.layers[lower], self.layers[upper])
         self.l2n.connect(self.layers[stack[-1]])
+
+        # Name nets by their port labels
         for conductor, label in flat.setting("labels").items():
             text = self.l2n.make_text_layer(flat.layer_index(label), f"{label}_text")
             self.l2n.connect(self.layers[conductor], text)
@@ -202,16 +206,21 @@ def bodies(flat: Flat) -> list[Body]:
     parts = flat.devices()
     nwell = flat.region(flat.setting("nwell"))
     isolation_region = flat.region(flat.setting("isolation"))
+    # Join each n-well with the isolation layer it contacts
     n_bodies = (nwell + isolation_region).merged()
     found: list[Body] = []
     for polygon in n_bodies.each():
         region = db.Region(polygon)
         found.append(Body("n-well", region, parts["ntap"] & region, parts["pdiff"] & region & nwell,
                           "n-tap", "latchup_ntap"))
+
+    # Take the isolation layer outside the n-well as p-wells
     for polygon in (isolation_region - nwell).each():
         region = db.Region(polygon)
         found.append(Body("isolated p-well", region, parts["ptap"] & region, parts["ndiff"] & region,
                           "p-tap", "latchup_ptap"))
+
+    # Take the rest of the bounding box as substrate
     everything = db.Region(flat.cell.bbox())
     substrate = everything - n_bodies
     if not substrate.is_empty():
@@ -230,6 +239,8 @@ def taps(flat: Flat) -> list[Finding]:
     for body in bodies(flat):
         x, y = flat.center(body.region)
         limit_um, rule = kit.rule_entry(body.rule_key)
+
+        # Keep the contacts whose tap reaches metal on the body's net
         tied: list[db.Point] = []
         wrong_nets: set[str] = set()
         for polygon in (contacts & body.taps).each():
@@ -248,6 +259,8 @@ def taps(flat: Flat) -> list[Finding]:
                 detail += f" (its taps are on {', '.join(sorted(wrong_nets))})"
             findings.append(Finding(body.what, x, y, False, detail))
             continue
+
+        # Measure the farthest diffusion of the other type
         kind = "p-diffusion" if body.tap_kind == "n-tap" else "n-diffusion"
         if body.diffusions.is_empty():
             findings.append(Finding(body.what, x, y, True, f"{len(tied)} {body.tap_kind} contacts{on}, no {kind}"))

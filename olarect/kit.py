@@ -1,4 +1,4 @@
-"""Kit data: olarect/kits/K.toml, the process kit under PDK_ROOT, and the rule values the primitives use."""
+"""Kit data"""
 from __future__ import annotations
 
 import os

@@ -1,4 +1,4 @@
-"""Shared fixtures: the project root, the SKY130 kit and design record, and a scratch working folder."""
+"""Shared fixtures"""
 from __future__ import annotations
 
 import copy

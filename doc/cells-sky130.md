@@ -6,7 +6,7 @@ designs/sky130.toml, and netlisted from xschem/sky130/*.sch with the kit's symbo
 plan's first estimate, not yet sized by the tool.
 
 Sign-off run: `signoff run signoff/rect5_sky130.toml` at commit 46b2000 gave drc, lvs and pex PASS on all
-three cells (KLayout deck sky130A_mr.drc and Magic's full rules for drc; Magic extraction and signoff's
+three cells (KLayout deck sky130A_mr.drc and Magic's full rules for drc; Magic extraction and netgen's
 compare for lvs; Magic extraction with coupling capacitance for pex) and ended SIGNOFF OPEN, every open
 item listed in signoff/pending. The sizes and wiring capacitances below are that run's figures
 (`-v`, same commit). Antenna and density rules were not run (signoff runs neither on these cells).
