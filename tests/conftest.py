@@ -54,3 +54,25 @@ def built_gds(cell: str, kit: str = "sky130") -> Path:
     if not path.is_file():
         pytest.fail(f"{path.relative_to(ROOT)} is missing: run `make` first")
     return path
+
+
+@pytest.fixture(scope="module", params=("sky130", "sg13g2"))
+def cases(request: pytest.FixtureRequest, tmp_path_factory: pytest.TempPathFactory) -> tuple[str, Path]:
+    """The generated isolation and tap layouts of one kit, in a scratch folder."""
+    from olarect.kit import load_kit
+
+    from .cases import layout_cases
+    kit = load_kit(request.param, need_pdk=False)
+    folder = tmp_path_factory.mktemp(f"cases_{kit.name}")
+    print(f"writing {kit.name} test layouts into {folder}")
+    for sketch in layout_cases.all_cases(kit):
+        sketch.write(folder)
+    return kit.name, folder
+
+
+def one_line_error(capsys: pytest.CaptureFixture[str], *words: str) -> str:
+    err = capsys.readouterr().err.strip()
+    assert err.startswith("olarect: ") and "\n" not in err, err
+    for word in words:
+        assert word in err, err
+    return err

@@ -8,21 +8,13 @@ import pytest
 
 from olarect.cli import main
 
-from .conftest import files_under
+from .conftest import files_under, one_line_error
 
 COMMANDS = [["layout", "--kit", "{kit}", "--cell", "tcd_n"], ["sizes", "--kit", "{kit}"]]
 
 
 def run(argv: list[str], kit: str = "sky130") -> int:
     return main([word.format(kit=kit) for word in argv])
-
-
-def one_line_error(capsys: pytest.CaptureFixture[str], *words: str) -> str:
-    err = capsys.readouterr().err.strip()
-    assert err.startswith("olarect: ") and "\n" not in err, err
-    for word in words:
-        assert word in err, err
-    return err
 
 
 @pytest.mark.parametrize("argv", COMMANDS)

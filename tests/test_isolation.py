@@ -11,19 +11,7 @@ from olarect.isolation import Flat, isolation
 from olarect.kit import load_kit
 
 from .cases import layout_cases
-from .conftest import built_gds
-
-KITS = ("sky130", "sg13g2")
-
-
-@pytest.fixture(scope="module", params=KITS)
-def cases(request: pytest.FixtureRequest, tmp_path_factory: pytest.TempPathFactory) -> tuple[str, Path]:
-    kit = load_kit(request.param, need_pdk=False)
-    folder = tmp_path_factory.mktemp(f"isolation_{kit.name}")
-    print(f"writing {kit.name} test layouts into {folder}")
-    for sketch in layout_cases.all_cases(kit):
-        sketch.write(folder)
-    return kit.name, folder
+from .conftest import built_gds, one_line_error
 
 
 def findings(kit_name: str, gds: Path):
@@ -102,13 +90,6 @@ def test_exit_status(cases: tuple[str, Path], capsys: pytest.CaptureFixture[str]
     assert run(["isolation", str(folder / "pair_bare_left.gds"), "--kit", kit_name, "--cell", "pair_bare_left"]) == 1
     out = capsys.readouterr().out
     assert out.splitlines()[-1].endswith("2 checked, 1 pass, 1 fail: FAIL")
-
-
-def one_line_error(capsys: pytest.CaptureFixture[str], *words: str) -> None:
-    err = capsys.readouterr().err.strip()
-    assert err.startswith("olarect: ") and "\n" not in err, err
-    for word in words:
-        assert word in err, err
 
 
 @pytest.mark.parametrize("content, words", [

@@ -10,19 +10,7 @@ from olarect.isolation import Flat, taps
 from olarect.kit import load_kit
 
 from .cases import layout_cases
-from .conftest import built_gds
-
-KITS = ("sky130", "sg13g2")
-
-
-@pytest.fixture(scope="module", params=KITS)
-def cases(request: pytest.FixtureRequest, tmp_path_factory: pytest.TempPathFactory) -> tuple[str, Path]:
-    kit = load_kit(request.param, need_pdk=False)
-    folder = tmp_path_factory.mktemp(f"taps_{kit.name}")
-    print(f"writing {kit.name} test layouts into {folder}")
-    for sketch in layout_cases.all_cases(kit):
-        sketch.write(folder)
-    return kit.name, folder
+from .conftest import built_gds, one_line_error
 
 
 def findings(kit_name: str, gds: Path, cell: str | None = None):
@@ -65,24 +53,15 @@ def test_tcd_p_without_its_substrate_tap_fails(tmp_path: Path) -> None:
     ("substrate", "substrate_reach_{}nm_vss", "latchup_ptap"),
     ("n-well", "nwell_reach_{}nm", "latchup_ntap"),
 ])
-def test_reach_exactly_at_the_rule_passes(cases: tuple[str, Path], body: str, case: str, rule_key: str) -> None:
+@pytest.mark.parametrize("past_nm, passes", [(0, True), (5, False)])
+def test_reach_at_and_one_grid_step_past_the_rule(cases: tuple[str, Path], body: str, case: str, rule_key: str,
+                                                  past_nm: int, passes: bool) -> None:
+    """A diffusion exactly at the latch-up distance passes and one grid step farther fails."""
     kit_name, folder = cases
     limit = load_kit(kit_name, need_pdk=False).rule(rule_key)
-    finding = only(findings(kit_name, folder / f"{case.format(nm(limit))}.gds"), body)
-    assert finding.passed, finding.line()
-    assert f" {limit:.3f} um from one" in finding.detail
-
-
-@pytest.mark.parametrize("body, case, rule_key", [
-    ("substrate", "substrate_reach_{}nm_vss", "latchup_ptap"),
-    ("n-well", "nwell_reach_{}nm", "latchup_ntap"),
-])
-def test_reach_one_grid_step_past_fails(cases: tuple[str, Path], body: str, case: str, rule_key: str) -> None:
-    kit_name, folder = cases
-    limit = load_kit(kit_name, need_pdk=False).rule(rule_key)
-    finding = only(findings(kit_name, folder / f"{case.format(nm(limit) + 5)}.gds"), body)
-    assert not finding.passed
-    assert f" {limit + 0.005:.3f} um from one" in finding.detail
+    finding = only(findings(kit_name, folder / f"{case.format(nm(limit) + past_nm)}.gds"), body)
+    assert finding.passed == passes, finding.line()
+    assert f" {limit + past_nm / 1000:.3f} um from one" in finding.detail
 
 
 @pytest.mark.parametrize("order", ["5000nm_12000nm", "12000nm_5000nm"])
@@ -132,8 +111,7 @@ def test_bad_layout_file(tmp_path: Path, capsys: pytest.CaptureFixture[str], con
     if content is not None:
         gds.write_bytes(content)
     assert run(["taps", str(gds), "--kit", "sky130", "--cell", "cell"]) == 2
-    err = capsys.readouterr().err.strip()
-    assert err.startswith("olarect: ") and "\n" not in err and words in err, err
+    one_line_error(capsys, words)
 
 
 def test_unknown_kit(capsys: pytest.CaptureFixture[str]) -> None:
