@@ -98,13 +98,11 @@ covers it in place of its pending keys.
      - Rows keyed to signoff stand only for items that fail now. Unbuilt items, stretch rows
        included, are ``olarect:WHAT:ITEM`` rows, which signoff leaves alone.
      - signoff/pending is laid out this way: ``rect5_sky130:spec:ROW`` for the binding rows that
-       fail now, and ``olarect:`` rows for the rest, stretch rows as ``olarect:stretch:ROW_K``.
-       ``make test`` runs ``signoff run signoff/rect5_sky130.toml``. The last CI run recorded in
-       doc/ci-budget.md (``bash .ci/run`` on 8 cores at commit 973eced) ended SIGNOFF OPEN with the
-       unentered faults standing as ``olarect:fault:`` rows, and ``.ci/run`` exited 0.
-
-       Note that the ``olarect:stretch:`` rows and the ``rect5_sg13g2:spec:`` rows were added
-       after that run (commit eed4dfe), and no later run is recorded.
+       fail now, ``rect5_sg13g2:spec:ROW`` for the SG13G2 rows that no run judges yet, and
+       ``olarect:`` rows for the rest, stretch rows as ``olarect:stretch:ROW_K``. ``make test`` runs
+       ``signoff run signoff/rect5_sky130.toml``. The CI run recorded in doc/ci-budget.md at commit
+       95bb86f (``bash .ci/run`` on 8 cores) ended SIGNOFF OPEN with all these rows standing, and
+       ``.ci/run`` exited 0.
    * - R8
      - CI does not close on 2 cores. About 255 ngspice processes per kit come to 139 to 167
        core-minutes for both kits, plus serial DRC, LVS, PEX and fault extractions, which is about
@@ -115,7 +113,7 @@ covers it in place of its pending keys.
        most) and LVS faults run on the smallest cell, with a target of 45 core-minutes per kit. A
        part over budget gets a faster design or bench, never fewer corners, temperatures, samples
        or rows.
-     - doc/ci-budget.md records whole CI runs on 8 and 2 cores for the central cells alone (57 to
+     - doc/ci-budget.md records whole CI runs on 8 and 2 cores for the central cells alone (43 to
        69 s). The per-bench budget is not measured yet, since no bench exists:
        ``olarect:ci:budget``.
    * - R9

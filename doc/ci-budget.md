@@ -12,6 +12,8 @@ bench exists; it stays open in signoff/pending as `olarect:ci:budget` until the 
 | `bash .ci/run`, with the locked files beside the clone as CI has them | 8 | 0309b13 | 61 s | pytest 56 tests in 13.5 s; signoff: lock PASS, drc 4 s, lvs 1 s, pex 1 s |
 | `taskset -c 0,1 bash .ci/run`, the same | 2 | 0309b13 | 63 s | pytest 56 tests in 14.7 s; signoff: lock PASS, drc 6 s, lvs 2 s, pex 2 s |
 | `bash .ci/run`, the same | 8 | 973eced | 58 s | pytest 58 tests in 13.3 s; signoff: lock PASS, drc 4 s, lvs 1 s, pex 1 s |
+| `bash .ci/run`, the same | 8 | 95bb86f | 43 s | isolation and tap checks under 1 s each; pytest 107 tests in 8.9 s; signoff: lock PASS, drc 3 s, lvs 0 s, pex 0 s, faults 2 s (two missing_isolation entries) |
+| `taskset -c 0,1 bash .ci/run`, the same | 2 | ba45a12 | 43 s | pytest 107 tests in 9.0 s; signoff: lock PASS, drc 4 s, lvs 2 s, pex 2 s, faults 3 s |
 
 Every run ended `SIGNOFF OPEN` with every open item on the pending list, and `.ci/run` exited 0. The
 limit is 60 minutes on 8 and on 2 cores.
