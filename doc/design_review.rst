@@ -299,8 +299,8 @@ The review also checked the following parts of the plan and found them sound:
 
 - Magic's SKY130 and SG13G2 tech files extract the p-well over deep n-well or nBuLay as a node of
   its own. A missing isolation well therefore merges the bulk into VSS and fails LVS. On SKY130 this
-  is exercised by entry B of the missing_isolation fault in signoff/rect5_sky130.toml, which fails
-  lvs on tcd_n, beside entry A, which runs the isolation check. On SG13G2 it stays open as
+  is exercised by the fault entry missing_isolation_lvs in signoff/rect5_sky130.toml, which fails
+  lvs on tcd_n, beside missing_isolation_check, which runs the isolation check. On SG13G2 it stays open as
   ``olarect:fault:missing_isolation_sg13g2``.
 - A shorted flying capacitor halves VDD and fails vout_180k. The fault is not entered yet
   (``olarect:fault:shorted_flying_cap_sky130``, ``olarect:fault:shorted_flying_cap_sg13g2``).

@@ -84,8 +84,10 @@ class Flat:
         p_implant = self.region(self.setting("p_implant"))
         n_key = self.setting("n_implant")
 
+        n_implant = self.region(n_key) if n_key else None
+
         def n_type(region: db.Region) -> db.Region:
-            return region & self.region(n_key) if n_key else region - p_implant
+            return region & n_implant if n_implant is not None else region - p_implant
 
         return {"gate": gate, "ndiff": n_type(diffusion), "pdiff": diffusion & p_implant,
                 "ntap": n_type(taps), "ptap": taps & p_implant}
@@ -96,7 +98,9 @@ def _enclosure_um(flat: Flat, outer: db.Region, inner: db.Region) -> float:
     box = outer.bbox()
     reach = box.width() + box.height()
     pairs = outer.enclosing_check(inner, reach)
-    return min(flat.um(pair.distance()) for pair in pairs.each()) if not pairs.is_empty() else flat.um(reach)
+    if pairs.is_empty():
+        raise OlarectError(f"cell {flat.cell_name}: no enclosure found for a gate inside the isolation layer")
+    return min(flat.um(pair.distance()) for pair in pairs.each())
 
 
 def isolation(flat: Flat) -> list[Finding]:

@@ -47,7 +47,6 @@ def files_under(folder: Path) -> list[Path]:
     return sorted(path for path in folder.rglob("*") if path.is_file() and "designs" not in path.parts)
 
 
-
 def built_gds(cell: str, kit: str = "sky130") -> Path:
     """A layout that `make` built; the tests run after the build, so a missing one is a failure."""
     path = ROOT / "build" / kit / "gds" / f"{cell}.gds"

@@ -50,26 +50,18 @@ class Sketch:
         self.box(self.checks["gate"], x, y - 0.2, x + GATE_L_UM, y + GATE_W_UM + 0.2)
         return diffusion
 
-    def tap(self, kind: str, x: float, y: float, net: str | None) -> None:
-        """A tap centred on one contact at (x, y), its stack up to the tie metal, and a label when net is given."""
+    def tap(self, kind: str, x: float, y: float, net: str | None, metal: bool = True) -> None:
+        """A tap centred on one contact at (x, y), its stack up to the tie metal (or the contact alone),
+        and a label on the tie metal when net is given."""
         self.box(self.checks["tap"], x - 0.5, y - 0.3, x + 0.5, y + 0.3)
         self.implant(kind, x - 0.5, y - 0.3, x + 0.5, y + 0.3)
-        half = CONTACT_UM / 2
-        for key in self.checks["stack"]:
-            size = half if key == self.checks["stack"][0] else 0.25
+        stack = self.checks["stack"]
+        top = stack.index(self.checks["tie_metal"]) if metal else 0
+        for key in stack[:top + 1]:
+            size = CONTACT_UM / 2 if key == stack[0] else 0.25
             self.box(key, x - size, y - size, x + size, y + size)
-            if net is not None and key == self.checks["tie_metal"]:
-                self.label(self.checks["labels"][key], net, x, y)
-                return
-            if net is None and key == self.checks["tie_metal"]:
-                return
-
-    def contact_only(self, kind: str, x: float, y: float) -> None:
-        """A tap with its contact but nothing above it."""
-        self.box(self.checks["tap"], x - 0.5, y - 0.3, x + 0.5, y + 0.3)
-        self.implant(kind, x - 0.5, y - 0.3, x + 0.5, y + 0.3)
-        half = CONTACT_UM / 2
-        self.box(self.checks["stack"][0], x - half, y - half, x + half, y + half)
+        if net is not None and metal:
+            self.label(self.checks["labels"][stack[top]], net, x, y)
 
     def write(self, folder: Path) -> Path:
         folder.mkdir(parents=True, exist_ok=True)
@@ -144,7 +136,7 @@ def nwell_reach_case(kit: Kit, distance_um: float) -> Sketch:
 def untied_case(kit: Kit) -> Sketch:
     """A substrate p-tap with its contact but no metal above it."""
     sketch = Sketch(kit, "substrate_contact_only")
-    sketch.contact_only("p", 0.0, 0.0)
+    sketch.tap("p", 0.0, 0.0, None, metal=False)
     return sketch
 
 
