@@ -14,7 +14,7 @@ LAYOUT_SOURCES := $(wildcard olarect/layout/*.py) olarect/kits/$(KIT).toml desig
 XSCHEM := xschem --rcfile $(CURDIR)/xschem/$(KIT)/xschemrc --tcl 'set undo_type memory' \
           --tcl 'set lvs_netlist 1; set top_subckt 1' -r -n -s -q -x
 
-.PHONY: all setup netlists layouts pictures checks test pytest signoff pending clean
+.PHONY: all setup netlists layouts pictures checks sweeps test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts pictures
@@ -54,6 +54,15 @@ pictures: $(CELLS:%=$(B)/png/%.png)
 checks: layouts
 	set -e; for cell in $(ISOLATED); do $(OLARECT) isolation $(B)/gds/$$cell.gds --kit $(KIT) --cell $$cell; done
 	set -e; for cell in $(CELLS); do $(OLARECT) taps $(B)/gds/$$cell.gds --kit $(KIT) --cell $$cell; done
+
+# Half-wave TCD sweep of each kit: doc/sweep-K.md with its plot, and the copies whose optimum the tests run again.
+SWEEP_KITS := sky130 sg13g2
+sweeps: | $(VENV)/.installed
+	set -e; for kit in $(SWEEP_KITS); do \
+	  $(OLARECT) sweep --kit $$kit --doc doc; \
+	  cp build/olarect/$$kit/sweep.csv tests/cases/sweep_$$kit.csv; \
+	  cp build/olarect/$$kit/summary.toml tests/cases/sweep_$$kit.toml; \
+	done
 
 pytest: all
 	$(PY) -m pytest -q tests

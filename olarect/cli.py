@@ -31,7 +31,14 @@ def _check(args: argparse.Namespace) -> int:
     return run(args.command, Path(args.gds), args.cell, load_kit(args.kit, need_pdk=False))
 
 
+def _sweep(args: argparse.Namespace) -> int:
+    from .sweep_report import run
+    command = f"olarect sweep --kit {args.kit} --cores {args.cores}" + (f" --doc {args.doc}" if args.doc else "")
+    return run(args.kit, args.cores, Path(args.out), Path(args.doc) if args.doc else None, command)
+
+
 def parser() -> argparse.ArgumentParser:
+    from .sweep import default_cores
     top = argparse.ArgumentParser(prog="olarect", description="Sizing and layout of TCD/ISC CMOS rectifiers.")
     sub = top.add_subparsers(dest="command", required=True)
     layout = sub.add_parser("layout", help="draw cells from the design record into build/K/gds/")
@@ -43,6 +50,12 @@ def parser() -> argparse.ArgumentParser:
     sizes.add_argument("--kit", required=True)
     sizes.add_argument("--out", default="build")
     sizes.set_defaults(run=_sizes)
+    sweep = sub.add_parser("sweep", help="half-wave TCD sweep: VCE, PCE, VT and the optimum gate bias of each TCD type")
+    sweep.add_argument("--kit", required=True)
+    sweep.add_argument("--cores", type=int, default=default_cores(), help="ngspice runs side by side")
+    sweep.add_argument("--out", default="build")
+    sweep.add_argument("--doc", help="folder for sweep-K.md and its plot")
+    sweep.set_defaults(run=_sweep)
     for name, words in (("isolation", "every NMOS gate inside the kit's isolation well with its enclosure"),
                         ("taps", "every well and the substrate tied to a contacted tap within latch-up reach")):
         check = sub.add_parser(name, help=words)

@@ -21,7 +21,8 @@ def record_path(kit: str, root: Path | None = None) -> Path:
     return (root or Path.cwd()) / "designs" / f"{kit}.toml"
 
 
-def load_record(path: Path, kit: str) -> dict[str, Any]:
+def load_record(path: Path, kit: str, cells: tuple[str, ...] = tuple(REQUIRED)) -> dict[str, Any]:
+    """The record, refused unless it holds every size of the cells asked for."""
     if not path.is_file():
         raise OlarectError(f"design record {path} is missing")
     try:
@@ -30,7 +31,8 @@ def load_record(path: Path, kit: str) -> dict[str, Any]:
         raise OlarectError(f"design record {path} is garbled: {error}") from None
     if record.get("record", {}).get("kit") != kit:
         raise OlarectError(f"design record {path} is not for kit {kit} ([record] kit = \"{kit}\" is missing)")
-    for cell, keys in REQUIRED.items():
+    for cell in cells:
+        keys = REQUIRED[cell]
         section = record.get(cell)
         if not isinstance(section, dict):
             raise OlarectError(f"design record {path} has no [{cell}] section")

@@ -1,0 +1,415 @@
+"""Half-wave TCD sweep"""
+from __future__ import annotations
+
+import csv
+import math
+import os
+import subprocess
+from dataclasses import asdict, dataclass, fields
+from pathlib import Path
+from typing import Any
+
+import numpy as np
+
+from . import spice
+from .design import load_record, record_path
+from .errors import OlarectError
+from .kit import Kit, load_kit
+
+# Bench of the reference paper's Section II sweep
+AMPLITUDE_V = 0.5
+FREQUENCY_HZ = 13.56e6
+LOAD_OHM = 50e3
+# The paper gives no hold capacitor. 20 pF keeps the ripple near 20 mV at about 5 uA while the
+# output settles with at most RL x C = 1 us, 13.6 RF cycles.
+HOLD_PF = 20.0
+# The p-TCD's n-well is held by switches that stay below threshold at this amplitude, so it floats at a
+# leakage balance and settles with about 100 RF cycles on SKY130. Windows are one such time constant.
+SETTLE_CYCLES = 400
+WINDOW_CYCLES = 100
+# A point that has not settled is run once more with this many times the settling cycles.
+LONG_SETTLE_FACTOR = 4
+STEPS_PER_CYCLE = 200
+TEMP_C = 27
+CORNER = "tt"
+
+# Grid: 16 points from 0 to VT + 0.15 V, then 4 points on each side of the coarse peak.
+COARSE_POINTS = 16
+PAST_VT_V = 0.15
+FINE_POINTS = 4
+
+# VT by constant current, the plan's convention
+VT_DENSITY_A = 0.1e-6
+VT_VDS_V = 0.05
+VT_STEP_V = 0.005
+
+# Settled means the last window's mean moved less than this against the window before. Outputs below 1 %
+# of the amplitude (the diode all but off) are judged against that floor, since their microvolts wander
+# with the floating well and carry no weight in VCE or PCE.
+DRIFT_LIMIT_PCT = 0.1
+VOUT_FLOOR_V = 0.01 * AMPLITUDE_V
+# With a window one time constant long, a settled point's mean may still be off by drift / (1 - 1/e).
+# Two neighbours may each be off that much, so VCE may fall by twice it (0.32 %) and count as non-decreasing.
+VCE_DROP_TOLERANCE = 2 * DRIFT_LIMIT_PCT / 100 / (1 - math.exp(-1))
+# A peak whose two neighbours both lie within this many PCE points cannot be placed.
+FLAT_PCT = 0.01
+
+DEVICES = {
+    "n": {"cell": "tcd_n", "role": "nmos_iso", "prefix": "mn"},
+    "p": {"cell": "tcd_p", "role": "pmos", "prefix": "mp"},
+}
+
+
+@dataclass(frozen=True)
+class Point:
+    device: str
+    stage: str
+    vb_v: float
+    vout_v: float
+    vce: float
+    pin_w: float
+    pout_w: float
+    pce_pct: float
+    drift_pct: float
+    settle_cycles: int
+
+    @property
+    def settled(self) -> bool:
+        return abs(self.vout_v) * self.drift_pct <= DRIFT_LIMIT_PCT * max(abs(self.vout_v), VOUT_FLOOR_V)
+
+
+@dataclass(frozen=True)
+class Diode:
+    device: str
+    model: str
+    w_um: float
+    l_um: float
+    nf: int
+    vt_v: float
+    vt_current_a: float
+    points: tuple[Point, ...]
+
+    @property
+    def optimum(self) -> Point:
+        return pick_peak(self.points)
+
+
+def period_s() -> float:
+    return 1.0 / FREQUENCY_HZ
+
+
+def vt_current_a(w_um: float, l_um: float) -> float:
+    return VT_DENSITY_A * w_um / l_um
+
+
+# Grids
+
+def coarse_grid(vt_v: float) -> list[float]:
+    stop_v = math.ceil((abs(vt_v) + PAST_VT_V) / 0.05) * 0.05
+    return [round(value, 4) for value in np.linspace(0.0, stop_v, COARSE_POINTS)]
+
+
+def fine_grid(vbs: list[float], peak: float) -> list[float]:
+    """FINE_POINTS points on each side of the coarse peak, inside its neighbours."""
+    ordered = sorted(vbs)
+    index = ordered.index(peak)
+    if index in (0, len(ordered) - 1):
+        raise OlarectError(f"coarse PCE peak at the sweep's edge (VB = {peak:.3f} V): the grid does not bracket it")
+    grid = []
+    for neighbour in (ordered[index - 1], ordered[index + 1]):
+        step = (neighbour - peak) / (FINE_POINTS + 1)
+        grid += [round(peak + step * count, 4) for count in range(1, FINE_POINTS + 1)]
+    return sorted(grid)
+
+
+# Checks
+
+def check_point(point: Point) -> None:
+    if point.pin_w <= 0:
+        raise OlarectError(f"{point.device}-TCD at VB = {point.vb_v:.4f} V: input power {point.pin_w:.4g} W is not "
+                           f"positive, so the source or its current sense is wrong")
+    if not point.settled:
+        raise OlarectError(f"{point.device}-TCD at VB = {point.vb_v:.4f} V did not settle in {point.settle_cycles} "
+                           f"cycles: drift {point.drift_pct:.3f} % of {point.vout_v:.4g} V over {WINDOW_CYCLES} cycles, "
+                           f"limit {DRIFT_LIMIT_PCT} % of at least {VOUT_FLOOR_V:g} V")
+
+
+def pick_peak(points: tuple[Point, ...] | list[Point]) -> Point:
+    """The point of greatest PCE; it must lie inside the sweep and stand above its neighbours."""
+    ordered = sorted(points, key=lambda point: point.vb_v)
+    if len(ordered) < 3:
+        raise OlarectError(f"a PCE peak needs at least 3 points, got {len(ordered)}")
+    pce = [point.pce_pct for point in ordered]
+    index = int(np.argmax(pce))
+    peak = ordered[index]
+    if index in (0, len(ordered) - 1):
+        raise OlarectError(f"{peak.device}-TCD PCE peaks at the sweep's edge, VB = {peak.vb_v:.4f} V "
+                           f"({peak.pce_pct:.3f} %): no optimum inside the sweep")
+    left, right = pce[index - 1], pce[index + 1]
+    if peak.pce_pct - left < FLAT_PCT and peak.pce_pct - right < FLAT_PCT:
+        raise OlarectError(f"{peak.device}-TCD PCE is flat at its peak, VB = {peak.vb_v:.4f} V: {left:.4f}, "
+                           f"{peak.pce_pct:.4f}, {right:.4f} % lie within {FLAT_PCT} points")
+    return peak
+
+
+def check_vce_rises(points: tuple[Point, ...] | list[Point], vt_v: float) -> None:
+    """VCE non-decreasing in VB from 0 to VT, within VCE_DROP_TOLERANCE of each step."""
+    ordered = [point for point in sorted(points, key=lambda point: point.vb_v) if point.vb_v <= abs(vt_v)]
+    for lower, upper in zip(ordered, ordered[1:]):
+        if upper.vce < lower.vce - VCE_DROP_TOLERANCE * max(lower.vce, VOUT_FLOOR_V / AMPLITUDE_V):
+            raise OlarectError(f"{lower.device}-TCD VCE falls from {lower.vce:.5f} at VB = {lower.vb_v:.4f} V to "
+                               f"{upper.vce:.5f} at {upper.vb_v:.4f} V, below VT = {abs(vt_v):.4f} V "
+                               f"(tolerance {100 * VCE_DROP_TOLERANCE:.2f} %)")
+
+
+def check_peak_below_vt(optimum: Point, vt_v: float) -> None:
+    if optimum.vb_v >= abs(vt_v):
+        raise OlarectError(f"{optimum.device}-TCD PCE peaks at VB = {optimum.vb_v:.4f} V, not below "
+                           f"VT = {abs(vt_v):.4f} V")
+
+
+def check_shape(diode: Diode) -> None:
+    for point in diode.points:
+        check_point(point)
+    check_vce_rises(diode.points, diode.vt_v)
+    check_peak_below_vt(diode.optimum, diode.vt_v)
+
+
+# Decks
+
+def sizes(record: dict[str, Any], device: str) -> dict[str, Any]:
+    cell = record[DEVICES[device]["cell"]]
+    prefix = DEVICES[device]["prefix"]
+    return {"w_um": cell[f"{prefix}_w_um"], "l_um": cell[f"{prefix}_l_um"], "nf": cell[f"{prefix}_nf"]}
+
+
+def halfwave_devices(kit: Kit, record: dict[str, Any], device: str) -> list[str]:
+    """The TCD's main device and bulk switches, anode rf, cathode out, wells pw and nw."""
+    main = sizes(record, device)
+    cell = record[DEVICES[device]["cell"]]
+    swp = (cell["swp_w_um"], cell["swp_l_um"])
+    well_switches = [
+        spice.instance(kit, "pmos", "MSP1", ("nw", "out", "rf", "nw"), *swp),
+        spice.instance(kit, "pmos", "MSP2", ("nw", "rf", "out", "nw"), *swp),
+    ]
+    if device == "n":
+        swn = (cell["swn_w_um"], cell["swn_l_um"])
+        return [spice.instance(kit, "nmos_iso", "MN", ("rf", "g", "out", "pw"), main["w_um"], main["l_um"], main["nf"]),
+                spice.instance(kit, "nmos_iso", "MSN1", ("rf", "out", "pw", "pw"), *swn),
+                spice.instance(kit, "nmos_iso", "MSN2", ("out", "rf", "pw", "pw"), *swn),
+                *well_switches]
+    return [spice.instance(kit, "pmos", "MP", ("rf", "g", "out", "nw"), main["w_um"], main["l_um"], main["nf"]),
+            *well_switches]
+
+
+def halfwave_run(kit: Kit, record: dict[str, Any], device: str, vb_v: float, stage: str = "coarse",
+                 waveforms: bool = False, settle_cycles: int = SETTLE_CYCLES, corner: str = CORNER) -> spice.Run:
+    period = period_s()
+    deck = spice.render(
+        "halfwave.spice.j2", kind=device, vb_v=f"{vb_v:.4f}",
+        title=f"Half-wave {device}-TCD rectifier, ideal gate bias {vb_v:.4f} V, {kit.name} {corner} {TEMP_C} C",
+        models=spice.model_lines(kit, corner), devices=halfwave_devices(kit, record, device), temp_c=TEMP_C,
+        amplitude_v=AMPLITUDE_V, frequency_hz=f"{FREQUENCY_HZ:.6g}", load_ohm=f"{LOAD_OHM:.6g}", hold_pf=f"{HOLD_PF:g}",
+        settle_cycles=settle_cycles, window_cycles=WINDOW_CYCLES, step_s=f"{period / STEPS_PER_CYCLE:.6e}",
+        early_s=f"{settle_cycles * period:.9e}", window_s=f"{(settle_cycles + WINDOW_CYCLES) * period:.9e}",
+        stop_s=f"{(settle_cycles + 2 * WINDOW_CYCLES) * period:.9e}", waveforms=waveforms)
+    return spice.Run(f"{device}_{stage}_vb{round(vb_v * 1e4):05d}_{settle_cycles}", deck,
+                     ("vout_v", "pin_w", "pout_w", "pce_pct", "vce", "drift_pct"))
+
+
+def vt_run(kit: Kit, record: dict[str, Any], device: str, corner: str = CORNER) -> spice.Run:
+    main = sizes(record, device)
+    role = DEVICES[device]["role"]
+    sign = 1 if device == "n" else -1
+    deck = spice.render(
+        "vt.spice.j2", kind=device, title=f"VT of the {device}-TCD main device, {kit.name} {corner} {TEMP_C} C",
+        models=spice.model_lines(kit, corner), temp_c=TEMP_C,
+        current_a=f"{vt_current_a(main['w_um'], main['l_um']):.6e}", vds_v=f"{sign * VT_VDS_V:g}",
+        vgs_stop_v=f"{sign * 1.5:g}", vgs_step_v=f"{sign * VT_STEP_V:g}",
+        diode=spice.instance(kit, role, "M1", ("dg", "dg", "0", "0"), main["w_um"], main["l_um"], main["nf"]),
+        transfer=spice.instance(kit, role, "M2", ("d2", "g2", "0", "0"), main["w_um"], main["l_um"], main["nf"]))
+    return spice.Run(f"{device}_vt", deck, ("vt_v",))
+
+
+def point_from(result: spice.Result, device: str, stage: str, vb_v: float, settle_cycles: int) -> Point:
+    figures = result.figures
+    return Point(device, stage, vb_v, figures["vout_v"], figures["vce"], figures["pin_w"], figures["pout_w"],
+                 figures["pce_pct"], figures["drift_pct"], settle_cycles)
+
+
+# Second opinions from the waveforms
+
+def integrated_pce_pct(raw: Path, settle_cycles: int = SETTLE_CYCLES) -> float:
+    """PCE from the written waveforms: trapezoids of v(rf) i(rf) and v(out)^2 / RL over the last window."""
+    from spicelib import RawRead
+    try:
+        data = RawRead(str(raw), traces_to_read=["time", "v(rf)", "v(out)", "i(vrf)"], dialect="ngspice", verbose=False)
+        time = np.abs(np.asarray(data.get_axis(), dtype=float))
+        vrf = np.asarray(data.get_trace("v(rf)").get_wave(), dtype=float)
+        vout = np.asarray(data.get_trace("v(out)").get_wave(), dtype=float)
+        irf = np.asarray(data.get_trace("i(vrf)").get_wave(), dtype=float)
+    except Exception as error:
+        raise OlarectError(f"waveforms {raw} could not be read: {error}") from None
+    period = period_s()
+    start = (settle_cycles + WINDOW_CYCLES) * period
+    stop = (settle_cycles + 2 * WINDOW_CYCLES) * period
+    if time[-1] < stop * (1 - 1e-6):
+        raise OlarectError(f"waveforms {raw} end at {time[-1]:.4g} s, before the window's end {stop:.4g} s")
+    window = (time >= start) & (time <= stop)
+    pin = np.trapezoid(-vrf[window] * irf[window], time[window])
+    pout = np.trapezoid(vout[window] ** 2 / LOAD_OHM, time[window])
+    return 100.0 * pout / pin
+
+
+def extrapolated_vt(vgs: np.ndarray, ids: np.ndarray, vds_v: float) -> float:
+    """Linear-region VT by maximum-gm extrapolation: VGS at the greatest gm, less ID/gm and VDS/2."""
+    vgs = np.abs(np.asarray(vgs, dtype=float))
+    ids = np.abs(np.asarray(ids, dtype=float))
+    if len(vgs) < 5 or len(vgs) != len(ids) or not np.all(np.isfinite(vgs)) or not np.all(np.isfinite(ids)):
+        raise OlarectError("a transfer curve needs at least 5 finite points of equal count")
+    order = np.argsort(vgs)
+    vgs, ids = vgs[order], ids[order]
+    gm = np.gradient(ids, vgs)
+    index = int(np.argmax(gm))
+    if index in (0, len(vgs) - 1) or gm[index] <= 0:
+        raise OlarectError(f"the greatest gm lies at the transfer curve's edge (VGS = {vgs[index]:.3f} V)")
+    return float(vgs[index] - ids[index] / gm[index] - abs(vds_v) / 2)
+
+
+def transfer_curve(raw: Path) -> tuple[np.ndarray, np.ndarray]:
+    from spicelib import RawRead
+    try:
+        data = RawRead(str(raw), traces_to_read=["v(g2)", "i(vd)"], dialect="ngspice", verbose=False)
+        vgs = np.asarray(data.get_trace("v(g2)").get_wave(), dtype=float)
+        ids = np.asarray(data.get_trace("i(vd)").get_wave(), dtype=float)
+    except Exception as error:
+        raise OlarectError(f"transfer curve {raw} could not be read: {error}") from None
+    return vgs, ids
+
+
+# The sweep
+
+def run_commit(root: Path) -> str:
+    """The commit that the run's figures belong to, marked when the tool or record had local changes."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "olarect", "designs"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no git commit"
+    return f"{head} with local changes" if dirty else head
+
+
+def sweep(kit_name: str, cores: int, out: Path) -> list[Diode]:
+    kit = load_kit(kit_name)
+    record = load_record(record_path(kit_name), kit_name, cells=("tcd_n", "tcd_p"))
+    runs_dir = out / "runs"
+    devices = tuple(DEVICES)
+
+    print(f"sweep {kit_name}: VT of the n and p devices at {vt_current_a(1, 1) * 1e6:g} uA x W/L")
+    vts = {device: result.figures["vt_v"] for device, result in
+           zip(devices, spice.run_all(kit, [vt_run(kit, record, device) for device in devices], runs_dir, cores))}
+
+    print(f"sweep {kit_name}: {COARSE_POINTS} coarse points per device")
+    grids = {device: coarse_grid(vts[device]) for device in devices}
+    points = _simulate(kit, record, {device: [(vb, "coarse") for vb in grids[device]] for device in devices},
+                       runs_dir, cores)
+
+    print(f"sweep {kit_name}: {2 * FINE_POINTS} points per device around the coarse peak")
+    fine = {}
+    for device in devices:
+        peak = pick_peak(points[device]).vb_v
+        fine[device] = [(vb, "fine") for vb in fine_grid(grids[device], peak)]
+    for device, more in _simulate(kit, record, fine, runs_dir, cores).items():
+        points[device] += more
+
+    diodes = []
+    for device in devices:
+        main = sizes(record, device)
+        diodes.append(Diode(device, kit.device(DEVICES[device]["role"]), main["w_um"], main["l_um"], main["nf"],
+                            vts[device], vt_current_a(main["w_um"], main["l_um"]),
+                            tuple(sorted(points[device], key=lambda point: point.vb_v))))
+    return diodes
+
+
+def _simulate(kit: Kit, record: dict[str, Any], grids: dict[str, list[tuple[float, str]]], runs_dir: Path,
+              cores: int) -> dict[str, list[Point]]:
+    jobs = [(device, vb, stage) for device, grid in grids.items() for vb, stage in grid]
+    points = _run_points(kit, record, jobs, SETTLE_CYCLES, runs_dir, cores)
+
+    # Run the unsettled points once more, longer
+    slow = [index for index, point in enumerate(points) if not point.settled]
+    if slow:
+        long_cycles = LONG_SETTLE_FACTOR * SETTLE_CYCLES
+        print(f"sweep {kit.name}: {len(slow)} points not settled, run again with {long_cycles} cycles")
+        for index, point in zip(slow, _run_points(kit, record, [jobs[index] for index in slow], long_cycles,
+                                                  runs_dir, cores)):
+            points[index] = point
+    by_device: dict[str, list[Point]] = {device: [] for device in grids}
+    for point in points:
+        by_device[point.device].append(point)
+    return by_device
+
+
+def _run_points(kit: Kit, record: dict[str, Any], jobs: list[tuple[str, float, str]], settle_cycles: int,
+                runs_dir: Path, cores: int) -> list[Point]:
+    runs = [halfwave_run(kit, record, device, vb, stage, settle_cycles=settle_cycles) for device, vb, stage in jobs]
+    return [point_from(result, device, stage, vb, settle_cycles)
+            for (device, vb, stage), result in zip(jobs, spice.run_all(kit, runs, runs_dir, cores))]
+
+
+# Files
+
+CSV_FIELDS = tuple(field.name for field in fields(Point))
+
+
+def write_csv(diodes: list[Diode], path: Path, header: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as stream:
+        stream.write(header)
+        writer = csv.DictWriter(stream, fieldnames=CSV_FIELDS, lineterminator="\n")
+        writer.writeheader()
+        for diode in diodes:
+            for point in diode.points:
+                writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
+                                 for key, value in asdict(point).items()})
+
+
+def read_csv(path: Path) -> list[Point]:
+    if not path.is_file():
+        raise OlarectError(f"sweep table {path} is missing")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line and not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if tuple(reader.fieldnames or ()) != CSV_FIELDS:
+        raise OlarectError(f"sweep table {path} has columns {reader.fieldnames}, expected {', '.join(CSV_FIELDS)}")
+    points = []
+    for number, row in enumerate(reader, start=2):
+        try:
+            if row["device"] not in DEVICES or row["stage"] not in ("coarse", "fine") or None in row.values():
+                raise ValueError
+            values: dict[str, Any] = {key: float(row[key]) for key in CSV_FIELDS[2:-1]}
+            values["settle_cycles"] = int(row["settle_cycles"])
+            if not all(math.isfinite(value) for value in values.values()):
+                raise ValueError
+        except (ValueError, TypeError):
+            raise OlarectError(f"sweep table {path}: row {number} is garbled: {row}") from None
+        points.append(Point(row["device"], row["stage"], **values))
+    if not points:
+        raise OlarectError(f"sweep table {path} holds no points")
+    return points
+
+
+def summary_text(kit_name: str, diodes: list[Diode], header: str) -> str:
+    lines = [header.rstrip("\n"), f'kit = "{kit_name}"', f'corner = "{CORNER}"', f"temp_c = {TEMP_C}", ""]
+    for diode in diodes:
+        best = diode.optimum
+        lines += [f"[{diode.device}]", f'model = "{diode.model}"', f"w_um = {diode.w_um:g}", f"l_um = {diode.l_um:g}",
+                  f"nf = {diode.nf}", f"vt_v = {diode.vt_v:.6g}", f"vt_current_a = {diode.vt_current_a:.6g}",
+                  f"vb_opt_v = {best.vb_v:.6g}", f"pce_opt_pct = {best.pce_pct:.6g}", f"vce_opt = {best.vce:.6g}",
+                  f"vout_opt_v = {best.vout_v:.6g}", f"points = {len(diode.points)}", ""]
+    return "\n".join(lines)
+
+
+def default_cores() -> int:
+    return len(os.sched_getaffinity(0))
