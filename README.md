@@ -22,10 +22,11 @@ The Python tool `olarect` holds the kit data, the design record `designs/KIT.tom
 source of every size) and the layout, drawn with our own `klayout.db` primitives. Built so far:
 the SKY130 central cells `tcd_n`, `tcd_p` and `rbias` at first-estimate sizes, each clean in DRC,
 LVS and extraction through `signoff` (doc/cells-sky130.md), with the project's own isolation
-and tap checks on their layouts (doc/isolation.md). The sizing steps of release 1 (the
-half-wave TCD sweep for the optimum gate bias, ISC bias-resistor sizing from solved DC node
-voltages, the four-stage check in ngspice), the rect5 macro and SG13G2 (ihp-sg13g2) follow;
-`signoff/pending` lists each of them until it is built.
+and tap checks on their layouts (doc/isolation.md), and the half-wave TCD sweep that gives each
+kit's optimum gate bias against VT (doc/sweep-sky130.md, doc/sweep-sg13g2.md). The rest of
+release 1 (ISC bias-resistor sizing from solved DC node voltages, the four-stage check in
+ngspice), the rect5 macro and the SG13G2 (ihp-sg13g2) cells follow; `signoff/pending` lists each
+of them until it is built.
 
 ## Commands
 
@@ -34,6 +35,10 @@ voltages, the four-stage check in ngspice), the rect5 macro and SG13G2 (ihp-sg13
     make test    set-up, then every test: the build, the isolation and tap checks, pytest,
                  `signoff run signoff/rect5_sky130.toml` (with its planted faults),
                  then prints signoff/pending
+
+`make sweeps` runs `olarect sweep` on both kits (doc/ci-budget.md gives its runs and time)
+and rewrites doc/sweep-K.md, its plot and the copies in tests/cases, whose optimum points the
+tests run again. Commit the tool first, so that the documents name a commit that holds it.
 
 Set-up makes the Python environment `.venv` with the pins of `requirements.txt` and the
 `olarect` package. `make test` is what CI runs, through `.ci/run`; it fails when a test fails or
@@ -47,12 +52,13 @@ list of what is not met or not built yet.
 ## Tools
 
 On PATH: ngspice 45, xschem 3.4, magic, netgen, klayout, openvaf and signoff, with Python 3.11,
-make, patch and git. `PDK_ROOT` must hold sky130A. The pip `klayout` module comes with set-up.
+make, patch and git. `PDK_ROOT` must hold sky130A and ihp-sg13g2. The pip `klayout` module comes with set-up.
 xschem needs a `~/.xschem` folder; `.ci/run` makes it.
 
 ## Repository
 
-    olarect/          the tool; kits/ (kit data), layout/ (primitives and cell drawing)
+    olarect/          the tool; kits/ (kit data), layout/ (primitives and cell drawing),
+                      templates/ (ngspice decks), spice.py (the ngspice runner)
     designs/          design records, one per kit: the one source of every size
     xschem/sky130     schematics drawn with the SKY130 symbols
     signoff/          signoff configurations, copies of the locked limits, pending

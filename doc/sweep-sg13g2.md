@@ -2,13 +2,14 @@
 # Half-wave TCD sweep, SG13G2
 
 This sweep gives the gate bias at which one threshold-compensated diode converts power best. Each
-TCD type is simulated as a half-wave rectifier: the main device of the design record, with its bulk
+TCD type is simulated as a half-wave rectifier. The main device of the design record, with its bulk
 switches, conducts from the RF input to the output, and an ideal source holds its gate VB above the
-anode (n-TCD) or below the cathode (p-TCD). You find the optimum bias, the threshold it is compared
-with and the efficiency reached below.
+anode (n-TCD) or below the cathode (p-TCD). The table gives the optimum bias, the threshold it is
+compared with and the efficiency reached there.
 
-The figures come from `olarect sweep --kit sg13g2 --cores 8 --doc doc` at commit 29b6050, tt, 27 C, in 50 ngspice
-runs (one per point and one VT run per device). The sweep is repeated with `make sweeps`.
+The figures come from `olarect sweep --kit sg13g2 --cores 8 --doc doc` at commit 7ccaedb, tt, 27 C,
+in 50 ngspice runs. You repeat the sweep with `make sweeps`. No other corner or temperature is
+swept.
 
 | device | model | W/L (um) | VT (V) | optimum VB (V) | below VT (mV) | PCE (%) | VCE |
 |---|---|---|---|---|---|---|---|
@@ -17,87 +18,94 @@ runs (one per point and one VT run per device). The sweep is repeated with `make
 
 ![PCE and VCE against VB, SG13G2](sweep-sg13g2.png)
 
-## Bench
-
-The input is 500 mV at 13.56 MHz from an ideal source,
-and the load is 50 kOhm with a 20 pF hold capacitor, as in the reference paper's
-Section II (which gives no capacitor). The output settles with at most RL x C, 13.6 RF cycles. Each point
-runs 400 cycles, then averages over 100 cycles and compares that mean
-with the 100 cycles before (drift). A point with a drift above 0.1 % stops
-the sweep. PCE is the mean of V(OUT)^2 / RL over the mean power the RF source delivers, and VCE is
-VOUT / 0.5 V. Junction geometry is given for every device; well diodes are not modelled.
-
-VT is the gate voltage of the same device, diode-connected with source and bulk at 0 V, at a forced
-current of 0.1 uA x W/L. The grid runs from 0 to VT + 0.15 V in 16 points, then adds 4 points on each side of the coarse peak.
-
 ## Shape
 
 The reference paper's Section II finds VCE rising monotonically with VBN and PCE peaking below the
-threshold (at about 425 mV in its 0.35 um process) with a sharp roll-off beyond, because reverse
-leakage grows. The tool checks both on every sweep:
+threshold, at about 425 mV in its 0.35 um process, with a sharp roll-off beyond it as reverse
+leakage grows. The tool checks both on every sweep. VCE must not fall between neighbouring points up
+to VT, where a fall of 0.32 % is still accepted because each settled mean may be off by up to drift
+/ (1 - 1/e). The PCE peak must lie inside the sweep, stand more than 0.01 points above at least one
+neighbour, and sit below VT.
 
-- VCE must not fall between neighbouring points with VB up to VT. A fall of up to
-  0.3 % is accepted, twice the drift limit, since each point's mean may be off by one.
-- The PCE peak must lie inside the sweep, stand more than
-  0.01 points above at least one neighbour, and sit below VT.
+The n-TCD passes both. Its PCE peaks at 46.5 % at VB = 0.576 V, 33 mV below VT, and falls to 8.6 %
+at 0.800 V. VCE reaches 0.556 at 0.693 V. Past VT the diode conducts in both directions and VCE can
+fall, which the table shows but the check does not hold against the rise.
 
-Past VT the diode conducts in both directions and VCE falls; those points are shown but not held
-against the rise.
+The p-TCD passes both. Its PCE peaks at 39.3 % at VB = 0.587 V, 57 mV below VT, and falls to 16.6 %
+at 0.800 V. VCE reaches 0.459 at 0.747 V. Past VT the diode conducts in both directions and VCE can
+fall, which the table shows but the check does not hold against the rise.
+
+## Bench
+
+The input is 500 mV at 13.56 MHz from an ideal source, and the load is 50 kOhm, as in the reference
+paper's Section II, with a 20 pF hold capacitor (the paper gives none). The output alone settles
+within RL x C, 13.6 RF cycles. The p-TCD's n-well is held only by its switches, whose gate drive is
+the diode's own terminal voltage, so where they stay below threshold the well floats at a leakage
+balance and settles more slowly. Each point therefore runs 400 cycles, then averages over 100 cycles
+and compares that mean with the 100 cycles before (drift). A point must drift by 0.1 % or less of
+its output, or of 5 mV when the output is smaller. A point that does not is run once more with 1600
+cycles (0 points here), and one that still has not settled stops the sweep.
+
+PCE is the mean of V(OUT)^2 / RL over the mean power that the RF source delivers, and VCE is VOUT /
+0.5 V. Every device has its junction geometry, and well diodes are not modelled. VT is the gate
+voltage of the same device, diode-connected with source and bulk at 0 V, at a forced current of 0.1
+uA x W/L. The grid runs from 0 to VT + 0.15 V in 16 points, then adds 4 points on each side of the
+coarse peak.
 
 ## Points, n-TCD
 
-| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) |
-|---|---|---|---|---|---|
-| 0.0000 | 0.0011 | 0.0022 | 0.23 | 0.010 | 0.0000 |
-| 0.0533 | 0.0040 | 0.0080 | 0.83 | 0.038 | 0.0001 |
-| 0.1067 | 0.0120 | 0.0240 | 2.49 | 0.116 | 0.0000 |
-| 0.1600 | 0.0268 | 0.0537 | 5.58 | 0.258 | 0.0001 |
-| 0.2133 | 0.0468 | 0.0937 | 9.76 | 0.449 | 0.0001 |
-| 0.2667 | 0.0702 | 0.1404 | 14.68 | 0.671 | 0.0001 |
-| 0.3200 | 0.0961 | 0.1922 | 20.17 | 0.916 | 0.0001 |
-| 0.3733 | 0.1243 | 0.2487 | 26.16 | 1.182 | 0.0001 |
-| 0.4267 | 0.1546 | 0.3091 | 32.57 | 1.467 | 0.0001 |
-| 0.4800 | 0.1861 | 0.3722 | 39.08 | 1.773 | 0.0001 |
-| 0.5333 | 0.2180 | 0.4360 | 44.69 | 2.127 | 0.0000 |
-| 0.5440 | 0.2243 | 0.4486 | 45.49 | 2.212 | 0.0001 |
-| 0.5547 | 0.2305 | 0.4609 | 46.09 | 2.305 | 0.0000 |
-| 0.5653 | 0.2364 | 0.4729 | 46.44 | 2.408 | 0.0000 |
-| 0.5760 | 0.2423 | 0.4846 | 46.50 | 2.526 | 0.0000 |
-| 0.5867 | 0.2479 | 0.4958 | 46.20 | 2.661 | 0.0001 |
-| 0.5974 | 0.2532 | 0.5064 | 45.51 | 2.818 | 0.0001 |
-| 0.6080 | 0.2581 | 0.5161 | 44.43 | 2.999 | 0.0001 |
-| 0.6187 | 0.2625 | 0.5251 | 42.92 | 3.213 | 0.0001 |
-| 0.6293 | 0.2665 | 0.5330 | 41.06 | 3.462 | 0.0001 |
-| 0.6400 | 0.2700 | 0.5399 | 38.85 | 3.754 | 0.0001 |
-| 0.6933 | 0.2782 | 0.5564 | 25.82 | 6.004 | 0.0002 |
-| 0.7467 | 0.2728 | 0.5457 | 15.06 | 9.922 | 0.0003 |
-| 0.8000 | 0.2586 | 0.5171 | 8.60 | 15.730 | 0.0005 |
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | settling cycles |
+|---|---|---|---|---|---|---|
+| 0.0000 | 0.001087 | 0.002175 | 0.234 | 0.01021 | 0 | 400 |
+| 0.0533 | 0.003977 | 0.007954 | 0.828 | 0.03823 | 5e-05 | 400 |
+| 0.1067 | 0.01201 | 0.02401 | 2.49 | 0.1158 | 0 | 400 |
+| 0.1600 | 0.02684 | 0.05368 | 5.58 | 0.2585 | 7.5e-05 | 400 |
+| 0.2133 | 0.04683 | 0.09366 | 9.76 | 0.4494 | 6.4e-05 | 400 |
+| 0.2667 | 0.07019 | 0.1404 | 14.7 | 0.6713 | 7.1e-05 | 400 |
+| 0.3200 | 0.09612 | 0.1922 | 20.2 | 0.9164 | 6.2e-05 | 400 |
+| 0.3733 | 0.1243 | 0.2487 | 26.2 | 1.182 | 8e-05 | 400 |
+| 0.4267 | 0.1546 | 0.3091 | 32.6 | 1.467 | 6.5e-05 | 400 |
+| 0.4800 | 0.1861 | 0.3722 | 39.1 | 1.773 | 5.4e-05 | 400 |
+| 0.5333 | 0.218 | 0.436 | 44.7 | 2.127 | 4.6e-05 | 400 |
+| 0.5440 | 0.2243 | 0.4486 | 45.5 | 2.212 | 8.9e-05 | 400 |
+| 0.5547 | 0.2305 | 0.4609 | 46.1 | 2.305 | 4.3e-05 | 400 |
+| 0.5653 | 0.2364 | 0.4729 | 46.4 | 2.408 | 4.2e-05 | 400 |
+| 0.5760 | 0.2423 | 0.4846 | 46.5 | 2.526 | 4.1e-05 | 400 |
+| 0.5867 | 0.2479 | 0.4958 | 46.2 | 2.661 | 8.1e-05 | 400 |
+| 0.5974 | 0.2532 | 0.5064 | 45.5 | 2.818 | 7.9e-05 | 400 |
+| 0.6080 | 0.2581 | 0.5161 | 44.4 | 2.999 | 7.8e-05 | 400 |
+| 0.6187 | 0.2625 | 0.5251 | 42.9 | 3.213 | 7.6e-05 | 400 |
+| 0.6293 | 0.2665 | 0.533 | 41.1 | 3.462 | 7.5e-05 | 400 |
+| 0.6400 | 0.27 | 0.5399 | 38.9 | 3.754 | 0.00011 | 400 |
+| 0.6933 | 0.2782 | 0.5564 | 25.8 | 6.004 | 0.00018 | 400 |
+| 0.7467 | 0.2728 | 0.5457 | 15.1 | 9.922 | 0.00029 | 400 |
+| 0.8000 | 0.2586 | 0.5171 | 8.6 | 15.73 | 0.0005 | 400 |
 
 ## Points, p-TCD
 
-| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) |
-|---|---|---|---|---|---|
-| 0.0000 | 0.0046 | 0.0093 | 1.00 | 0.043 | 0.0000 |
-| 0.0533 | 0.0105 | 0.0210 | 2.22 | 0.099 | 0.0001 |
-| 0.1067 | 0.0206 | 0.0413 | 4.35 | 0.196 | 0.0000 |
-| 0.1600 | 0.0351 | 0.0703 | 7.42 | 0.333 | 0.0001 |
-| 0.2133 | 0.0528 | 0.1056 | 11.20 | 0.499 | 0.0001 |
-| 0.2667 | 0.0721 | 0.1441 | 15.34 | 0.677 | 0.0001 |
-| 0.3200 | 0.0920 | 0.1840 | 19.66 | 0.861 | 0.0001 |
-| 0.3733 | 0.1126 | 0.2253 | 24.17 | 1.050 | 0.0001 |
-| 0.4267 | 0.1341 | 0.2683 | 28.85 | 1.248 | 0.0001 |
-| 0.4800 | 0.1563 | 0.3126 | 33.51 | 1.458 | 0.0001 |
-| 0.5333 | 0.1786 | 0.3572 | 37.54 | 1.700 | 0.0001 |
-| 0.5440 | 0.1830 | 0.3659 | 38.15 | 1.755 | 0.0001 |
-| 0.5547 | 0.1873 | 0.3746 | 38.66 | 1.815 | 0.0001 |
-| 0.5653 | 0.1915 | 0.3829 | 39.03 | 1.879 | 0.0001 |
-| 0.5760 | 0.1956 | 0.3912 | 39.27 | 1.949 | 0.0001 |
-| 0.5867 | 0.1996 | 0.3991 | 39.35 | 2.025 | 0.0001 |
-| 0.5974 | 0.2034 | 0.4068 | 39.25 | 2.109 | 0.0001 |
-| 0.6080 | 0.2070 | 0.4139 | 38.96 | 2.199 | 0.0000 |
-| 0.6187 | 0.2104 | 0.4208 | 38.49 | 2.301 | 0.0001 |
-| 0.6293 | 0.2135 | 0.4271 | 37.84 | 2.411 | 0.0001 |
-| 0.6400 | 0.2164 | 0.4329 | 37.00 | 2.533 | 0.0001 |
-| 0.6933 | 0.2266 | 0.4533 | 30.81 | 3.336 | 0.0001 |
-| 0.7467 | 0.2294 | 0.4589 | 23.30 | 4.524 | 0.0001 |
-| 0.8000 | 0.2259 | 0.4518 | 16.64 | 6.146 | 0.0002 |
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | settling cycles |
+|---|---|---|---|---|---|---|
+| 0.0000 | 0.004636 | 0.009272 | 1 | 0.04289 | 4.3e-05 | 400 |
+| 0.0533 | 0.01048 | 0.02096 | 2.22 | 0.09905 | 9.5e-05 | 400 |
+| 0.1067 | 0.02063 | 0.04126 | 4.35 | 0.1958 | 4.8e-05 | 400 |
+| 0.1600 | 0.03513 | 0.07027 | 7.42 | 0.3329 | 5.7e-05 | 400 |
+| 0.2133 | 0.05282 | 0.1056 | 11.2 | 0.4986 | 5.7e-05 | 400 |
+| 0.2667 | 0.07206 | 0.1441 | 15.3 | 0.6771 | 6.9e-05 | 400 |
+| 0.3200 | 0.09198 | 0.184 | 19.7 | 0.8607 | 6.5e-05 | 400 |
+| 0.3733 | 0.1126 | 0.2253 | 24.2 | 1.05 | 8.9e-05 | 400 |
+| 0.4267 | 0.1341 | 0.2683 | 28.8 | 1.248 | 7.5e-05 | 400 |
+| 0.4800 | 0.1563 | 0.3126 | 33.5 | 1.458 | 6.4e-05 | 400 |
+| 0.5333 | 0.1786 | 0.3572 | 37.5 | 1.7 | 5.6e-05 | 400 |
+| 0.5440 | 0.183 | 0.3659 | 38.2 | 1.755 | 5.5e-05 | 400 |
+| 0.5547 | 0.1873 | 0.3746 | 38.7 | 1.815 | 5.3e-05 | 400 |
+| 0.5653 | 0.1915 | 0.3829 | 39 | 1.879 | 0.0001 | 400 |
+| 0.5760 | 0.1956 | 0.3912 | 39.3 | 1.949 | 5.1e-05 | 400 |
+| 0.5867 | 0.1996 | 0.3991 | 39.3 | 2.025 | 5e-05 | 400 |
+| 0.5974 | 0.2034 | 0.4068 | 39.2 | 2.109 | 9.8e-05 | 400 |
+| 0.6080 | 0.207 | 0.4139 | 39 | 2.199 | 4.8e-05 | 400 |
+| 0.6187 | 0.2104 | 0.4208 | 38.5 | 2.301 | 9.5e-05 | 400 |
+| 0.6293 | 0.2135 | 0.4271 | 37.8 | 2.411 | 9.4e-05 | 400 |
+| 0.6400 | 0.2164 | 0.4329 | 37 | 2.533 | 9.2e-05 | 400 |
+| 0.6933 | 0.2266 | 0.4533 | 30.8 | 3.336 | 0.00013 | 400 |
+| 0.7467 | 0.2294 | 0.4589 | 23.3 | 4.524 | 0.00013 | 400 |
+| 0.8000 | 0.2259 | 0.4518 | 16.6 | 6.146 | 0.00022 | 400 |

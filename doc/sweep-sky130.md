@@ -2,13 +2,14 @@
 # Half-wave TCD sweep, SKY130
 
 This sweep gives the gate bias at which one threshold-compensated diode converts power best. Each
-TCD type is simulated as a half-wave rectifier: the main device of the design record, with its bulk
+TCD type is simulated as a half-wave rectifier. The main device of the design record, with its bulk
 switches, conducts from the RF input to the output, and an ideal source holds its gate VB above the
-anode (n-TCD) or below the cathode (p-TCD). You find the optimum bias, the threshold it is compared
-with and the efficiency reached below.
+anode (n-TCD) or below the cathode (p-TCD). The table gives the optimum bias, the threshold it is
+compared with and the efficiency reached there.
 
-The figures come from `olarect sweep --kit sky130 --cores 8 --doc doc` at commit 29b6050, tt, 27 C, in 50 ngspice
-runs (one per point and one VT run per device). The sweep is repeated with `make sweeps`.
+The figures come from `olarect sweep --kit sky130 --cores 8 --doc doc` at commit 7ccaedb, tt, 27 C,
+in 55 ngspice runs. You repeat the sweep with `make sweeps`. No other corner or temperature is
+swept.
 
 | device | model | W/L (um) | VT (V) | optimum VB (V) | below VT (mV) | PCE (%) | VCE |
 |---|---|---|---|---|---|---|---|
@@ -17,87 +18,94 @@ runs (one per point and one VT run per device). The sweep is repeated with `make
 
 ![PCE and VCE against VB, SKY130](sweep-sky130.png)
 
-## Bench
-
-The input is 500 mV at 13.56 MHz from an ideal source,
-and the load is 50 kOhm with a 20 pF hold capacitor, as in the reference paper's
-Section II (which gives no capacitor). The output settles with at most RL x C, 13.6 RF cycles. Each point
-runs 400 cycles, then averages over 100 cycles and compares that mean
-with the 100 cycles before (drift). A point with a drift above 0.1 % stops
-the sweep. PCE is the mean of V(OUT)^2 / RL over the mean power the RF source delivers, and VCE is
-VOUT / 0.5 V. Junction geometry is given for every device; well diodes are not modelled.
-
-VT is the gate voltage of the same device, diode-connected with source and bulk at 0 V, at a forced
-current of 0.1 uA x W/L. The grid runs from 0 to VT + 0.15 V in 16 points, then adds 4 points on each side of the coarse peak.
-
 ## Shape
 
 The reference paper's Section II finds VCE rising monotonically with VBN and PCE peaking below the
-threshold (at about 425 mV in its 0.35 um process) with a sharp roll-off beyond, because reverse
-leakage grows. The tool checks both on every sweep:
+threshold, at about 425 mV in its 0.35 um process, with a sharp roll-off beyond it as reverse
+leakage grows. The tool checks both on every sweep. VCE must not fall between neighbouring points up
+to VT, where a fall of 0.32 % is still accepted because each settled mean may be off by up to drift
+/ (1 - 1/e). The PCE peak must lie inside the sweep, stand more than 0.01 points above at least one
+neighbour, and sit below VT.
 
-- VCE must not fall between neighbouring points with VB up to VT. A fall of up to
-  0.3 % is accepted, twice the drift limit, since each point's mean may be off by one.
-- The PCE peak must lie inside the sweep, stand more than
-  0.01 points above at least one neighbour, and sit below VT.
+The n-TCD passes both. Its PCE peaks at 39.3 % at VB = 0.720 V, 20 mV below VT, and falls to 14.4 %
+at 0.900 V. VCE reaches 0.521 at 0.840 V. Past VT the diode conducts in both directions and VCE can
+fall, which the table shows but the check does not hold against the rise.
 
-Past VT the diode conducts in both directions and VCE falls; those points are shown but not held
-against the rise.
+The p-TCD passes both. Its PCE peaks at 38.1 % at VB = 0.895 V, 30 mV below VT, and falls to 13.7 %
+at 1.100 V. VCE reaches 0.462 at 1.027 V. Past VT the diode conducts in both directions and VCE can
+fall, which the table shows but the check does not hold against the rise.
+
+## Bench
+
+The input is 500 mV at 13.56 MHz from an ideal source, and the load is 50 kOhm, as in the reference
+paper's Section II, with a 20 pF hold capacitor (the paper gives none). The output alone settles
+within RL x C, 13.6 RF cycles. The p-TCD's n-well is held only by its switches, whose gate drive is
+the diode's own terminal voltage, so where they stay below threshold the well floats at a leakage
+balance and settles more slowly. Each point therefore runs 400 cycles, then averages over 100 cycles
+and compares that mean with the 100 cycles before (drift). A point must drift by 0.1 % or less of
+its output, or of 5 mV when the output is smaller. A point that does not is run once more with 1600
+cycles (5 points here), and one that still has not settled stops the sweep.
+
+PCE is the mean of V(OUT)^2 / RL over the mean power that the RF source delivers, and VCE is VOUT /
+0.5 V. Every device has its junction geometry, and well diodes are not modelled. VT is the gate
+voltage of the same device, diode-connected with source and bulk at 0 V, at a forced current of 0.1
+uA x W/L. The grid runs from 0 to VT + 0.15 V in 16 points, then adds 4 points on each side of the
+coarse peak.
 
 ## Points, n-TCD
 
-| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) |
-|---|---|---|---|---|---|
-| 0.0000 | 0.0002 | 0.0003 | 0.05 | 0.002 | 0.0047 |
-| 0.0600 | 0.0005 | 0.0009 | 0.10 | 0.004 | 0.0530 |
-| 0.1200 | 0.0012 | 0.0024 | 0.26 | 0.011 | 0.0001 |
-| 0.1800 | 0.0032 | 0.0064 | 0.68 | 0.030 | 0.0003 |
-| 0.2400 | 0.0079 | 0.0158 | 1.67 | 0.075 | 0.0010 |
-| 0.3000 | 0.0184 | 0.0369 | 3.88 | 0.175 | 0.0003 |
-| 0.3600 | 0.0355 | 0.0711 | 7.47 | 0.338 | 0.0001 |
-| 0.4200 | 0.0584 | 0.1169 | 12.29 | 0.556 | 0.0001 |
-| 0.4800 | 0.0853 | 0.1707 | 17.92 | 0.813 | 0.0037 |
-| 0.5400 | 0.1160 | 0.2320 | 24.24 | 1.111 | 0.0002 |
-| 0.6000 | 0.1488 | 0.2976 | 30.68 | 1.444 | 0.0041 |
-| 0.6600 | 0.1827 | 0.3654 | 36.36 | 1.837 | 0.0013 |
-| 0.6720 | 0.1895 | 0.3789 | 37.25 | 1.928 | 0.0012 |
-| 0.6840 | 0.1962 | 0.3923 | 38.02 | 2.025 | 0.0004 |
-| 0.6960 | 0.2028 | 0.4056 | 38.63 | 2.130 | 0.0001 |
-| 0.7080 | 0.2093 | 0.4187 | 39.05 | 2.245 | 0.0019 |
-| 0.7200 | 0.2157 | 0.4314 | 39.26 | 2.371 | 0.0002 |
-| 0.7320 | 0.2219 | 0.4438 | 39.22 | 2.512 | 0.0000 |
-| 0.7440 | 0.2279 | 0.4559 | 38.91 | 2.672 | 0.0001 |
-| 0.7560 | 0.2336 | 0.4673 | 38.30 | 2.852 | 0.0001 |
-| 0.7680 | 0.2391 | 0.4781 | 37.35 | 3.062 | 0.0018 |
-| 0.7800 | 0.2441 | 0.4881 | 36.08 | 3.304 | 0.0001 |
-| 0.8400 | 0.2607 | 0.5214 | 25.79 | 5.276 | 0.0002 |
-| 0.9000 | 0.2588 | 0.5177 | 14.41 | 9.332 | 0.0003 |
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | settling cycles |
+|---|---|---|---|---|---|---|
+| 0.0000 | 0.0001736 | 0.0003471 | 0.0497 | 0.001594 | 0.0047 | 400 |
+| 0.0600 | 0.0004544 | 0.0009087 | 0.101 | 0.004273 | 0.053 | 400 |
+| 0.1200 | 0.00121 | 0.002421 | 0.257 | 0.01148 | 8.3e-05 | 400 |
+| 0.1800 | 0.003206 | 0.006412 | 0.676 | 0.03046 | 0.00028 | 400 |
+| 0.2400 | 0.00792 | 0.01584 | 1.67 | 0.07528 | 0.001 | 400 |
+| 0.3000 | 0.01845 | 0.03689 | 3.88 | 0.1754 | 0.00027 | 400 |
+| 0.3600 | 0.03553 | 0.07107 | 7.47 | 0.338 | 0.00014 | 400 |
+| 0.4200 | 0.05844 | 0.1169 | 12.3 | 0.5561 | 5.1e-05 | 400 |
+| 0.4800 | 0.08534 | 0.1707 | 17.9 | 0.8132 | 0.0037 | 400 |
+| 0.5400 | 0.116 | 0.232 | 24.2 | 1.111 | 0.00017 | 400 |
+| 0.6000 | 0.1488 | 0.2976 | 30.7 | 1.444 | 0.0041 | 400 |
+| 0.6600 | 0.1827 | 0.3654 | 36.4 | 1.837 | 0.0013 | 400 |
+| 0.6720 | 0.1895 | 0.3789 | 37.3 | 1.928 | 0.0012 | 400 |
+| 0.6840 | 0.1962 | 0.3923 | 38 | 2.025 | 0.00041 | 400 |
+| 0.6960 | 0.2028 | 0.4056 | 38.6 | 2.13 | 9.9e-05 | 400 |
+| 0.7080 | 0.2093 | 0.4187 | 39.1 | 2.245 | 0.0019 | 400 |
+| 0.7200 | 0.2157 | 0.4314 | 39.3 | 2.371 | 0.00023 | 400 |
+| 0.7320 | 0.2219 | 0.4438 | 39.2 | 2.512 | 4.5e-05 | 400 |
+| 0.7440 | 0.2279 | 0.4559 | 38.9 | 2.672 | 8.8e-05 | 400 |
+| 0.7560 | 0.2336 | 0.4673 | 38.3 | 2.852 | 8.6e-05 | 400 |
+| 0.7680 | 0.2391 | 0.4781 | 37.4 | 3.062 | 0.0018 | 400 |
+| 0.7800 | 0.2441 | 0.4881 | 36.1 | 3.304 | 8.2e-05 | 400 |
+| 0.8400 | 0.2607 | 0.5214 | 25.8 | 5.276 | 0.00023 | 400 |
+| 0.9000 | 0.2588 | 0.5177 | 14.4 | 9.332 | 0.00027 | 400 |
 
 ## Points, p-TCD
 
-| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) |
-|---|---|---|---|---|---|
-| 0.0000 | 0.0000 | 0.0000 | 0.09 | 0.000 | 1.5158 |
-| 0.0733 | 0.0000 | 0.0001 | 0.03 | 0.000 | 2.0523 |
-| 0.1467 | 0.0001 | 0.0003 | 0.04 | 0.001 | 2.6382 |
-| 0.2200 | 0.0006 | 0.0011 | 0.12 | 0.005 | 0.0860 |
-| 0.2933 | 0.0021 | 0.0042 | 0.44 | 0.020 | 0.1438 |
-| 0.3667 | 0.0074 | 0.0149 | 1.56 | 0.071 | 0.0013 |
-| 0.4400 | 0.0207 | 0.0414 | 4.35 | 0.197 | 0.0083 |
-| 0.5133 | 0.0447 | 0.0894 | 9.45 | 0.423 | 0.0415 |
-| 0.5867 | 0.0682 | 0.1363 | 14.47 | 0.643 | 0.0073 |
-| 0.6600 | 0.0967 | 0.1934 | 20.57 | 0.909 | 0.0003 |
-| 0.7333 | 0.1284 | 0.2568 | 27.27 | 1.209 | 0.0532 |
-| 0.8067 | 0.1629 | 0.3259 | 33.94 | 1.565 | 0.0423 |
-| 0.8214 | 0.1700 | 0.3400 | 35.11 | 1.647 | 0.0000 |
-| 0.8360 | 0.1765 | 0.3530 | 36.08 | 1.728 | 0.0044 |
-| 0.8507 | 0.1837 | 0.3674 | 36.99 | 1.825 | 0.0086 |
-| 0.8653 | 0.1902 | 0.3804 | 37.62 | 1.923 | 0.0075 |
-| 0.8800 | 0.1966 | 0.3932 | 38.02 | 2.033 | 0.0025 |
-| 0.8947 | 0.2027 | 0.4054 | 38.13 | 2.156 | 0.0004 |
-| 0.9093 | 0.2085 | 0.4169 | 37.89 | 2.295 | 0.0019 |
-| 0.9240 | 0.2138 | 0.4275 | 37.28 | 2.453 | 0.0000 |
-| 0.9386 | 0.2184 | 0.4368 | 36.30 | 2.629 | 0.0000 |
-| 0.9533 | 0.2226 | 0.4451 | 34.91 | 2.840 | 0.0001 |
-| 1.0267 | 0.2312 | 0.4623 | 24.17 | 4.426 | 0.0002 |
-| 1.1000 | 0.2206 | 0.4411 | 13.66 | 7.146 | 0.0010 |
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | settling cycles |
+|---|---|---|---|---|---|---|
+| 0.0000 | 9.843e-06 | 1.969e-05 | 0.0944 | 9.889e-05 | 1.5 | 400 |
+| 0.0733 | 3.662e-05 | 7.323e-05 | 0.0332 | 0.0003585 | 2.1 | 400 |
+| 0.1467 | 0.0001471 | 0.0002941 | 0.0372 | 0.001416 | 2.6 | 400 |
+| 0.2200 | 0.000568 | 0.001136 | 0.12 | 0.005454 | 0.086 | 1600 |
+| 0.2933 | 0.002091 | 0.004181 | 0.437 | 0.02002 | 0.14 | 1600 |
+| 0.3667 | 0.00743 | 0.01486 | 1.56 | 0.07092 | 0.0013 | 1600 |
+| 0.4400 | 0.0207 | 0.04139 | 4.35 | 0.1968 | 0.0083 | 1600 |
+| 0.5133 | 0.04469 | 0.08937 | 9.45 | 0.4229 | 0.041 | 400 |
+| 0.5867 | 0.06817 | 0.1363 | 14.5 | 0.6427 | 0.0073 | 1600 |
+| 0.6600 | 0.09669 | 0.1934 | 20.6 | 0.9091 | 0.00031 | 400 |
+| 0.7333 | 0.1284 | 0.2568 | 27.3 | 1.209 | 0.053 | 400 |
+| 0.8067 | 0.1629 | 0.3259 | 33.9 | 1.565 | 0.042 | 400 |
+| 0.8214 | 0.17 | 0.34 | 35.1 | 1.647 | 0 | 400 |
+| 0.8360 | 0.1765 | 0.353 | 36.1 | 1.728 | 0.0044 | 400 |
+| 0.8507 | 0.1837 | 0.3674 | 37 | 1.825 | 0.0086 | 400 |
+| 0.8653 | 0.1902 | 0.3804 | 37.6 | 1.923 | 0.0075 | 400 |
+| 0.8800 | 0.1966 | 0.3932 | 38 | 2.033 | 0.0025 | 400 |
+| 0.8947 | 0.2027 | 0.4054 | 38.1 | 2.156 | 0.00039 | 400 |
+| 0.9093 | 0.2085 | 0.4169 | 37.9 | 2.295 | 0.0019 | 400 |
+| 0.9240 | 0.2138 | 0.4275 | 37.3 | 2.453 | 4.7e-05 | 400 |
+| 0.9386 | 0.2184 | 0.4368 | 36.3 | 2.629 | 4.6e-05 | 400 |
+| 0.9533 | 0.2226 | 0.4451 | 34.9 | 2.84 | 9e-05 | 400 |
+| 1.0267 | 0.2312 | 0.4623 | 24.2 | 4.426 | 0.00017 | 400 |
+| 1.1000 | 0.2206 | 0.4411 | 13.7 | 7.146 | 0.001 | 400 |
