@@ -14,9 +14,29 @@ bench exists; it stays open in signoff/pending as `olarect:ci:budget` until the 
 | `bash .ci/run`, the same | 8 | 973eced | 58 s | pytest 58 tests in 13.3 s; signoff: lock PASS, drc 4 s, lvs 1 s, pex 1 s |
 | `bash .ci/run`, the same | 8 | 95bb86f | 43 s | isolation and tap checks under 1 s each; pytest 107 tests in 8.9 s; signoff: lock PASS, drc 3 s, lvs 0 s, pex 0 s, faults 2 s (two missing_isolation entries) |
 | `taskset -c 0,1 bash .ci/run`, the same | 2 | ba45a12 | 43 s | pytest 107 tests in 9.0 s; signoff: lock PASS, drc 4 s, lvs 2 s, pex 2 s, faults 3 s |
+| `bash .ci/run`, the same | 8 | 837fdc0 | 69 s | pytest 167 tests in 29.7 s, 22 of them ngspice runs (below); signoff: lock PASS, drc 3 s, lvs 0 s, pex 0 s, faults 3 s |
+| `taskset -c 0,1 bash .ci/run`, the same | 2 | 2ac5dd6 | 72 s | pytest 167 tests in 31.5 s; signoff: lock PASS, drc 3 s, lvs 2 s, pex 2 s, faults 3 s |
 
 Every run ended `SIGNOFF OPEN` with every open item on the pending list, and `.ci/run` exited 0. The
 limit is 60 minutes on 8 and on 2 cores.
 
 The first two runs had no copy of the locked files beside the clone, so signoff's lock check had
 nothing to compare there (N/A); the later runs had one, as CI has, and lock passed.
+
+## The half-wave TCD sweep
+
+CI does not run the whole sweep. It runs the committed optimum of each TCD type again, with its VT,
+and compares them with the sweep tables in tests/cases (tests/test_sweep.py). Those are 4 ngspice
+processes per kit of at most 600 RF cycles each, beside 2 rbias runs and 10 small runner tests of
+well under a second each, 20 ngspice processes in all.
+
+The whole sweep is `make sweeps`, outside CI:
+
+| run | commit | ngspice processes | wall time, 8 cores | core time |
+|---|---|---|---|---|
+| `make sweeps` (`olarect sweep` on sky130, then sg13g2) | 7ccaedb | 55 on SKY130 (5 of them points run again with 1,600 cycles), 50 on SG13G2 | 93 s | 10.6 core-minutes of user time |
+
+In that run's own ngspice logs, with 8 runs side by side, a point of 600 RF cycles took 6.2 s on
+average (7.5 s at most) on SKY130 and 6.3 s (8.4 s at most) on SG13G2, model loading included, and a
+SKY130 point run again with 1,800 cycles took 9.4 s. Both sweeps together stay well inside the 45
+core-minutes per kit of the plan.
