@@ -70,9 +70,9 @@ covers it in place of its pending keys.
        ``olarect:bench:mc_sky130``, ``olarect:bench:mc_sg13g2``.
 
        The release-1 half-wave sweep settles for 400 RF cycles and compares two windows of 100.
-       A 1,000-cycle probe of the SKY130 p-TCD at VB = 0.66 V, run by hand before commit 29b6050
-       and not kept, showed its floating n-well and its output level after about 400 cycles. A
-       point that has not settled runs again four times longer or stops the sweep
+       A 1,000-cycle probe of the SKY130 p-TCD at VB = 0.66 V, run outside the tool before
+       commit 29b6050 and not kept, showed its floating n-well and its output level after about
+       400 cycles. A point that has not settled runs again four times longer or stops the sweep
        (doc/sweep-sky130.md, tests/test_sweep.py).
    * - R5
      - vmin measures hold-up without saying so, because a trial that starts high holds itself up.

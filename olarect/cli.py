@@ -32,13 +32,15 @@ def _check(args: argparse.Namespace) -> int:
 
 
 def _sweep(args: argparse.Namespace) -> int:
+    from .sweep import default_cores
     from .sweep_report import run
+    if args.cores is None:
+        args.cores = default_cores()
     command = f"olarect sweep --kit {args.kit} --cores {args.cores}" + (f" --doc {args.doc}" if args.doc else "")
     return run(args.kit, args.cores, Path(args.out), Path(args.doc) if args.doc else None, command)
 
 
 def parser() -> argparse.ArgumentParser:
-    from .sweep import default_cores
     top = argparse.ArgumentParser(prog="olarect", description="Sizing and layout of TCD/ISC CMOS rectifiers.")
     sub = top.add_subparsers(dest="command", required=True)
     layout = sub.add_parser("layout", help="draw cells from the design record into build/K/gds/")
@@ -52,7 +54,7 @@ def parser() -> argparse.ArgumentParser:
     sizes.set_defaults(run=_sizes)
     sweep = sub.add_parser("sweep", help="half-wave TCD sweep: VCE, PCE, VT and the optimum gate bias of each TCD type")
     sweep.add_argument("--kit", required=True)
-    sweep.add_argument("--cores", type=int, default=default_cores(), help="ngspice runs side by side")
+    sweep.add_argument("--cores", type=int, help="ngspice runs side by side (default: every usable core)")
     sweep.add_argument("--out", default="build")
     sweep.add_argument("--doc", help="folder for sweep-K.md and its plot")
     sweep.set_defaults(run=_sweep)

@@ -162,6 +162,12 @@ def test_unknown_kit_is_one_line(capsys: pytest.CaptureFixture[str], tmp_path: P
     assert not any(tmp_path.iterdir())
 
 
+def test_no_cores_is_one_line(capsys: pytest.CaptureFixture[str], tmp_path: Path) -> None:
+    assert main(["sweep", "--kit", "sky130", "--cores", "0", "--out", str(tmp_path)]) == 2
+    one_line_error(capsys, "at least 1")
+    assert not any(tmp_path.iterdir())
+
+
 def test_missing_pdk_root_is_one_line(capsys: pytest.CaptureFixture[str], tmp_path: Path,
                                       monkeypatch: pytest.MonkeyPatch) -> None:
     monkeypatch.delenv("PDK_ROOT")
