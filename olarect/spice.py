@@ -11,6 +11,7 @@ from pathlib import Path
 from typing import Any
 
 import jinja2
+import numpy as np
 from spicelib.sim.simulator import SpiceSimulatorError
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
@@ -57,6 +58,17 @@ class Result:
         if not path.is_file() or path.stat().st_size == 0:
             raise SimulationError(f"run {self.name} wrote no waveforms ({path})")
         return path
+
+
+def read_waves(raw: Path, names: tuple[str, ...]) -> dict[str, np.ndarray]:
+    """Vectors of an ngspice raw file by name; `time` is the transient axis."""
+    from spicelib import RawRead
+    try:
+        data = RawRead(str(raw), traces_to_read=list(names), dialect="ngspice", verbose=False)
+        return {name: np.abs(np.asarray(data.get_axis(), dtype=float)) if name == "time"
+                else np.asarray(data.get_trace(name).get_wave(), dtype=float) for name in names}
+    except Exception as error:
+        raise SimulationError(f"waveforms {raw} could not be read: {error}") from None
 
 
 def _models(kit: Kit) -> dict[str, Any]:

@@ -241,15 +241,8 @@ def point_from(result: spice.Result, device: str, stage: str, vb_v: float, settl
 
 def integrated_pce_pct(raw: Path, settle_cycles: int = SETTLE_CYCLES) -> float:
     """PCE from the written waveforms: trapezoids of v(rf) i(rf) and v(out)^2 / RL over the last window."""
-    from spicelib import RawRead
-    try:
-        data = RawRead(str(raw), traces_to_read=["time", "v(rf)", "v(out)", "i(vrf)"], dialect="ngspice", verbose=False)
-        time = np.abs(np.asarray(data.get_axis(), dtype=float))
-        vrf = np.asarray(data.get_trace("v(rf)").get_wave(), dtype=float)
-        vout = np.asarray(data.get_trace("v(out)").get_wave(), dtype=float)
-        irf = np.asarray(data.get_trace("i(vrf)").get_wave(), dtype=float)
-    except Exception as error:
-        raise OlarectError(f"waveforms {raw} could not be read: {error}") from None
+    waves = spice.read_waves(raw, ("time", "v(rf)", "v(out)", "i(vrf)"))
+    time, vrf, vout, irf = waves["time"], waves["v(rf)"], waves["v(out)"], waves["i(vrf)"]
     period = period_s()
     start = (settle_cycles + WINDOW_CYCLES) * period
     stop = (settle_cycles + 2 * WINDOW_CYCLES) * period
@@ -277,14 +270,8 @@ def extrapolated_vt(vgs: np.ndarray, ids: np.ndarray, vds_v: float) -> float:
 
 
 def transfer_curve(raw: Path) -> tuple[np.ndarray, np.ndarray]:
-    from spicelib import RawRead
-    try:
-        data = RawRead(str(raw), traces_to_read=["v(g2)", "i(vd)"], dialect="ngspice", verbose=False)
-        vgs = np.asarray(data.get_trace("v(g2)").get_wave(), dtype=float)
-        ids = np.asarray(data.get_trace("i(vd)").get_wave(), dtype=float)
-    except Exception as error:
-        raise OlarectError(f"transfer curve {raw} could not be read: {error}") from None
-    return vgs, ids
+    waves = spice.read_waves(raw, ("v(g2)", "i(vd)"))
+    return waves["v(g2)"], waves["i(vd)"]
 
 
 # The sweep

@@ -4,14 +4,14 @@ weff = w - 0.056 um less the 0.0672 x (0.69 - w) current-crowding term, 188.2 / 
 Tight enough to catch a wrong segment count, a factor of 2 or a wrong width."""
 from __future__ import annotations
 
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from olarect import spice
 from olarect.errors import OlarectError
+from olarect.kit import load_kit
+from olarect.spice import SimulationError
 
 from .conftest import ROOT
 
@@ -27,26 +27,22 @@ def hand_resistance_ohm(l_um: float, w_um: float = 0.35, rsh_ohm: float = 2000.0
 def simulated_resistance_ohm(netlist: Path, workdir: Path) -> float:
     if not netlist.is_file():
         raise OlarectError(f"{netlist} is missing: run `make netlists` first")
-    lib = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    deck = workdir / "rbias_dc.spice"
-    deck.write_text(f"""rbias DC resistance at 1.0 V, tt, 27 C
-* Drives P with 1.0 V against N and VSS at ground; prints the current into P.
-.lib {lib} tt
+    kit = load_kit("sky130")
+    deck = f"""rbias DC resistance at 1.0 V, tt, 27 C
+* Drives P with 1.0 V against N and VSS at ground; prints r_ohm.
+{spice.model_lines(kit, "tt")[0]}
 .include {netlist}
 X1 p 0 0 rbias
 V1 p 0 1.0
 .control
 set num_threads=1
 op
-print -i(V1)
+let r_ohm = -1.0/i(V1)
+print r_ohm
 .endc
 .end
-""")
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=workdir)
-    found = re.search(r"^-i\(v1\)\s*=\s*(\S+)", run.stdout, re.M | re.I)
-    if run.returncode != 0 or not found:
-        raise OlarectError(f"ngspice gave no current (exit {run.returncode}): {run.stdout[-400:]}{run.stderr[-400:]}")
-    return 1.0 / float(found[1])
+"""
+    return spice.run_one(kit, spice.Run("rbias_dc", deck, ("r_ohm",)), workdir).figures["r_ohm"]
 
 
 def test_rbias_matches_hand_calculation(tmp_path: Path, record: dict) -> None:
@@ -71,5 +67,5 @@ def test_missing_netlist_fails(tmp_path: Path) -> None:
 def test_garbled_netlist_fails(tmp_path: Path) -> None:
     bad = tmp_path / "rbias.spice"
     bad.write_text(".subckt rbias P N VSS\nXR N P VSS no_such_model L=1\n.ends\n")
-    with pytest.raises(OlarectError, match="ngspice gave no current"):
+    with pytest.raises(SimulationError):
         simulated_resistance_ohm(bad, tmp_path)

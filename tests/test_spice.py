@@ -142,3 +142,12 @@ def test_sg13g2_models_and_compact_models() -> None:
 def test_unknown_kit_is_refused() -> None:
     with pytest.raises(OlarectError, match="unknown kit 'nokit'"):
         load_kit("nokit")
+
+
+def test_garbled_waveforms_fail(tmp_path: Path) -> None:
+    raw = tmp_path / "waves.raw"
+    raw.write_bytes(b"Title: not a raw file\n\x00\x01")
+    with pytest.raises(SimulationError, match="could not be read"):
+        spice.read_waves(raw, ("time", "v(out)"))
+    with pytest.raises(SimulationError, match="could not be read"):
+        spice.read_waves(tmp_path / "absent.raw", ("time",))
