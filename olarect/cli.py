@@ -36,8 +36,77 @@ def _sweep(args: argparse.Namespace) -> int:
     from .sweep_report import run
     if args.cores is None:
         args.cores = default_cores()
-    command = f"olarect sweep --kit {args.kit} --cores {args.cores}" + (f" --doc {args.doc}" if args.doc else "")
-    return run(args.kit, args.cores, Path(args.out), Path(args.doc) if args.doc else None, command)
+    command = f"olarect sweep --kit {args.kit} --cores {args.cores}" + _options(args, ("record", "out", "doc"))
+    return run(args.kit, args.cores, Path(args.out), Path(args.doc) if args.doc else None, command,
+               Path(args.record) if args.record else None)
+
+
+DEFAULTS = {"out": "build", "steps_per_cycle": 100}
+
+
+def _options(args: argparse.Namespace, names: tuple[str, ...]) -> str:
+    """The options given away from their defaults, as the command line that names a run."""
+    words = ""
+    for name in names:
+        value = getattr(args, name)
+        if value is not None and value != DEFAULTS.get(name):
+            words += f" --{name.replace('_', '-')} {value}"
+    return words
+
+
+def _size(args: argparse.Namespace) -> int:
+    from .kit import load_kit
+    from .release1 import write_dead_chain
+    from .size import DeadChain, output_path, parse_ohm, size, write_result
+    from .sweep import default_cores, run_commit
+    load_ohm = parse_ohm(args.load)
+    cores = args.cores or default_cores()
+    kit = load_kit(args.kit)
+    root = Path.cwd()
+    sweep = Path(args.sweep) if args.sweep else Path(args.out) / "olarect" / args.kit / "summary.toml"
+    command = (f"olarect size --kit {args.kit} --stages {args.stages} --load {args.load}"
+               + _options(args, ("record", "sweep", "out")))
+    record_file = Path(args.record) if args.record else None
+    commit = run_commit(root)
+    try:
+        result = size(args.kit, args.stages, load_ohm, sweep, Path(args.out) / "olarect" / args.kit, cores, record_file)
+    except DeadChain as dead:
+        if args.doc and dead.sizing is not None:
+            print(f"wrote {write_dead_chain(Path(args.doc), args.kit, dead, command, commit, kit)}")
+        raise
+    path = output_path(args.kit, args.stages, load_ohm, root, Path(args.out), record_file)
+    write_result(result, kit, path, command, commit)
+    print(f"wrote {path}")
+    return 0
+
+
+def _verify(args: argparse.Namespace) -> int:
+    from .release1 import write_proof
+    from .size import load_words, output_path, parse_ohm
+    from .sweep import default_cores, run_commit
+    from .verify import report, verify, write_outcomes
+    load_ohm = parse_ohm(args.load)
+    root = Path.cwd()
+    record_file = Path(args.record) if args.record else None
+    result_path = (Path(args.result) if args.result else
+                   output_path(args.kit, args.stages, load_ohm, root, Path(args.out), record_file))
+    command = (f"olarect verify --kit {args.kit} --stages {args.stages} --load {args.load}"
+               + _options(args, ("record", "result", "steps_per_cycle", "out")))
+    out = Path(args.out) / "olarect" / args.kit
+    result, outcomes = verify(args.kit, result_path, out, args.cores or default_cores(), args.steps_per_cycle,
+                              record_file=record_file)
+    if int(result["stages"]) != args.stages or abs(float(result["load_ohm"]) - load_ohm) > 1e-6 * load_ohm:
+        raise OlarectError(f"sizing result {result_path} is for {result['stages']} stages into "
+                           f"{load_words(float(result['load_ohm']))}, not {args.stages} into {args.load}")
+    lines, passed = report(args.kit, result, outcomes)
+    print("\n".join(lines))
+    commit = run_commit(root)
+    path = out / f"verify-{args.stages}x{load_words(load_ohm)}-{args.steps_per_cycle}steps.toml"
+    write_outcomes(outcomes, path, command, commit)
+    print(f"wrote {path}")
+    if args.doc:
+        print(f"wrote {write_proof(Path(args.doc), args.kit, result, outcomes, command, commit)}")
+    return 0 if passed else 1
 
 
 def parser() -> argparse.ArgumentParser:
@@ -57,7 +126,29 @@ def parser() -> argparse.ArgumentParser:
     sweep.add_argument("--cores", type=int, help="ngspice runs side by side (default: every usable core)")
     sweep.add_argument("--out", default="build")
     sweep.add_argument("--doc", help="folder for sweep-K.md and its plot")
+    sweep.add_argument("--record", help="design record to sweep (default: designs/KIT.toml)")
     sweep.set_defaults(run=_sweep)
+    size = sub.add_parser("size", help="bias resistors of an N-stage multiplier from its solved node voltages")
+    size.add_argument("--kit", required=True)
+    size.add_argument("--stages", type=int, required=True)
+    size.add_argument("--load", required=True, help="load resistance, such as 500k")
+    size.add_argument("--sweep", help="sweep summary with the optimum VB (default: OUT/olarect/KIT/summary.toml)")
+    size.add_argument("--cores", type=int, help="ngspice runs side by side (default: every usable core)")
+    size.add_argument("--out", default="build")
+    size.add_argument("--doc", help="folder for release1-K.md when the sizing raises for a dead chain")
+    size.add_argument("--record", help="design record to size (default: designs/KIT.toml)")
+    size.set_defaults(run=_size)
+    check = sub.add_parser("verify", help="measure every TCD's bias with the sized branches, ISC and own-stage")
+    check.add_argument("--kit", required=True)
+    check.add_argument("--stages", type=int, required=True)
+    check.add_argument("--load", required=True, help="load resistance, such as 500k")
+    check.add_argument("--result", help="sizing result (default: where `olarect size` wrote it)")
+    check.add_argument("--steps-per-cycle", type=int, default=100, help="time steps per RF cycle (default 100)")
+    check.add_argument("--cores", type=int, help="ngspice runs side by side (default: every usable core)")
+    check.add_argument("--out", default="build")
+    check.add_argument("--doc", help="folder for release1-K.md")
+    check.add_argument("--record", help="design record that was sized (default: designs/KIT.toml)")
+    check.set_defaults(run=_verify)
     for name, words in (("isolation", "every NMOS gate inside the kit's isolation well with its enclosure"),
                         ("taps", "every well and the substrate tied to a contacted tap within latch-up reach")):
         check = sub.add_parser(name, help=words)

@@ -288,9 +288,9 @@ def run_commit(root: Path) -> str:
     return f"{head} with local changes" if dirty else head
 
 
-def sweep(kit_name: str, cores: int, out: Path) -> list[Diode]:
+def sweep(kit_name: str, cores: int, out: Path, record_file: Path | None = None) -> list[Diode]:
     kit = load_kit(kit_name)
-    record = load_record(record_path(kit_name), kit_name, cells=("tcd_n", "tcd_p"))
+    record = load_record(record_file or record_path(kit_name), kit_name, cells=("tcd_n", "tcd_p"))
     runs_dir = out / "runs"
     devices = tuple(DEVICES)
 

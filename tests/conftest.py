@@ -75,3 +75,21 @@ def one_line_error(capsys: pytest.CaptureFixture[str], *words: str) -> str:
     for word in words:
         assert word in err, err
     return err
+
+
+def pending_rows() -> dict[str, str]:
+    """signoff/pending as row key to reason."""
+    rows = {}
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
+def listed_miss(request: pytest.FixtureRequest, row: str) -> None:
+    """A case that fails and is listed in signoff/pending runs as a strict expected failure: it is reported,
+    it does not fail CI, and it fails CI once it passes while its row is still listed."""
+    reason = pending_rows().get(row)
+    if reason is not None:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=f"listed miss {row}: {reason}"))

@@ -1,0 +1,260 @@
+"""Bias sizing: bounds, rounds, worst picks and refused inputs"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from olarect import multiplier as chain
+from olarect import size as sizing
+from olarect.cli import main
+from olarect.errors import OlarectError
+from olarect.verify import Row, misses, worst
+
+from .conftest import one_line_error
+
+R_MIN, R_MAX = 3.6e3, 40e6
+
+
+def test_load_words_and_parse():
+    assert sizing.parse_ohm("500k") == 500e3
+    assert sizing.parse_ohm("1M") == sizing.parse_ohm("1meg") == 1e6
+    assert sizing.load_words(500e3) == "500k" and sizing.load_words(2e6) == "2M"
+    for text in ("", "k500", "500 kilo", "-5k", "0"):
+        with pytest.raises(OlarectError):
+            sizing.parse_ohm(text)
+
+
+def test_resistor_zero_or_less_raises():
+    assert sizing.resistor_ohm("n1", 1.0, 0.999, 1e-7) == pytest.approx(1e4)
+    with pytest.raises(OlarectError, match="not positive"):
+        sizing.resistor_ohm("n1", 1.0, 1.0, 1e-7)
+    with pytest.raises(OlarectError, match="not positive"):
+        sizing.resistor_ohm("n1", 1.0, 1.001, 1e-7)
+    with pytest.raises(OlarectError, match="current"):
+        sizing.resistor_ohm("n1", 1.0, 0.5, 0.0)
+
+
+def test_resistor_just_past_each_drawable_bound_raises():
+    assert sizing.check_drawable("n1", R_MIN, R_MIN, R_MAX) == R_MIN
+    assert sizing.check_drawable("n1", R_MAX, R_MIN, R_MAX) == R_MAX
+    with pytest.raises(OlarectError, match="below the least drawable"):
+        sizing.check_drawable("n1", R_MIN * (1 - 1e-6), R_MIN, R_MAX)
+    with pytest.raises(OlarectError, match="above the largest drawable"):
+        sizing.check_drawable("n1", R_MAX * (1 + 1e-6), R_MIN, R_MAX)
+
+
+def diode(vb: float) -> float:
+    """A bias transistor in weak inversion: 100 nA at 0.7 V, a decade per 85 mV."""
+    return 1e-7 * 10 ** ((vb - 0.7) / 0.085)
+
+
+def test_branch_with_headroom_gets_its_optimum():
+    branch = sizing.size_branch("n2", 1.7, 0.72, diode, R_MIN, R_MAX, (0.1, 1.5))
+    assert not branch.capped and branch.vb_v == 0.72
+    # Hand calculation: I = 1e-7 * 10^(0.02/0.085) = 1.7196e-7 A; R = 0.98 V / I = 5.699 MOhm
+    assert branch.r_ohm == pytest.approx(0.98 / (1e-7 * 10 ** (0.02 / 0.085)), rel=1e-9)
+    assert branch.r_ohm == pytest.approx(5.699e6, rel=1e-3)
+
+
+def test_branch_without_headroom_is_capped_at_the_least_resistor():
+    branch = sizing.size_branch("p1", 0.5, 0.895, diode, R_MIN, R_MAX, (0.1, 1.5))
+    assert branch.capped and branch.r_ohm == R_MIN
+    assert branch.vb_v < 0.5 and branch.vb_v == pytest.approx(0.5 - diode(branch.vb_v) * R_MIN, abs=1e-6)
+
+
+def test_branch_with_no_voltage_raises():
+    with pytest.raises(OlarectError, match="zero or negative"):
+        sizing.size_branch("p1", -0.01, 0.895, diode, R_MIN, R_MAX, (0.1, 1.5))
+
+
+def solution(offset_v: float, well_v: float = 0.0) -> sizing.Solution:
+    return sizing.Solution({0: 0.0, 1: 0.5 + offset_v, 2: 1.0 + offset_v}, {"pwn1": well_v}, {})
+
+
+def rounds_that_move(moves_mv: list[float]):
+    """A simulation whose nodes move by the given amounts, round after round."""
+    positions = np.cumsum([0.0] + [move / 1e3 for move in moves_mv])
+
+    def simulate(number, sized, previous):
+        return solution(positions[number])
+    return simulate
+
+
+def test_converges_in_the_round_that_moves_less_than_5_mv():
+    _, last, history = sizing.converge(solution(0.0), rounds_that_move([40, 12, 4.9]), lambda s: {})
+    assert [item.number for item in history] == [1, 2, 3]
+    assert history[-1].movement_v == pytest.approx(0.0049)
+
+
+def test_a_move_of_exactly_5_mv_is_not_converged():
+    _, _, history = sizing.converge(solution(0.0), rounds_that_move([5.0, 4.0]), lambda s: {})
+    assert len(history) == 2
+
+
+def test_a_case_that_needs_6_rounds_fails_at_5():
+    with pytest.raises(OlarectError, match="did not converge in 5 rounds"):
+        sizing.converge(solution(0.0), rounds_that_move([40, 30, 20, 10, 6, 1]), lambda s: {})
+    _, _, history = sizing.converge(solution(0.0), rounds_that_move([40, 30, 20, 10, 1]), lambda s: {})
+    assert len(history) == 5
+
+
+def test_movement_is_the_largest_of_nodes_and_wells_in_both_orders():
+    before = solution(0.0, 0.0)
+    assert sizing.movement_v(before, solution(0.003, 0.008)) == pytest.approx(0.008)
+    assert sizing.movement_v(before, solution(0.008, 0.003)) == pytest.approx(0.008)
+    assert sizing.movement_v(solution(0.008, 0.003), before) == pytest.approx(0.008)
+
+
+def rows(*differences_mv: float) -> list[Row]:
+    return [Row(f"n{index}", 0.72, 0.70, False, 0.70 + mv / 1e3) for index, mv in enumerate(differences_mv, 1)]
+
+
+def test_worst_picks_the_largest_error_either_way_in_both_orders():
+    assert worst(rows(31.0, -10.0)).tcd == "n1"
+    assert worst(rows(-10.0, 31.0)).tcd == "n2"
+    assert worst(rows(20.0, -31.0)).tcd == "n2"
+    assert worst(rows(-31.0, 20.0)).tcd == "n1"
+
+
+def test_30_mv_limit_and_just_past_it():
+    assert misses(rows(29.9, -29.9)) == []
+    assert [row.tcd for row in misses(rows(30.1, -10.0))] == ["n1"]
+    assert [row.tcd for row in misses(rows(-10.0, -30.1))] == ["n2"]
+
+
+def test_worst_of_nothing_or_nan_fails():
+    with pytest.raises(OlarectError):
+        worst([])
+    with pytest.raises(OlarectError, match="not finite"):
+        worst([Row("n1", 0.72, 0.70, False, math.nan)])
+
+
+def test_iv_table_refuses_points_outside_and_a_falling_curve():
+    vb = np.array([0.1, 0.2, 0.3])
+    body = np.array([0.0, 0.5])
+    current = np.array([[1e-9, 0.5e-9], [1e-8, 0.5e-8], [1e-7, 0.5e-7]])
+    table = sizing.IvTable("n", vb, body, current)
+    assert table.current(0.2, np.array([0.0])) == pytest.approx(1e-8)
+    # Log interpolation: halfway in VB is the geometric mean
+    assert table.current(0.25, np.array([0.0])) == pytest.approx(math.sqrt(1e-8 * 1e-7))
+    # Time mean over the body samples
+    assert table.current(0.2, np.array([0.0, 0.5])) == pytest.approx(0.75e-8)
+    with pytest.raises(OlarectError, match="outside the I-V table"):
+        table.current(0.31, np.array([0.0]))
+    with pytest.raises(OlarectError, match="body voltage"):
+        table.current(0.2, np.array([0.51]))
+    with pytest.raises(OlarectError, match="does not rise"):
+        sizing.IvTable("n", vb, body, current[::-1])
+
+
+def test_output_path_macro_goes_to_the_record(tmp_path: Path):
+    assert sizing.output_path("sky130", 5, 180e3, tmp_path) == tmp_path / "designs" / "sky130.toml"
+    assert sizing.output_path("sky130", 4, 500e3, tmp_path) == \
+        tmp_path / "build" / "olarect" / "sky130" / "size-4x500k.toml"
+
+
+def fake_sizing(kit_name: str) -> sizing.Sizing:
+    branch = sizing.Sized("n1", 1.0, 0.72, 0.70, False, 2e6, 1.5e-7)
+    capped = sizing.Sized("p1", 0.4, 0.895, 0.39, True, R_MIN, 1e-11)
+    state = sizing.Solution({0: 0.0, 1: 0.4, 2: 1.0}, {"pwn1": -0.1, "nwn1": 0.5, "nwp1": 1.0},
+                            {"gn1": 0.7, "gp1": 0.0}, pce_pct=30.0, drift_pct=0.01)
+    network = sizing.Network("isc", True, {"n1": branch, "p1": capped}, state, state,
+                             [sizing.Round(1, 1.0, 0.002)])
+    devices = {f"{cell}.{key}": 1.0 for cell, keys in sizing.DEVICE_KEYS.items() for key in keys}
+    return sizing.Sizing(kit_name, 1, 500e3, {"n": 0.72, "p": 0.895}, "a sweep", (R_MIN, R_MAX), devices, state,
+                         {"isc": network, "own_stage": network})
+
+
+def test_result_round_trip_and_macro_keeps_the_record(kit, workdir: Path):
+    path = workdir / "build" / "size.toml"
+    sizing.write_result(fake_sizing("sky130"), kit, path, "olarect size --kit sky130 --stages 1 --load 500k", "abc")
+    result = sizing.read_result(path, "sky130")
+    assert result["isc"]["branch"]["p1"]["capped"] is True
+    assert result["isc"]["branch"]["n1"]["r_ohm"] == pytest.approx(2e6)
+    assert path.read_text().startswith("# Generated by `olarect size --kit sky130")
+    record = workdir / "designs" / "sky130.toml"
+    before = record.read_text()
+    for _ in range(2):
+        sizing.write_result(fake_sizing("sky130"), kit, record, "olarect size --kit sky130 --stages 5 --load 180k",
+                            "abc")
+    text = record.read_text()
+    assert text.startswith(before.rstrip("\n")) and text.count(sizing.GENERATED_MARK) == 1
+    assert sizing.read_result(record, "sky130")["kit"] == "sky130"
+
+
+def test_result_missing_garbled_or_incomplete_is_refused(kit, tmp_path: Path):
+    with pytest.raises(OlarectError, match="missing"):
+        sizing.read_result(tmp_path / "none.toml", "sky130")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[size\nkit = ")
+    with pytest.raises(OlarectError, match="garbled"):
+        sizing.read_result(garbled, "sky130")
+    path = tmp_path / "size.toml"
+    sizing.write_result(fake_sizing("sky130"), kit, path, "olarect size", "abc")
+    text = path.read_text()
+    path.write_text(text.replace("[size.own_stage.branch.p1]", "[size.own_stage.branch.x1]"))
+    with pytest.raises(OlarectError, match="garbled"):
+        sizing.read_result(path, "sky130")
+    path.write_text(text.replace("r_ohm = 2e+06", 'r_ohm = "many"', 1))
+    with pytest.raises(OlarectError, match="garbled"):
+        sizing.read_result(path, "sky130")
+    path.write_text(text)
+    with pytest.raises(OlarectError, match="not sg13g2"):
+        sizing.read_result(path, "sg13g2")
+
+
+def test_sweep_summary_missing_garbled_or_for_other_devices(root: Path, record, tmp_path: Path):
+    with pytest.raises(OlarectError, match="missing"):
+        sizing.read_sweep(tmp_path / "none.toml", "sky130")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('kit = "sky130"\n[n]\nvb_opt_v = "high"\n')
+    with pytest.raises(OlarectError, match="garbled"):
+        sizing.read_sweep(garbled, "sky130")
+    summary = root / "tests" / "cases" / "sweep_sky130.toml"
+    optimum, source = sizing.read_sweep(summary, "sky130")
+    assert source.startswith("Generated by `olarect sweep")
+    sizing.check_sweep_sizes(summary, record)
+    other = tmp_path / "other.toml"
+    other.write_text(summary.read_text().replace("nf = 2", "nf = 4"))
+    with pytest.raises(OlarectError, match="run `olarect sweep` again"):
+        sizing.check_sweep_sizes(other, record)
+
+
+@pytest.mark.parametrize("command", ["size", "verify"])
+def test_unknown_kit_is_refused(command: str, capsys):
+    assert main([command, "--kit", "nokit", "--stages", "4", "--load", "500k"]) == 2
+    one_line_error(capsys, "nokit")
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_size_refuses_a_missing_or_garbled_record(workdir: Path, damage: str, capsys):
+    record = workdir / "designs" / "sky130.toml"
+    if damage == "missing":
+        record.unlink()
+    else:
+        record.write_text(record.read_text().replace("mn_w_um = 8.0", "mn_w_um = = 8"))
+    sweep = Path(__file__).parent / "cases" / "sweep_sky130.toml"
+    assert main(["size", "--kit", "sky130", "--stages", "4", "--load", "500k", "--sweep", str(sweep)]) == 2
+    one_line_error(capsys, "design record", damage)
+
+
+def test_verify_refuses_a_missing_result(workdir: Path, capsys):
+    assert main(["verify", "--kit", "sky130", "--stages", "4", "--load", "500k"]) == 2
+    one_line_error(capsys, "missing", "olarect size")
+
+
+def test_one_stage_chain_names():
+    assert [tcd.name for tcd in chain.tcds(2)] == ["n1", "p1", "n2", "p2"]
+    assert chain.node(0, 4) == "0" and chain.node(8, 4) == "vdd" and chain.node(3, 4) == "v3"
+    n4 = chain.tcds(4)[6]
+    volts = {index: 0.25 * index for index in range(9)}
+    assert chain.v_avail("isc", n4, 4, volts) == pytest.approx(2.0 - 1.5)
+    assert chain.v_avail("own_stage", n4, 4, volts) == pytest.approx(2.0 - 1.5)
+    p1 = chain.tcds(4)[1]
+    assert chain.v_avail("isc", p1, 4, volts) == pytest.approx(0.5)
+    n2 = chain.tcds(4)[2]
+    assert chain.v_avail("isc", n2, 4, volts) == pytest.approx(2.0 - 0.5)
+    assert chain.v_avail("own_stage", n2, 4, volts) == pytest.approx(1.0 - 0.5)
