@@ -14,7 +14,7 @@ LAYOUT_SOURCES := $(wildcard olarect/layout/*.py) olarect/kits/$(KIT).toml desig
 XSCHEM := xschem --rcfile $(CURDIR)/xschem/$(KIT)/xschemrc --tcl 'set undo_type memory' \
           --tcl 'set lvs_netlist 1; set top_subckt 1' -r -n -s -q -x
 
-.PHONY: all setup netlists layouts pictures checks sweeps test pytest signoff pending clean
+.PHONY: all setup netlists layouts pictures checks sweeps release1 attempts test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
 all: netlists layouts pictures
@@ -63,6 +63,29 @@ sweeps: | $(VENV)/.installed
 	  cp build/olarect/$$kit/sweep.csv tests/cases/sweep_$$kit.csv; \
 	  cp build/olarect/$$kit/summary.toml tests/cases/sweep_$$kit.toml; \
 	done
+
+# Release 1: each kit's four-stage proof into 500 kOhm, sized from the committed sweep summary, and
+# doc/release1-K.md. A kit whose sizing raises or whose biases miss still writes its document; the
+# target fails at the end if any kit did.
+RELEASE1_KITS := sky130 sg13g2
+release1: | $(VENV)/.installed
+	status=0; for kit in $(RELEASE1_KITS); do \
+	  $(OLARECT) size --kit $$kit --stages 4 --load 500k --sweep tests/cases/sweep_$$kit.toml --doc doc \
+	    && $(OLARECT) verify --kit $$kit --stages 4 --load 500k --doc doc || status=1; \
+	done; exit $$status
+
+# The recorded attempts of release 1: design record variants in designs/attempts/, each swept and sized
+# in its own folder build/attempts/NAME/, with its document there.
+ATTEMPTS := sg13g2:sg13g2-mn8 sky130:sky130-mn32 sky130:sky130-mn32-f1
+attempts: | $(VENV)/.installed
+	status=0; for attempt in $(ATTEMPTS); do \
+	  kit=$${attempt%%:*}; name=$${attempt#*:}; out=build/attempts/$$name; record=designs/attempts/$$name.toml; \
+	  $(OLARECT) sweep --kit $$kit --record $$record --out $$out \
+	    && $(OLARECT) size --kit $$kit --stages 4 --load 500k --record $$record \
+	         --sweep $$out/olarect/$$kit/summary.toml --out $$out --doc $$out \
+	    && $(OLARECT) verify --kit $$kit --stages 4 --load 500k --record $$record --out $$out --doc $$out \
+	    || status=1; \
+	done; exit $$status
 
 pytest: all
 	$(PY) -m pytest -q tests

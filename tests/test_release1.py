@@ -1,0 +1,130 @@
+"""Release 1: the four-stage bias-tracking proof on both kits, with its second opinions"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from olarect import multiplier as chain
+from olarect import size as sizing
+from olarect import spice
+from olarect.design import load_record, record_path
+from olarect.errors import OlarectError
+from olarect.kit import load_kit
+from olarect.sweep import default_cores
+from olarect.verify import TRACKING_LIMIT_V, Outcome, misses, report, verify, worst
+
+from .conftest import ROOT, listed_miss
+
+STAGES = 4
+LOAD_OHM = 500e3
+# The second opinion of the bias: the same run at twice the time steps per cycle
+FINE_STEPS_PER_CYCLE = 200
+FINE_AGREEMENT_V = 0.005
+# The hand calculation of R reads the I-V at the body's mean instead of over its waveform
+HAND_AGREEMENT = 0.10
+
+
+@dataclass
+class Proof:
+    kit: str
+    out: Path
+    result_path: Path | None = None
+    result: dict | None = None
+    outcomes: dict[str, Outcome] | None = None
+    error: OlarectError | None = None
+
+
+@pytest.fixture(scope="module", params=("sky130", "sg13g2"))
+def proof(request: pytest.FixtureRequest, tmp_path_factory: pytest.TempPathFactory) -> Proof:
+    """`olarect size` and `olarect verify` of one kit, four stages into 500 kOhm, as the Makefile runs them."""
+    kit = request.param
+    out = tmp_path_factory.mktemp(f"release1_{kit}")
+    found = Proof(kit, out)
+    try:
+        result = sizing.size(kit, STAGES, LOAD_OHM, ROOT / "tests" / "cases" / f"sweep_{kit}.toml", out,
+                             default_cores(), ROOT / "designs" / f"{kit}.toml")
+        found.result_path = out / "size.toml"
+        sizing.write_result(result, load_kit(kit), found.result_path, "test_release1", "test")
+        found.result, found.outcomes = verify(kit, found.result_path, out, default_cores(),
+                                              record_file=ROOT / "designs" / f"{kit}.toml")
+    except OlarectError as error:
+        found.error = error
+    return found
+
+
+def held(proof: Proof) -> Proof:
+    if proof.error is not None:
+        pytest.fail(f"{proof.kit}: {proof.error}")
+    return proof
+
+
+def test_isc_sizing(proof: Proof, request: pytest.FixtureRequest):
+    listed_miss(request, f"olarect:study:isc_sizing_{proof.kit}")
+    result = held(proof).result
+    assert result["isc"]["held"] and result["isc"]["rounds"] <= sizing.ROUNDS
+    assert result["isc"]["movement_mv"][-1] < 1e3 * sizing.CONVERGED_V
+    for tcd in chain.tcds(STAGES):
+        branch = result["isc"]["branch"][tcd.name]
+        assert branch["vb_v"] <= branch["vb_opt_v"] + 1e-9
+        assert branch["capped"] == (branch["vb_v"] < branch["vb_opt_v"])
+
+
+def test_bias_tracking(proof: Proof, request: pytest.FixtureRequest):
+    """Every ISC TCD's measured bias within 30 mV of the tool's target at tt."""
+    listed_miss(request, f"olarect:test:bias_tracking_{proof.kit}")
+    isc = held(proof).outcomes["isc"]
+    assert isc.held, f"{proof.kit}: ISC verify run did not hold: VDD {isc.vdd_v:.3f} V, drift {isc.drift_pct:.3f} %"
+    far = worst(isc.rows)
+    assert not misses(isc.rows), (f"{proof.kit}: worst {far.tcd} {1e3 * far.difference_v:+.1f} mV, "
+                                  f"limit {1e3 * TRACKING_LIMIT_V:g} mV")
+
+
+def test_isc_and_own_stage_printed(proof: Proof, request: pytest.FixtureRequest, capsys: pytest.CaptureFixture[str]):
+    listed_miss(request, f"olarect:study:isc_vs_own_stage_{proof.kit}")
+    proof = held(proof)
+    lines, _ = report(proof.kit, proof.result, proof.outcomes)
+    print("\n".join(lines))
+    text = capsys.readouterr().out
+    for network in chain.NETWORKS:
+        assert f"{proof.kit} {network}:" in text
+    for tcd in chain.tcds(STAGES):
+        assert sum(line.startswith(f"  {tcd.name} ") for line in text.splitlines()) == len(chain.NETWORKS)
+    assert "2.2 V, quoted for comparison only" in text and "1.63 V, quoted for comparison only" in text
+
+
+# The second opinions are made once, on SG13G2, the kit whose ISC chain holds a state to measure.
+@pytest.mark.parametrize("proof", ["sg13g2"], indirect=True)
+def test_bias_again_at_a_finer_time_step(proof: Proof):
+    """Second opinion: one TCD's bias from a run with twice the time steps agrees within 5 mV."""
+    proof = held(proof)
+    _, fine = verify(proof.kit, proof.result_path, proof.out / "fine", default_cores(), FINE_STEPS_PER_CYCLE,
+                     networks=("isc",), record_file=ROOT / "designs" / f"{proof.kit}.toml")
+    coarse_row = {row.tcd: row for row in proof.outcomes["isc"].rows}["n2"]
+    fine_row = {row.tcd: row for row in fine["isc"].rows}["n2"]
+    assert abs(fine_row.measured_v - coarse_row.measured_v) <= FINE_AGREEMENT_V, (coarse_row, fine_row)
+
+
+@pytest.mark.parametrize("proof", ["sg13g2"], indirect=True)
+def test_one_resistor_by_hand(proof: Proof):
+    """Second opinion: n2's R from one DC operating point of its bias transistor, at the body's mean voltage."""
+    proof = held(proof)
+    kit = load_kit(proof.kit)
+    record = load_record(record_path(proof.kit, ROOT), proof.kit, cells=("tcd_n", "tcd_p"))
+    branch = proof.result["isc"]["branch"]["n2"]
+    start = proof.result["isc"]["start"]
+    body_v = start["v2_v"] - start["pwn2_v"]  # source (anode V2) above the p-well
+    cell = record["tcd_n"]
+    device = spice.instance(kit, "nmos_iso", "MB", ("dg", "dg", "0", "bb"), cell["mbn_w_um"], cell["mbn_l_um"],
+                            cell["mbn_nf"])
+    deck = "\n".join([
+        "Hand check of one bias resistor: MBN at its target VB and mean body voltage",
+        *spice.model_lines(kit, chain.CORNER), f".temp {chain.TEMP_C}",
+        f"VG dg 0 {branch['vb_v']:.6f}", f"VBB bb 0 {-body_v:.6f}", device,
+        ".control", "set num_threads=1", "op", "let ib_a = abs(i(vg))", "print ib_a", ".endc", ".end", ""])
+    current = spice.run_one(kit, spice.Run("hand_r_n2", deck, ("ib_a",)), proof.out / "hand").figures["ib_a"]
+    r_hand = (branch["v_avail_v"] - branch["vb_v"]) / current
+    print(f"n2: V_avail {branch['v_avail_v']:.4f} V, VB {branch['vb_v']:.4f} V, body {body_v:.4f} V, "
+          f"I {current:.4g} A: R by hand {r_hand:.4g} ohm, sized {branch['r_ohm']:.4g} ohm")
+    assert branch["r_ohm"] == pytest.approx(r_hand, rel=HAND_AGREEMENT)
