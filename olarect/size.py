@@ -5,7 +5,7 @@ import math
 import re
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import Any, Callable
 
@@ -148,6 +148,8 @@ class Sized:
     capped: bool
     r_ohm: float
     current_a: float
+    # Bias current at VB_opt, which the next round's step aims at
+    current_opt_a: float = math.nan
 
 
 def resistor_ohm(tcd: str, v_avail_v: float, vb_v: float, current_a: float) -> float:
@@ -198,7 +200,8 @@ def size_branch(tcd: str, v_avail_v: float, vb_opt_v: float, current: Callable[[
     vb = reach if capped else vb_opt_v
     current_a = current(vb)
     r_ohm = r_min if capped else resistor_ohm(tcd, v_avail_v, vb, current_a)
-    return Sized(tcd, v_avail_v, vb_opt_v, vb, capped, check_drawable(tcd, r_ohm, r_min, r_max), current_a)
+    return Sized(tcd, v_avail_v, vb_opt_v, vb, capped, check_drawable(tcd, r_ohm, r_min, r_max), current_a,
+                 current(vb_opt_v))
 
 
 # Rounds
@@ -238,20 +241,90 @@ class Round:
     movement_v: float
 
 
+def relaxed(used: dict[str, Sized], sized: dict[str, Sized]) -> dict[str, Sized]:
+    """Each resistor halfway, on a log scale, from the one just run to the one sized from its result."""
+    return {name: replace(branch, r_ohm=math.sqrt(used[name].r_ohm * branch.r_ohm)) if name in used else branch
+            for name, branch in sized.items()}
+
+
+# The secant step may move a resistor at most this factor beyond the two values it was drawn from.
+TRUST_FACTOR = 4.0
+
+
+def secant_ohm(r_a: float, v_a: float, r_b: float, branch: Sized, r_min: float, r_max: float) -> float:
+    """The resistor at which the branch's own headroom and its drop meet, V_avail(R) = VB_opt + I_opt R.
+
+    V_avail is taken as a line in log R through the last two runs (R_a, V_a) and (R_b, branch.v_avail_v).
+    A branch whose headroom hardly depends on its own resistor gets the plain sizing back; a chain-end
+    branch, whose headroom rises as its own gate drive strengthens, gets the crossing instead of swinging
+    between capped and uncapped (seen on SG13G2: VDD 2.10 and 2.21 V in turn, MP_1 and MN_4 flipping)."""
+    v_b = branch.v_avail_v
+    if not all(math.isfinite(value) and value > 0 for value in (r_a, r_b, branch.current_opt_a)):
+        raise OlarectError(f"{branch.tcd}: a resistor or bias current is not positive and finite")
+    span = math.log(r_b / r_a)
+    slope = (v_b - v_a) / span if abs(span) > 1e-9 else 0.0
+    low = max(math.log(r_min), math.log(min(r_a, r_b) / TRUST_FACTOR))
+    high = min(math.log(r_max), math.log(max(r_a, r_b) * TRUST_FACTOR))
+
+    def gap(u: float) -> float:
+        return v_b + slope * (u - math.log(r_b)) - branch.vb_opt_v - branch.current_opt_a * math.exp(u)
+
+    if gap(low) <= 0:
+        return math.exp(low)
+    if gap(high) >= 0:
+        return math.exp(high)
+    return math.exp(brentq(gap, low, high, xtol=1e-9))
+
+
+# A branch with less headroom than this above its optimum (or capped) is stepped by the secant; the rest
+# take their plain sizing, since their headroom hangs on VDD and the chain, not on their own resistor.
+SECANT_MARGIN_V = 0.1
+
+
+def near_its_limit(branch: Sized) -> bool:
+    return branch.capped or branch.v_avail_v - branch.vb_opt_v < SECANT_MARGIN_V
+
+
+def next_resistors(tried: list[tuple[dict[str, Sized], dict[str, Sized]]], r_min: float,
+                   r_max: float) -> dict[str, Sized]:
+    """The next round's branches from the rounds so far, each a pair (branches run, branches sized from the
+    run). A branch with headroom to spare takes its plain sizing. A branch near its limit goes halfway on a
+    log scale after the first round and takes the secant step after that."""
+    used, sized = tried[-1]
+    out = {}
+    for name, branch in sized.items():
+        if not near_its_limit(branch) or name not in used:
+            out[name] = branch
+        elif len(tried) < 2 or name not in tried[-2][0]:
+            out[name] = replace(branch, r_ohm=math.sqrt(used[name].r_ohm * branch.r_ohm))
+        else:
+            before_used, before_sized = tried[-2]
+            out[name] = replace(branch, r_ohm=secant_ohm(before_used[name].r_ohm, before_sized[name].v_avail_v,
+                                                         used[name].r_ohm, branch, r_min, r_max))
+    return out
+
+
 def converge(first: Solution, simulate: Callable[[int, dict[str, Sized], Solution], Solution],
              size_all: Callable[[Solution], dict[str, Sized]], rounds: int = ROUNDS,
-             converged_v: float = CONVERGED_V) -> tuple[dict[str, Sized], Solution, list[Round]]:
-    """Size from the ideal solution, then simulate the real branches and size again until the nodes hold still."""
+             converged_v: float = CONVERGED_V,
+             step: Callable[[list[tuple[dict[str, Sized], dict[str, Sized]]]], dict[str, Sized]] | None = None
+             ) -> tuple[dict[str, Sized], Solution, list[Round]]:
+    """Size from the ideal solution, then simulate the real branches and size again until the nodes hold still.
+
+    Returns the branches sized from the last run, that run, and each round's VDD and node movement."""
     previous = first
-    sized = size_all(first)
+    used = size_all(first)
     history = []
+    tried = []
     for number in range(1, rounds + 1):
-        now = simulate(number, sized, previous)
+        now = simulate(number, used, previous)
         moved = movement_v(previous, now)
         history.append(Round(number, now.vdd_v, moved))
         sized = size_all(now)
         if moved < converged_v:
             return sized, now, history
+        tried.append((used, sized))
+        used = step(tried) if step else sized
         previous = now
     raise OlarectError(f"bias sizing did not converge in {rounds} rounds: the node voltages still moved "
                        f"{1e3 * history[-1].movement_v:.1f} mV in the last (limit {1e3 * converged_v:g} mV)")
@@ -463,7 +536,8 @@ def size(kit_name: str, stages: int, load_ohm: float, sweep_path: Path, out: Pat
             return solution
 
         try:
-            branches, solution, history = converge(ideal, simulate, size_all)
+            branches, solution, history = converge(ideal, simulate, size_all,
+                                                   step=lambda tried: next_resistors(tried, r_min, r_max))
         except FellOut as fell:
             if network == "isc":
                 raise dead_chain(kit, record, fell, tag, stages, load_ohm, runs_dir) from None

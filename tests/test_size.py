@@ -258,3 +258,70 @@ def test_one_stage_chain_names():
     n2 = chain.tcds(4)[2]
     assert chain.v_avail("isc", n2, 4, volts) == pytest.approx(2.0 - 0.5)
     assert chain.v_avail("own_stage", n2, 4, volts) == pytest.approx(1.0 - 0.5)
+
+
+def test_relaxed_resistor_is_the_log_midpoint_in_both_orders():
+    low = sizing.Sized("p1", 0.55, 0.533, 0.533, False, 1e4, 1e-7)
+    high = sizing.Sized("p1", 0.55, 0.533, 0.533, False, 1e6, 1e-7)
+    assert sizing.relaxed({"p1": low}, {"p1": high})["p1"].r_ohm == pytest.approx(1e5)
+    assert sizing.relaxed({"p1": high}, {"p1": low})["p1"].r_ohm == pytest.approx(1e5)
+    # The flag and target are the new sizing's; a branch not run before takes its sized value
+    capped = sizing.Sized("p1", 0.52, 0.533, 0.519, True, R_MIN, 1e-9)
+    assert sizing.relaxed({"p1": high}, {"p1": capped})["p1"].capped
+    assert sizing.relaxed({}, {"p1": high})["p1"].r_ohm == 1e6
+
+
+def headroom(r_ohm: float) -> float:
+    """A chain-end branch whose headroom falls 30 mV per decade of its own resistor, 0.535 V at 20 kOhm."""
+    return 0.535 - 0.03 * math.log10(r_ohm / 2e4)
+
+
+def sized_at(r_ohm: float, current_opt_a: float = 1e-7) -> sizing.Sized:
+    return sizing.Sized("p1", headroom(r_ohm), 0.533, 0.533, False, 1.0, current_opt_a, current_opt_a)
+
+
+def test_secant_step_finds_where_headroom_meets_the_drop_from_either_side():
+    # Hand calculation: at 20 kOhm the headroom is 0.535 V = 0.533 V + 100 nA x 20 kOhm
+    assert sizing.secant_ohm(1e4, headroom(1e4), 1e5, sized_at(1e5), R_MIN, R_MAX) == pytest.approx(2e4, rel=1e-6)
+    assert sizing.secant_ohm(1e5, headroom(1e5), 1e4, sized_at(1e4), R_MIN, R_MAX) == pytest.approx(2e4, rel=1e-6)
+
+
+def test_secant_step_without_slope_is_the_plain_sizing():
+    branch = sizing.Sized("n2", 1.6, 0.72, 0.72, False, 1.0, 1e-7, 1e-7)
+    assert sizing.secant_ohm(5e6, 1.6, 5e6, branch, R_MIN, R_MAX) == pytest.approx((1.6 - 0.72) / 1e-7)
+
+
+def test_secant_step_stays_inside_its_trust_region_and_the_drawable_range():
+    # No headroom at all: down to a quarter of the smaller value tried, never below the least resistor
+    short = sizing.Sized("p1", 0.40, 0.533, 0.40, True, 1.0, 1e-9, 1e-7)
+    assert sizing.secant_ohm(1e5, 0.40, 2e5, short, R_MIN, R_MAX) == pytest.approx(2.5e4)
+    assert sizing.secant_ohm(1e4, 0.40, 2e4, short, R_MIN, R_MAX) == pytest.approx(R_MIN)
+    assert sizing.secant_ohm(R_MIN, 0.40, R_MIN, short, R_MIN, R_MAX) == pytest.approx(R_MIN)
+    # Headroom to spare: up to four times the larger value tried, never above the largest
+    wide = sizing.Sized("n1", 2.0, 0.72, 0.72, False, 1.0, 1e-12, 1e-12)
+    assert sizing.secant_ohm(1e6, 2.0, 2e6, wide, R_MIN, R_MAX) == pytest.approx(8e6)
+    assert sizing.secant_ohm(20e6, 2.0, 30e6, wide, R_MIN, R_MAX) == pytest.approx(R_MAX)
+
+
+def test_secant_step_refuses_a_current_of_zero():
+    with pytest.raises(OlarectError, match="not positive"):
+        sizing.secant_ohm(1e4, 0.54, 1e5, sized_at(1e5, 0.0), R_MIN, R_MAX)
+
+
+def test_next_resistors_plain_for_a_branch_with_headroom_to_spare():
+    roomy = sizing.Sized("n2", 1.6, 0.72, 0.72, False, 8.8e6, 1e-7, 1e-7)
+    used = {"n2": replace_r(roomy, 2e6)}
+    assert sizing.next_resistors([(used, {"n2": roomy})], R_MIN, R_MAX)["n2"].r_ohm == 8.8e6
+    assert sizing.next_resistors([(used, {"n2": roomy})] * 2, R_MIN, R_MAX)["n2"].r_ohm == 8.8e6
+
+
+def test_next_resistors_first_halfway_then_secant():
+    first = ({"p1": replace_r(sized_at(1e4), 1e4)}, {"p1": replace_r(sized_at(1e4), 1e6)})
+    assert sizing.next_resistors([first], R_MIN, R_MAX)["p1"].r_ohm == pytest.approx(1e5)
+    second = ({"p1": replace_r(sized_at(1e5), 1e5)}, {"p1": sized_at(1e5)})
+    assert sizing.next_resistors([first, second], R_MIN, R_MAX)["p1"].r_ohm == pytest.approx(2e4, rel=1e-6)
+
+
+def replace_r(branch: sizing.Sized, r_ohm: float) -> sizing.Sized:
+    from dataclasses import replace
+    return replace(branch, r_ohm=r_ohm)
