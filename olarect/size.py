@@ -614,8 +614,13 @@ def _value(value: Any) -> str:
     raise TypeError(f"no TOML form for {value!r}")
 
 
+BARE_KEY = re.compile(r"^[A-Za-z0-9_-]+$")
+
+
 def _table(name: str, values: dict[str, Any]) -> list[str]:
-    return [f"[{name}]"] + [f"{key} = {_value(value)}" for key, value in values.items()] + [""]
+    """One TOML table; a key with a dot in it is quoted, so that it stays one key."""
+    return [f"[{name}]"] + [f"{key if BARE_KEY.match(key) else _value(key)} = {_value(value)}"
+                            for key, value in values.items()] + [""]
 
 
 def _state(solution: Solution) -> dict[str, float]:

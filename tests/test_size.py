@@ -325,3 +325,21 @@ def test_next_resistors_first_halfway_then_secant():
 def replace_r(branch: sizing.Sized, r_ohm: float) -> sizing.Sized:
     from dataclasses import replace
     return replace(branch, r_ohm=r_ohm)
+
+
+def test_result_holds_the_record_sizes_it_was_made_for(kit, record, tmp_path: Path):
+    from olarect.verify import check_devices
+    made = fake_sizing("sky130")
+    made = sizing.Sizing(made.kit, made.stages, made.load_ohm, made.vb_opt_v, made.sweep_source, made.drawable_ohm,
+                         sizing.device_sizes({**record, "stage": {"cf_w_um": 70.0, "cf_l_um": 70.0,
+                                                                  "cs_w_um": 70.0, "cs_l_um": 70.0}}),
+                         made.ideal, made.networks)
+    path = tmp_path / "size.toml"
+    sizing.write_result(made, kit, path, "olarect size", "abc")
+    result = sizing.read_result(path, "sky130")
+    assert result["devices"]["tcd_n.mn_w_um"] == record["tcd_n"]["mn_w_um"]
+    with_stage = {**record, "stage": {"cf_w_um": 70.0, "cf_l_um": 70.0, "cs_w_um": 70.0, "cs_l_um": 70.0}}
+    check_devices(result, with_stage, path)
+    wider = {**with_stage, "tcd_n": {**record["tcd_n"], "mn_w_um": 16.0}}
+    with pytest.raises(OlarectError, match="tcd_n.mn_w_um"):
+        check_devices(result, wider, path)

@@ -22,11 +22,12 @@ The Python tool `olarect` holds the kit data, the design record `designs/KIT.tom
 source of every size) and the layout, drawn with our own `klayout.db` primitives. Built so far:
 the SKY130 central cells `tcd_n`, `tcd_p` and `rbias` at first-estimate sizes, each clean in DRC,
 LVS and extraction through `signoff` (doc/cells-sky130.md), with the project's own isolation
-and tap checks on their layouts (doc/isolation.md), and the half-wave TCD sweep that gives each
-kit's optimum gate bias against VT (doc/sweep-sky130.md, doc/sweep-sg13g2.md). The rest of
-release 1 (ISC bias-resistor sizing from solved DC node voltages, the four-stage check in
-ngspice), the rect5 macro and the SG13G2 (ihp-sg13g2) cells follow; `signoff/pending` lists each
-of them until it is built.
+and tap checks on their layouts (doc/isolation.md); the half-wave TCD sweep that gives each
+kit's optimum gate bias against VT (doc/sweep-sky130.md, doc/sweep-sg13g2.md); and release 1's
+bias sizing, `olarect size` and `olarect verify`, with the four-stage proof of each kit
+(doc/release1-sky130.md, doc/release1-sg13g2.md, and the recorded attempts in
+doc/release1-attempts.md). The rect5 macro and the SG13G2 (ihp-sg13g2) cells follow;
+`signoff/pending` lists each of them until it is built, and each figure not met yet.
 
 ## Commands
 
@@ -39,6 +40,15 @@ of them until it is built.
 `make sweeps` runs `olarect sweep` on both kits (doc/ci-budget.md gives its runs and time)
 and rewrites doc/sweep-K.md, its plot and the copies in tests/cases, whose optimum points the
 tests run again. Commit the tool first, so that the documents name a commit that holds it.
+
+`make release1` runs, for each kit, `olarect size --kit K --stages 4 --load 500k` from the
+sweep summary in tests/cases and then `olarect verify` with the same arguments, and rewrites
+doc/release1-K.md. `olarect size` solves the node voltages with ideal gate sources, sizes every
+bias branch (target, capped flag and resistor) and repeats with the real branches until no node
+moves 5 mV, in at most 5 rounds; it raises instead of sizing a chain that falls out of its
+operating state. `olarect verify` measures each TCD's bias against its target (limit 30 mV) and
+prints ISC and own-stage side by side; it exits 1 when a TCD misses. `make attempts` sweeps and
+sizes the record variants in designs/attempts/ into build/attempts/.
 
 Set-up makes the Python environment `.venv` with the pins of `requirements.txt` and the
 `olarect` package. `make test` is what CI runs, through `.ci/run`; it fails when a test fails or
@@ -59,7 +69,8 @@ xschem needs a `~/.xschem` folder; `.ci/run` makes it.
 
     olarect/          the tool; kits/ (kit data), layout/ (primitives and cell drawing),
                       templates/ (ngspice decks), spice.py (the ngspice runner)
-    designs/          design records, one per kit: the one source of every size
+    designs/          design records, one per kit: the one source of every size;
+                      designs/attempts/ holds the variants of the recorded attempts
     xschem/sky130     schematics drawn with the SKY130 symbols
     signoff/          signoff configurations, copies of the locked limits, pending
     tests/            pytest; tests/cases (own inputs), tests/fixtures, tests/faults (fault patches)
