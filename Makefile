@@ -74,15 +74,16 @@ release1: | $(VENV)/.installed
 	    && $(OLARECT) verify --kit $$kit --stages 4 --load 500k --doc doc || status=1; \
 	done; exit $$status
 
-# The recorded attempts of release 1: design record variants in designs/attempts/, each swept and sized
-# in its own folder build/attempts/NAME/, with its document there.
-ATTEMPTS := sg13g2:sg13g2-mn8 sky130:sky130-mn32 sky130:sky130-mn32-f1
+# The recorded attempts of release 1: design record variants in designs/attempts/, each sized in its own
+# folder build/attempts/NAME/ (with its document there) at the optimum VBN,VBP of its own half-wave
+# sweep (doc/release1-attempts.md gives the sweep runs; the widened SKY130 sweeps stop at their shape
+# check, so their optimum points are read from their tables).
+ATTEMPTS := sg13g2:sg13g2-mn8:0.576,0.587 sky130:sky130-mn32:0.648,0.8214 sky130:sky130-mn32-f1:0.636,0.756
 attempts: | $(VENV)/.installed
 	status=0; for attempt in $(ATTEMPTS); do \
-	  kit=$${attempt%%:*}; name=$${attempt#*:}; out=build/attempts/$$name; record=designs/attempts/$$name.toml; \
-	  $(OLARECT) sweep --kit $$kit --record $$record --out $$out \
-	    && $(OLARECT) size --kit $$kit --stages 4 --load 500k --record $$record \
-	         --sweep $$out/olarect/$$kit/summary.toml --out $$out --doc $$out \
+	  kit=$${attempt%%:*}; rest=$${attempt#*:}; name=$${rest%%:*}; vb=$${rest#*:}; \
+	  out=build/attempts/$$name; record=designs/attempts/$$name.toml; \
+	  $(OLARECT) size --kit $$kit --stages 4 --load 500k --record $$record --vb-opt $$vb --out $$out --doc $$out \
 	    && $(OLARECT) verify --kit $$kit --stages 4 --load 500k --record $$record --out $$out --doc $$out \
 	    || status=1; \
 	done; exit $$status

@@ -37,8 +37,17 @@ covers it in place of its pending keys.
        record holds V_avail, VB_opt, VB_i and a capped flag. ``olarect size`` raises on R <= 0, on
        R outside the drawable range and on its round limit. The 30 mV proof is held against VB_i
        and prints the shortfall.
-     - Not built yet: ``olarect:study:isc_sizing_sky130``, ``olarect:study:isc_sizing_sg13g2``,
-       ``olarect:test:bias_tracking_sky130``, ``olarect:test:bias_tracking_sg13g2``.
+     - ``olarect size`` (olarect/size.py) sizes each branch by that rule and writes V_avail,
+       VB_opt, VB_i, the capped flag and R_i per branch. tests/test_size.py holds R <= 0 and R just
+       past each drawable bound, the 5 mV convergence and the 5-round limit (a case needing 6
+       rounds fails), the worst-error pick in both orders and the 30 mV limit just past it, and
+       refused records, results and kits. tests/test_release1.py runs the four-stage proof on both
+       kits in CI, with a second simulation at twice the time steps and one resistor by hand.
+       SG13G2 meets it (doc/release1-sg13g2.md). SKY130's ISC chain falls out of its operating
+       state at the record's sizes and at two widened variants (doc/release1-sky130.md,
+       doc/release1-attempts.md), so ``olarect size`` raises there; its three rows stay in
+       signoff/pending: ``olarect:study:isc_sizing_sky130``,
+       ``olarect:test:bias_tracking_sky130``, ``olarect:study:isc_vs_own_stage_sky130``.
    * - R3
      - Nothing judges a start from zero. The plan's SKY130 sketch at 500 mV reaches 19 mV after
        400 us and starts only from 0.8 V, yet a macro that never starts on a tag would pass every

@@ -57,19 +57,23 @@ def _options(args: argparse.Namespace, names: tuple[str, ...]) -> str:
 def _size(args: argparse.Namespace) -> int:
     from .kit import load_kit
     from .release1 import write_dead_chain
-    from .size import DeadChain, output_path, parse_ohm, size, write_result
+    from .size import DeadChain, output_path, parse_ohm, parse_vb_opt, size, write_result
     from .sweep import default_cores, run_commit
     load_ohm = parse_ohm(args.load)
     cores = args.cores or default_cores()
     kit = load_kit(args.kit)
     root = Path.cwd()
-    sweep = Path(args.sweep) if args.sweep else Path(args.out) / "olarect" / args.kit / "summary.toml"
+    if args.sweep and args.vb_opt:
+        raise OlarectError("give --sweep or --vb-opt, not both")
+    vb_opt = parse_vb_opt(args.vb_opt) if args.vb_opt else None
+    sweep = None if vb_opt else Path(args.sweep) if args.sweep else Path(args.out) / "olarect" / args.kit / "summary.toml"
     command = (f"olarect size --kit {args.kit} --stages {args.stages} --load {args.load}"
-               + _options(args, ("record", "sweep", "out")))
+               + _options(args, ("record", "sweep", "vb_opt", "out")))
     record_file = Path(args.record) if args.record else None
     commit = run_commit(root)
     try:
-        result = size(args.kit, args.stages, load_ohm, sweep, Path(args.out) / "olarect" / args.kit, cores, record_file)
+        result = size(args.kit, args.stages, load_ohm, sweep, Path(args.out) / "olarect" / args.kit, cores, record_file,
+                      vb_opt)
     except DeadChain as dead:
         if args.doc and dead.sizing is not None:
             print(f"wrote {write_dead_chain(Path(args.doc), args.kit, dead, command, commit, kit)}")
@@ -137,6 +141,7 @@ def parser() -> argparse.ArgumentParser:
     size.add_argument("--out", default="build")
     size.add_argument("--doc", help="folder for release1-K.md when the sizing raises for a dead chain")
     size.add_argument("--record", help="design record to size (default: designs/KIT.toml)")
+    size.add_argument("--vb-opt", help="VBN_opt,VBP_opt in volts instead of a sweep summary, for a what-if variant")
     size.set_defaults(run=_size)
     check = sub.add_parser("verify", help="measure every TCD's bias with the sized branches, ISC and own-stage")
     check.add_argument("--kit", required=True)

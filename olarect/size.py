@@ -495,13 +495,33 @@ def device_sizes(record: dict[str, Any]) -> dict[str, float]:
         raise OlarectError(f"design record: size {error} is missing") from None
 
 
-def size(kit_name: str, stages: int, load_ohm: float, sweep_path: Path, out: Path, cores: int,
-         record_file: Path | None = None) -> Sizing:
+def parse_vb_opt(text: str) -> dict[str, float]:
+    """VBN_opt and VBP_opt as two volts, `0.648,0.821`."""
+    try:
+        vbn, vbp = (float(word) for word in text.split(","))
+    except ValueError:
+        raise OlarectError(f"--vb-opt '{text}' is not two voltages VBN,VBP (example: 0.648,0.821)") from None
+    optimum = {"n": vbn, "p": vbp}
+    if not all(IV_VB_FLOOR_V < value < IV_VB_STOP_V for value in optimum.values()):
+        raise OlarectError(f"--vb-opt '{text}': each optimum must lie between {IV_VB_FLOOR_V:g} and {IV_VB_STOP_V:g} V")
+    return optimum
+
+
+def size(kit_name: str, stages: int, load_ohm: float, sweep_path: Path | None, out: Path, cores: int,
+         record_file: Path | None = None, vb_opt_given: dict[str, float] | None = None) -> Sizing:
+    """The sizing of one design record; the optimum comes from the sweep summary of the same devices, or, for
+    a what-if variant whose sweep stopped, as given (the document says which)."""
     kit = load_kit(kit_name)
     record = load_record(record_file or record_path(kit_name), kit_name, cells=("tcd_n", "tcd_p"))
     devices = device_sizes(record)
-    vb_opt, source = read_sweep(sweep_path, kit_name)
-    check_sweep_sizes(sweep_path, record)
+    if vb_opt_given is not None:
+        vb_opt = dict(vb_opt_given)
+        source = f"given on the command line as --vb-opt {vb_opt['n']:g},{vb_opt['p']:g}, not from a sweep summary"
+    elif sweep_path is None:
+        raise OlarectError("no sweep summary and no --vb-opt: the sizing needs the optimum VB of each TCD type")
+    else:
+        vb_opt, source = read_sweep(sweep_path, kit_name)
+        check_sweep_sizes(sweep_path, record)
     r_min, r_max = drawable_range(kit)
     runs_dir = out / "runs"
     tag = f"{stages}x{load_words(load_ohm)}"

@@ -343,3 +343,10 @@ def test_result_holds_the_record_sizes_it_was_made_for(kit, record, tmp_path: Pa
     wider = {**with_stage, "tcd_n": {**record["tcd_n"], "mn_w_um": 16.0}}
     with pytest.raises(OlarectError, match="tcd_n.mn_w_um"):
         check_devices(result, wider, path)
+
+
+def test_vb_opt_given_by_hand_is_checked():
+    assert sizing.parse_vb_opt("0.648,0.821") == {"n": 0.648, "p": 0.821}
+    for text in ("0.648", "0.6,0.7,0.8", "a,b", "0.05,0.8", "0.6,1.6"):
+        with pytest.raises(OlarectError, match="--vb-opt"):
+            sizing.parse_vb_opt(text)
