@@ -118,7 +118,9 @@ def write_proof(doc_dir: Path, kit_name: str, result: dict[str, Any], outcomes: 
         verdict = (f"{len(over)} ISC TCD(s) lie more than {1e3 * TRACKING_LIMIT_V:g} mV from target: "
                    + ", ".join(f"{row.tcd} {1e3 * row.difference_v:+.1f} mV" for row in over) + ".")
     lines += paragraph(f"{verdict} Own-stage biases are printed for comparison and not judged. The test "
-                       "tests/test_release1.py runs the same two commands in CI.")
+                       "tests/test_release1.py runs the same sizing and verify in CI.")
+    lines += ["## Attempts", ""] + paragraph(
+        "The attempts at other device sizes, each with its command and commit, are in release1-attempts.md.")
     path = doc_path(doc_dir, kit_name)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
@@ -152,6 +154,16 @@ def write_dead_chain(doc_dir: Path, kit_name: str, dead: sizing.DeadChain, comma
                 for name, branch in fell.sized.items()}
     lines += _branch_table(branches, None)
     lines += paragraph(f"The error: {dead}.")
+    own = result.networks.get("own_stage")
+    if own is not None:
+        lines += ["## Own-stage", ""]
+        state = (f"held, VDD {own.solution.vdd_v:.3f} V, PCE {own.solution.pce_pct:.1f} %" if own.held else
+                 f"fell out of its operating state in round {own.rounds[-1].number}, to VDD {own.solution.vdd_v:.3f} V")
+        lines += paragraph(f"In the same run, own-stage compensation ({chain.NETWORK_WORDS['own_stage']}) {state}. "
+                           f"The reference paper's 2.2 V with ISC and 1.63 V without (Section III) are quoted for "
+                           "comparison only.")
+    lines += ["## Attempts", ""] + paragraph(
+        "The attempts at other device sizes, each with its command and commit, are in release1-attempts.md.")
     path = doc_path(doc_dir, kit_name)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))

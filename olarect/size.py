@@ -568,11 +568,19 @@ def size(kit_name: str, stages: int, load_ohm: float, sweep_path: Path | None, o
         return Network(network, True, branches, solution, solution, history)
 
     with ThreadPoolExecutor(max_workers=max(1, min(cores, len(chain.NETWORKS)))) as pool:
-        try:
-            networks = dict(zip(chain.NETWORKS, pool.map(rounds_of, chain.NETWORKS)))
-        except DeadChain as dead:
-            dead.sizing = Sizing(kit_name, stages, load_ohm, vb_opt, source, (r_min, r_max), devices, ideal, {})
-            raise
+        futures = {network: pool.submit(rounds_of, network) for network in chain.NETWORKS}
+    # Every network has ended here; a dead ISC chain still reports the networks that did end
+    networks, errors = {}, {}
+    for network, future in futures.items():
+        if future.exception() is None:
+            networks[network] = future.result()
+        else:
+            errors[network] = future.exception()
+    for network, error in errors.items():
+        if isinstance(error, DeadChain):
+            error.sizing = Sizing(kit_name, stages, load_ohm, vb_opt, source, (r_min, r_max), devices, ideal,
+                                  networks)
+        raise error
     return Sizing(kit_name, stages, load_ohm, vb_opt, source, (r_min, r_max), devices, ideal, networks)
 
 

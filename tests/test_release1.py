@@ -4,6 +4,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from olarect import multiplier as chain
@@ -22,8 +23,9 @@ LOAD_OHM = 500e3
 # The second opinion of the bias: the same run at twice the time steps per cycle
 FINE_STEPS_PER_CYCLE = 200
 FINE_AGREEMENT_V = 0.005
-# The hand calculation of R reads the I-V at the body's mean instead of over its waveform
-HAND_AGREEMENT = 0.10
+# The hand calculation of R averages the current over ten equal shares of the body waveform
+HAND_SHARES = 10
+HAND_AGREEMENT = 0.05
 
 
 @dataclass
@@ -31,6 +33,7 @@ class Proof:
     kit: str
     out: Path
     result_path: Path | None = None
+    sized: sizing.Sizing | None = None
     result: dict | None = None
     outcomes: dict[str, Outcome] | None = None
     error: OlarectError | None = None
@@ -43,10 +46,10 @@ def proof(request: pytest.FixtureRequest, tmp_path_factory: pytest.TempPathFacto
     out = tmp_path_factory.mktemp(f"release1_{kit}")
     found = Proof(kit, out)
     try:
-        result = sizing.size(kit, STAGES, LOAD_OHM, ROOT / "tests" / "cases" / f"sweep_{kit}.toml", out,
-                             default_cores(), ROOT / "designs" / f"{kit}.toml")
+        found.sized = sizing.size(kit, STAGES, LOAD_OHM, ROOT / "tests" / "cases" / f"sweep_{kit}.toml", out,
+                                   default_cores(), ROOT / "designs" / f"{kit}.toml")
         found.result_path = out / "size.toml"
-        sizing.write_result(result, load_kit(kit), found.result_path, "test_release1", "test")
+        sizing.write_result(found.sized, load_kit(kit), found.result_path, "test_release1", "test")
         found.result, found.outcomes = verify(kit, found.result_path, out, default_cores(),
                                               record_file=ROOT / "designs" / f"{kit}.toml")
     except OlarectError as error:
@@ -108,23 +111,30 @@ def test_bias_again_at_a_finer_time_step(proof: Proof):
 
 @pytest.mark.parametrize("proof", ["sg13g2"], indirect=True)
 def test_one_resistor_by_hand(proof: Proof):
-    """Second opinion: n2's R from one DC operating point of its bias transistor, at the body's mean voltage."""
+    """Second opinion: n2's R = (V_avail - VB) / I_B, with I_B from ngspice operating points of the bias
+    transistor at its target VB, averaged over ten equal shares of its body voltage in the last run, in
+    place of the sizing's interpolated I-V table."""
     proof = held(proof)
     kit = load_kit(proof.kit)
     record = load_record(record_path(proof.kit, ROOT), proof.kit, cells=("tcd_n", "tcd_p"))
     branch = proof.result["isc"]["branch"]["n2"]
-    start = proof.result["isc"]["start"]
-    body_v = start["v2_v"] - start["pwn2_v"]  # source (anode V2) above the p-well
+    body = np.sort(proof.sized.networks["isc"].solution.bodies["n2"])
+    shares = [float(np.median(part)) for part in np.array_split(body, HAND_SHARES)]
     cell = record["tcd_n"]
     device = spice.instance(kit, "nmos_iso", "MB", ("dg", "dg", "0", "bb"), cell["mbn_w_um"], cell["mbn_l_um"],
                             cell["mbn_nf"])
+    points = []
+    for index, body_v in enumerate(shares):
+        points += [f"alter vbb = {-body_v:.6f}", "op", f"let ib_{index}_a = abs(i(vg))", f"print ib_{index}_a"]
     deck = "\n".join([
-        "Hand check of one bias resistor: MBN at its target VB and mean body voltage",
+        "Hand check of one bias resistor: MBN at its target VB over its body voltages",
         *spice.model_lines(kit, chain.CORNER), f".temp {chain.TEMP_C}",
-        f"VG dg 0 {branch['vb_v']:.6f}", f"VBB bb 0 {-body_v:.6f}", device,
-        ".control", "set num_threads=1", "op", "let ib_a = abs(i(vg))", "print ib_a", ".endc", ".end", ""])
-    current = spice.run_one(kit, spice.Run("hand_r_n2", deck, ("ib_a",)), proof.out / "hand").figures["ib_a"]
+        f"VG dg 0 {branch['vb_v']:.6f}", "VBB bb 0 0", device,
+        ".control", "set num_threads=1", *points, ".endc", ".end", ""])
+    names = tuple(f"ib_{index}_a" for index in range(HAND_SHARES))
+    figures = spice.run_one(kit, spice.Run("hand_r_n2", deck, names), proof.out / "hand").figures
+    current = float(np.mean([figures[name] for name in names]))
     r_hand = (branch["v_avail_v"] - branch["vb_v"]) / current
-    print(f"n2: V_avail {branch['v_avail_v']:.4f} V, VB {branch['vb_v']:.4f} V, body {body_v:.4f} V, "
-          f"I {current:.4g} A: R by hand {r_hand:.4g} ohm, sized {branch['r_ohm']:.4g} ohm")
+    print(f"n2: V_avail {branch['v_avail_v']:.4f} V, VB {branch['vb_v']:.4f} V, body {shares[0]:.3f} to "
+          f"{shares[-1]:.3f} V, mean I {current:.4g} A: R by hand {r_hand:.4g} ohm, sized {branch['r_ohm']:.4g} ohm")
     assert branch["r_ohm"] == pytest.approx(r_hand, rel=HAND_AGREEMENT)
