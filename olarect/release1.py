@@ -27,7 +27,7 @@ def _head(kit_name: str, stages: int, load_ohm: float, generator: str) -> list[s
     lines += paragraph(
         f"This is the reference paper's Section III bench on {title}: {chain.AMPLITUDE_V * 1e3:.0f} mV at "
         f"{chain.FREQUENCY_HZ / 1e6:g} MHz from an ideal source into a {stages}-stage multiplier and "
-        f"{sizing.load_words(load_ohm)}Ohm, {chain.CORNER}, {chain.TEMP_C} C. `olarect size` solves the node "
+        f"{sizing.load_words(load_ohm)} Ohm, {chain.CORNER}, {chain.TEMP_C} C. `olarect size` solves the node "
         "voltages with ideal gate sources at the sweep's optimum, gives every bias branch its target (the optimum, "
         "or less where the least drawable resistor cannot reach it: capped) and its resistor from the bias "
         "transistor's DC I-V, and repeats with the real branches until no node moves 5 mV. `olarect verify` runs "
@@ -38,8 +38,9 @@ def _head(kit_name: str, stages: int, load_ohm: float, generator: str) -> list[s
 
 def _devices(devices: dict[str, Any]) -> list[str]:
     def size(cell: str, prefix: str) -> str:
+        fingers = devices[f'{cell}.{prefix}_nf']
         return (f"{devices[f'{cell}.{prefix}_w_um']:g}/{devices[f'{cell}.{prefix}_l_um']:g} um in "
-                f"{devices[f'{cell}.{prefix}_nf']} fingers")
+                f"{fingers} finger{'s' if fingers != 1 else ''}")
     return paragraph(
         f"Devices, all from the design record: MN {size('tcd_n', 'mn')}, MP {size('tcd_p', 'mp')}, bias "
         f"transistors MBN {size('tcd_n', 'mbn')} and MBP {size('tcd_p', 'mbp')}, CB "
@@ -63,8 +64,8 @@ def _branch_table(branches: dict[str, Any], measured: Outcome | None) -> list[st
         row = rows.get(name)
         seen = (f"{row.measured_v:.3f} | {1e3 * row.difference_v:+.1f}" if row else "not run | -")
         lines.append(f"| {name} | {branch['v_avail_v']:.3f} | {branch['vb_opt_v']:.3f} | {branch['vb_v']:.3f} | "
-                     f"{'yes' if branch['capped'] else 'no'} | {branch['r_ohm'] / 1e6:.3f} | "
-                     f"{branch['resistor_l_um']:.1f} | {1e9 * branch['current_a']:.1f} | {seen} |")
+                     f"{'yes' if branch['capped'] else 'no'} | {branch['r_ohm'] / 1e6:.4g} | "
+                     f"{branch['resistor_l_um']:.1f} | {1e9 * branch['current_a']:.3g} | {seen} |")
     return lines + [""]
 
 
@@ -78,7 +79,7 @@ def write_proof(doc_dir: Path, kit_name: str, result: dict[str, Any], outcomes: 
     lines += _devices(result["devices"])
     lines += ["## Sweep optimum", ""] + paragraph(
         f"VBN_opt {result['vbn_opt_v']:.3f} V and VBP_opt {result['vbp_opt_v']:.3f} V, from the half-wave sweep "
-        f"({result['sweep']}).")
+        f"({result['sweep'].rstrip('.')}).")
     lines += _ideal(result["ideal"], result["ideal"]["state"], stages, size_run)
     isc = outcomes["isc"]
     for network in chain.NETWORKS:
@@ -137,7 +138,7 @@ def write_dead_chain(doc_dir: Path, kit_name: str, dead: sizing.DeadChain, comma
     lines += _devices(result.devices)
     lines += ["## Sweep optimum", ""] + paragraph(
         f"VBN_opt {result.vb_opt_v['n']:.3f} V and VBP_opt {result.vb_opt_v['p']:.3f} V, from the half-wave sweep "
-        f"({result.sweep_source}).")
+        f"({result.sweep_source.rstrip('.')}).")
     ideal = {"vdd_v": result.ideal.vdd_v, "pce_pct": result.ideal.pce_pct}
     lines += _ideal(ideal, {f"v{index}_v": volts for index, volts in result.ideal.nodes.items()}, stages, run)
     fell = dead.fell
