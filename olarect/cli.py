@@ -4,6 +4,7 @@ from __future__ import annotations
 import argparse
 import sys
 from pathlib import Path
+from typing import Any
 
 from .errors import OlarectError
 
@@ -113,6 +114,19 @@ def _verify(args: argparse.Namespace) -> int:
     return 0 if passed else 1
 
 
+def _chain_command(sub: Any, name: str, words: str, doc_words: str, record_words: str) -> argparse.ArgumentParser:
+    """The options that `olarect size` and `olarect verify` share."""
+    command = sub.add_parser(name, help=words)
+    command.add_argument("--kit", required=True)
+    command.add_argument("--stages", type=int, required=True)
+    command.add_argument("--load", required=True, help="load resistance, such as 500k")
+    command.add_argument("--cores", type=int, help="ngspice runs side by side (default: every usable core)")
+    command.add_argument("--out", default="build")
+    command.add_argument("--doc", help=doc_words)
+    command.add_argument("--record", help=record_words)
+    return command
+
+
 def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(prog="olarect", description="Sizing and layout of TCD/ISC CMOS rectifiers.")
     sub = top.add_subparsers(dest="command", required=True)
@@ -132,27 +146,16 @@ def parser() -> argparse.ArgumentParser:
     sweep.add_argument("--doc", help="folder for sweep-K.md and its plot")
     sweep.add_argument("--record", help="design record to sweep (default: designs/KIT.toml)")
     sweep.set_defaults(run=_sweep)
-    size = sub.add_parser("size", help="bias resistors of an N-stage multiplier from its solved node voltages")
-    size.add_argument("--kit", required=True)
-    size.add_argument("--stages", type=int, required=True)
-    size.add_argument("--load", required=True, help="load resistance, such as 500k")
+    size = _chain_command(sub, "size", "bias resistors of an N-stage multiplier from its solved node voltages",
+                          "folder for release1-K.md when the sizing raises for a dead chain",
+                          "design record to size (default: designs/KIT.toml)")
     size.add_argument("--sweep", help="sweep summary with the optimum VB (default: OUT/olarect/KIT/summary.toml)")
-    size.add_argument("--cores", type=int, help="ngspice runs side by side (default: every usable core)")
-    size.add_argument("--out", default="build")
-    size.add_argument("--doc", help="folder for release1-K.md when the sizing raises for a dead chain")
-    size.add_argument("--record", help="design record to size (default: designs/KIT.toml)")
     size.add_argument("--vb-opt", help="VBN_opt,VBP_opt in volts instead of a sweep summary, for a what-if variant")
     size.set_defaults(run=_size)
-    check = sub.add_parser("verify", help="measure every TCD's bias with the sized branches, ISC and own-stage")
-    check.add_argument("--kit", required=True)
-    check.add_argument("--stages", type=int, required=True)
-    check.add_argument("--load", required=True, help="load resistance, such as 500k")
+    check = _chain_command(sub, "verify", "measure every TCD's bias with the sized branches, ISC and own-stage",
+                           "folder for release1-K.md", "design record that was sized (default: designs/KIT.toml)")
     check.add_argument("--result", help="sizing result (default: where `olarect size` wrote it)")
     check.add_argument("--steps-per-cycle", type=int, default=100, help="time steps per RF cycle (default 100)")
-    check.add_argument("--cores", type=int, help="ngspice runs side by side (default: every usable core)")
-    check.add_argument("--out", default="build")
-    check.add_argument("--doc", help="folder for release1-K.md")
-    check.add_argument("--record", help="design record that was sized (default: designs/KIT.toml)")
     check.set_defaults(run=_verify)
     for name, words in (("isolation", "every NMOS gate inside the kit's isolation well with its enclosure"),
                         ("taps", "every well and the substrate tied to a contacted tap within latch-up reach")):

@@ -137,16 +137,9 @@ def tcd_lines(kit: Kit, record: dict[str, Any], tcd: Tcd, stages: int, bias: flo
         ]
         if isinstance(bias, Branch):
             supply = node(supply_node(network, tcd, stages), stages)
-            lines += [
-                spice.instance(kit, "nmos_iso", f"MB{i}", (g, g, a, pw), cell["mbn_w_um"], cell["mbn_l_um"],
-                               cell["mbn_nf"]),
-                passive(kit, "resistor", f"RB{i}", {"p": supply, "n": g, "b": "0"},
-                        w_um=_resistor_width(kit), l_um=resistor_length_um(kit, bias.r_ohm)),
-                passive(kit, "capacitor", f"CB{i}", {"p": g, "n": a}, w_um=cell["cb_w_um"], l_um=cell["cb_l_um"]),
-            ]
-        else:
-            lines.append(f"VB{i} {g} {a} {bias:.4f}")
-        return lines
+            return lines + bias_branch(kit, tcd, "nmos_iso", (cell["mbn_w_um"], cell["mbn_l_um"], cell["mbn_nf"]),
+                                       a, pw, (supply, g), bias, cell)
+        return lines + [f"VB{i} {g} {a} {bias:.4f}"]
     cell = _sizes(record, "tcd_p", ("mp_w_um", "mp_l_um", "mp_nf", "mbp_w_um", "mbp_l_um", "mbp_nf",
                                     "swp_w_um", "swp_l_um", "cb_w_um", "cb_l_um"))
     nw = f"nw{i}"
@@ -158,15 +151,22 @@ def tcd_lines(kit: Kit, record: dict[str, Any], tcd: Tcd, stages: int, bias: flo
     ]
     if isinstance(bias, Branch):
         sink = node(supply_node(network, tcd, stages), stages)
-        lines += [
-            spice.instance(kit, "pmos", f"MB{i}", (g, g, k, nw), cell["mbp_w_um"], cell["mbp_l_um"], cell["mbp_nf"]),
-            passive(kit, "resistor", f"RB{i}", {"p": g, "n": sink, "b": "0"},
-                    w_um=_resistor_width(kit), l_um=resistor_length_um(kit, bias.r_ohm)),
-            passive(kit, "capacitor", f"CB{i}", {"p": g, "n": k}, w_um=cell["cb_w_um"], l_um=cell["cb_l_um"]),
-        ]
-    else:
-        lines.append(f"VB{i} {k} {g} {bias:.4f}")
-    return lines
+        return lines + bias_branch(kit, tcd, "pmos", (cell["mbp_w_um"], cell["mbp_l_um"], cell["mbp_nf"]), k, nw,
+                                   (g, sink), bias, cell)
+    return lines + [f"VB{i} {k} {g} {bias:.4f}"]
+
+
+def bias_branch(kit: Kit, tcd: Tcd, role: str, size: tuple[float, float, int], source: str, well: str,
+                resistor: tuple[str, str], bias: Branch, cell: dict[str, Any]) -> list[str]:
+    """The bias transistor diode-connected from the gate to its source terminal (the n-TCD's anode or the
+    p-TCD's cathode), the bias resistor between the two nodes given, and CB across the bias transistor."""
+    g = tcd.gate
+    return [
+        spice.instance(kit, role, f"MB{tcd.name}", (g, g, source, well), *size),
+        passive(kit, "resistor", f"RB{tcd.name}", {"p": resistor[0], "n": resistor[1], "b": "0"},
+                w_um=_resistor_width(kit), l_um=resistor_length_um(kit, bias.r_ohm)),
+        passive(kit, "capacitor", f"CB{tcd.name}", {"p": g, "n": source}, w_um=cell["cb_w_um"], l_um=cell["cb_l_um"]),
+    ]
 
 
 def _resistor_width(kit: Kit) -> float:

@@ -27,7 +27,7 @@ def _head(kit_name: str, stages: int, load_ohm: float, generator: str) -> list[s
     lines += paragraph(
         f"This is the reference paper's Section III bench on {title}: {chain.AMPLITUDE_V * 1e3:.0f} mV at "
         f"{chain.FREQUENCY_HZ / 1e6:g} MHz from an ideal source into a {stages}-stage multiplier and "
-        f"{sizing.load_words(load_ohm)} Ohm, {chain.CORNER}, {chain.TEMP_C} C. `olarect size` solves the node "
+        f"{load_ohm / 1e3:g} kOhm, {chain.CORNER}, {chain.TEMP_C} C. `olarect size` solves the node "
         "voltages with ideal gate sources at the sweep's optimum, gives every bias branch its target (the optimum, "
         "or less where the least drawable resistor cannot reach it: capped) and its resistor from the bias "
         "transistor's DC I-V, and repeats with the real branches until no node moves 5 mV. `olarect verify` runs "
@@ -69,6 +69,16 @@ def _branch_table(branches: dict[str, Any], measured: Outcome | None) -> list[st
     return lines + [""]
 
 
+def finish(doc_dir: Path, kit_name: str, lines: list[str]) -> Path:
+    """The closing pointer to the attempts, then the file."""
+    lines += ["## Attempts", ""] + paragraph(
+        "The attempts at other device sizes, each with its command and commit, are in release1-attempts.md.")
+    path = doc_path(doc_dir, kit_name)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path
+
+
 def write_proof(doc_dir: Path, kit_name: str, result: dict[str, Any], outcomes: dict[str, Outcome],
                 verify_command: str, verify_commit: str) -> Path:
     """The document of a sizing that held and its verify runs."""
@@ -92,7 +102,8 @@ def write_proof(doc_dir: Path, kit_name: str, result: dict[str, Any], outcomes: 
         else:
             story = (f"Round {part['rounds']} fell out of the operating state, to VDD {part['vdd_v']:.3f} V, so "
                      "its resistors are those sized from the last state that held, and no round converged.")
-        lines += paragraph(f"{chain.NETWORK_WORDS[network].capitalize()}. Sized by {size_run}: {story} Measured by "
+        words = chain.NETWORK_WORDS[network]
+        lines += paragraph(f"{words[0].upper()}{words[1:]}. Sized by {size_run}. {story} Measured by "
                            f"{verify_run}, from the sizing's start state.")
         lines += _branch_table(part["branch"], outcome)
     lines += ["## ISC against own-stage", ""]
@@ -120,12 +131,7 @@ def write_proof(doc_dir: Path, kit_name: str, result: dict[str, Any], outcomes: 
                    + ", ".join(f"{row.tcd} {1e3 * row.difference_v:+.1f} mV" for row in over) + ".")
     lines += paragraph(f"{verdict} Own-stage biases are printed for comparison and not judged. The test "
                        "tests/test_release1.py runs the same sizing and verify in CI.")
-    lines += ["## Attempts", ""] + paragraph(
-        "The attempts at other device sizes, each with its command and commit, are in release1-attempts.md.")
-    path = doc_path(doc_dir, kit_name)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
-    return path
+    return finish(doc_dir, kit_name, lines)
 
 
 def write_dead_chain(doc_dir: Path, kit_name: str, dead: sizing.DeadChain, command: str, commit: str,
@@ -163,9 +169,4 @@ def write_dead_chain(doc_dir: Path, kit_name: str, dead: sizing.DeadChain, comma
         lines += paragraph(f"In the same run, own-stage compensation ({chain.NETWORK_WORDS['own_stage']}) {state}. "
                            f"The reference paper's 2.2 V with ISC and 1.63 V without (Section III) are quoted for "
                            "comparison only.")
-    lines += ["## Attempts", ""] + paragraph(
-        "The attempts at other device sizes, each with its command and commit, are in release1-attempts.md.")
-    path = doc_path(doc_dir, kit_name)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
-    return path
+    return finish(doc_dir, kit_name, lines)
