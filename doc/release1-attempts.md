@@ -1,0 +1,52 @@
+# Release 1: attempts at other device sizes
+
+The four-stage proof (500 mV at 13.56 MHz into 500 kOhm, tt, 27 C) runs at the design record's
+sizes. Where the ISC chain holds no operating state there, architecture section 3 has MN and MP
+widened first. This page records each variant that was tried, with the runs that gave its figures.
+The variants are design records of their own in designs/attempts/. You rerun them with
+`make attempts`, which sizes each into build/attempts/NAME/ and writes its document there.
+
+Each variant needs the optimum bias of its own devices, so each was swept first with
+`olarect sweep --kit K --record designs/attempts/NAME.toml --out build/attempts/NAME`. The widened
+SKY130 sweeps stop at their shape check: points far below the optimum do not settle within 1,600
+cycles, at VB = 0.367 V (p-TCD, 32 um), 0.28 V (p-TCD, 32 um in 1 um fingers), and 0.18 V (n-TCD)
+with 0.073 and 0.147 V (p-TCD) at 64 um. Their tables are complete, so the optimum was read off the
+table (the point of highest PCE) and given to `olarect size` with `--vb-opt`. Each of those
+optimum points settled. The sizing's document names it as given, not as taken from a summary.
+
+| attempt | devices (MN and MP; bias transistors) | sweep run | optimum VBN / VBP (V) |
+|---|---|---|---|
+| sg13g2-mn8 | 8/0.5 um in 2 fingers; 4/0.5 um in 1 | `--cores 6`, commit ef6b433, passed | 0.576 / 0.587 |
+| sky130 record | 8/0.5 um in 2 fingers; 4/0.5 um in 1 | `make sweeps`, commit 7ccaedb, passed | 0.720 / 0.895 |
+| sky130-mn32 | 32/0.5 um in 8 fingers; 4/0.5 um in 1 | `--cores 6`, commit ef6b433, stopped at the shape check | 0.648 / 0.821 |
+| sky130-mn32-f1 | 32/0.5 um in 32 fingers of 1 um; 1/0.5 um in 1 | `--cores 6`, commit ef6b433, stopped at the shape check | 0.636 / 0.756 |
+| sky130-mn64 | 64/0.5 um in 16 fingers; 4/0.5 um in 1 | `--cores 4`, commit 3fdd04e, stopped at the shape check | 0.612 / 0.792 |
+
+The sizing runs are `make attempts` at commit 76dc5d9. Each runs
+`olarect size --kit K --stages 4 --load 500k --record designs/attempts/NAME.toml --vb-opt VBN,VBP
+--out build/attempts/NAME --doc build/attempts/NAME`. The record's own SKY130 run is
+`olarect size --kit sky130 --stages 4 --load 500k --sweep tests/cases/sweep_sky130.toml`
+(doc/release1-sky130.md names its commit).
+
+| attempt | ideal gate sources: VDD, PCE | ISC, round 1 | ideal sources at the same per-branch targets | own-stage, round 1 | outcome |
+|---|---|---|---|---|---|
+| sg13g2-mn8 | 1.852 V, 44.2 % | 1.100 V, then MN_4's branch had -0.027 V (V6 above VDD) | not run | fell to 0.340 V | raised: R <= 0 for n4 |
+| sky130 record | 1.751 V, 39.5 % | fell to 0.011 V | 1.288 V | fell to 0.089 V | raised: dead chain |
+| sky130-mn32 | 1.978 V, 44.4 % | fell to 0.052 V | 1.679 V | fell to 0.108 V | raised: dead chain |
+| sky130-mn32-f1 | 1.942 V, 43.4 % | not run | not run | fell to 0.105 V | raised: n1 needs 58.1 MOhm, above the largest drawable 40 MOhm |
+| sky130-mn64 | 2.041 V, 45.4 % | fell to 0.197 V | 1.798 V | fell to 0.114 V | raised: dead chain |
+
+SG13G2 met the proof after the record's MN and MP were widened to 32/0.5 um in 8 fingers and its
+bias transistors to 8/0.5 um in 2 fingers (doc/release1-sg13g2.md). With one finger, MP_4's ISC
+branch needed 39 MOhm at the 32 um optimum, above the largest drawable 20 MOhm. That figure was
+computed with the sizing's own functions from the ideal run's node voltages, not by a recorded
+command.
+
+On SKY130 no width holds plain ISC. The diagnostic column tells why. With ideal sources at the
+same targets the chain holds 1.29 to 1.80 V. So the targets are not the limit: the real chain-end
+branches are. MP_1 and MN_4 are capped at about 0.44 to 0.51 V, their gates tied to VSS and VDD
+through the least resistor. Their bias therefore falls one for one with VDD, and the chain falls
+into the bias-collapse loop of architecture section 2. Widening MN and MP raises the capped bias by
+about 70 mV from 8 to 64 um, and the diagnostic VDD by 0.5 V, but round 1 still collapses. The
+planned answer is the half-stage bias rails of the rect5 issue, which give the chain ends their
+own headroom. The three SKY130 rows stay in signoff/pending with these figures.
