@@ -44,15 +44,15 @@ IV_BODY_V = (-0.1, 0.8, 0.05)
 MACRO_STAGES = 5
 MACRO_LOAD_OHM = 180e3
 
-MAGNITUDE = re.compile(r"^\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*(k|meg|m|M)?\s*(?:ohm)?\s*$")
+MAGNITUDE = re.compile(r"^\s*([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*(k|meg|M)?\s*(?:ohm)?\s*$")
 
 
 def parse_ohm(text: str) -> float:
-    """A resistance as 500k, 0.5meg, 0.5M or 500000; a lone m is mega here, since no load is in milliohm."""
+    """A resistance as 500k, 0.5meg, 0.5M or 500000. A lone m is refused: SPICE reads it as milli."""
     match = MAGNITUDE.match(text)
     if not match:
-        raise OlarectError(f"load '{text}' is not a resistance (examples: 500k, 180k, 1M)")
-    scale = {None: 1.0, "k": 1e3, "meg": 1e6, "m": 1e6, "M": 1e6}[match[2]]
+        raise OlarectError(f"load '{text}' is not a resistance (examples: 500k, 180k, 1M or 1meg)")
+    scale = {None: 1.0, "k": 1e3, "meg": 1e6, "M": 1e6}[match[2]]
     value = float(match[1]) * scale
     if value <= 0:
         raise OlarectError(f"load '{text}' must be positive")
@@ -257,7 +257,8 @@ def secant_ohm(r_a: float, v_a: float, r_b: float, branch: Sized, r_min: float, 
     V_avail is taken as a line in log R through the last two runs (R_a, V_a) and (R_b, branch.v_avail_v).
     A branch whose headroom hardly depends on its own resistor gets the plain sizing back; a chain-end
     branch, whose headroom rises as its own gate drive strengthens, gets the crossing instead of swinging
-    between capped and uncapped (seen on SG13G2: VDD 2.10 and 2.21 V in turn, MP_1 and MN_4 flipping)."""
+    between capped and uncapped (seen on SG13G2 at 32/0.5 um under plain rounds: VDD took two values in turn,
+    round after round, as MP_1 and MN_4 flipped)."""
     v_b = branch.v_avail_v
     if not all(math.isfinite(value) and value > 0 for value in (r_a, r_b, branch.current_opt_a)):
         raise OlarectError(f"{branch.tcd}: a resistor or bias current is not positive and finite")

@@ -22,7 +22,7 @@ def test_load_words_and_parse():
     assert sizing.parse_ohm("500k") == 500e3
     assert sizing.parse_ohm("1M") == sizing.parse_ohm("1meg") == 1e6
     assert sizing.load_words(500e3) == "500k" and sizing.load_words(2e6) == "2M"
-    for text in ("", "k500", "500 kilo", "-5k", "0"):
+    for text in ("", "k500", "500 kilo", "-5k", "0", "1m"):
         with pytest.raises(OlarectError):
             sizing.parse_ohm(text)
 
@@ -350,3 +350,9 @@ def test_vb_opt_given_by_hand_is_checked():
     for text in ("0.648", "0.6,0.7,0.8", "a,b", "0.05,0.8", "0.6,1.6"):
         with pytest.raises(OlarectError, match="--vb-opt"):
             sizing.parse_vb_opt(text)
+
+
+def test_secant_only_for_a_branch_within_100_mv_of_its_optimum():
+    assert sizing.near_its_limit(sizing.Sized("p1", 0.533 + 0.0999, 0.533, 0.533, False, 1e5, 1e-7, 1e-7))
+    assert not sizing.near_its_limit(sizing.Sized("p1", 0.533 + 0.1001, 0.533, 0.533, False, 1e6, 1e-7, 1e-7))
+    assert sizing.near_its_limit(sizing.Sized("p1", 2.0, 0.895, 0.5, True, R_MIN, 1e-9, 1e-7))

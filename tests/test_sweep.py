@@ -177,7 +177,8 @@ def test_missing_pdk_root_is_one_line(capsys: pytest.CaptureFixture[str], tmp_pa
 
 def test_sweep_needs_only_the_diode_cells_of_the_record() -> None:
     path = ROOT / "designs" / "sg13g2.toml"
-    assert load_record(path, "sg13g2", cells=("tcd_n", "tcd_p"))["tcd_n"]["mn_w_um"] == 8.0
+    swept = tomllib.loads((CASES / "sweep_sg13g2.toml").read_text())["n"]["w_um"]
+    assert load_record(path, "sg13g2", cells=("tcd_n", "tcd_p"))["tcd_n"]["mn_w_um"] == swept
     with pytest.raises(OlarectError, match=r"no \[rbias\] section"):
         load_record(path, "sg13g2")
 
