@@ -42,7 +42,8 @@ covers it in place of its pending keys.
        past each drawable bound, the 5 mV convergence and the 5-round limit (a case needing 6
        rounds fails), the worst-error pick in both orders and the 30 mV limit just past it, and
        refused records, results and kits. tests/test_release1.py runs the four-stage proof on both
-       kits in CI, with a second simulation at twice the time steps and one resistor by hand.
+       kits in CI, with a second simulation at twice the time steps and one resistor recomputed
+       from ngspice operating points of its bias transistor.
        SG13G2 meets it (doc/release1-sg13g2.md). SKY130's ISC chain falls out of its operating
        state at the record's sizes and at two widened variants (doc/release1-sky130.md,
        doc/release1-attempts.md), so ``olarect size`` raises there; its three rows stay in

@@ -136,5 +136,5 @@ def test_one_resistor_by_hand(proof: Proof):
     current = float(np.mean([figures[name] for name in names]))
     r_hand = (branch["v_avail_v"] - branch["vb_v"]) / current
     print(f"n2: V_avail {branch['v_avail_v']:.4f} V, VB {branch['vb_v']:.4f} V, body {shares[0]:.3f} to "
-          f"{shares[-1]:.3f} V, mean I {current:.4g} A: R by hand {r_hand:.4g} ohm, sized {branch['r_ohm']:.4g} ohm")
+          f"{shares[-1]:.3f} V, mean I {current:.4g} A: R recomputed {r_hand:.4g} ohm, sized {branch['r_ohm']:.4g} ohm")
     assert branch["r_ohm"] == pytest.approx(r_hand, rel=HAND_AGREEMENT)

@@ -40,3 +40,30 @@ In that run's own ngspice logs, with 8 runs side by side, a point of 600 RF cycl
 average (7.5 s at most) on SKY130 and 6.3 s (8.4 s at most) on SG13G2, model loading included, and a
 SKY130 point run again with 1,800 cycles took 9.4 s. Both sweeps together stay well inside the 45
 core-minutes per kit of the plan.
+
+## Release 1: the four-stage proof
+
+CI runs the proof of both kits in tests/test_release1.py: `olarect size` and `olarect verify` for four
+stages into 500 kOhm at tt, 27 C, with the two second opinions on SG13G2. Counted from the sizing's own
+run folders (one ngspice process each, single-threaded, 100 time steps per RF cycle):
+
+| kit | ngspice processes | RF cycles |
+|---|---|---|
+| SKY130 | 7: two I-V sweeps of the bias transistors, the ideal run (800 cycles), ISC and own-stage round 1 (600 each), and the ideal run at the capped targets (600, then once more with 1,800 as it had not settled) | 4,400 |
+| SG13G2 | 13: two I-V sweeps, the ideal run (800), five ISC rounds and one own-stage round (600 each), two verify runs (600 each), the verify run again at 200 steps per cycle (600), and one operating-point deck of ten points for the hand check | 6,800, the finer run counting twice |
+
+The ISC and own-stage rounds of one kit run side by side, and so do the two verify runs; the kits run
+one after the other. The plan's budget (architecture section 8) gives pytest with the release-1
+proof about 10 processes per kit: SKY130 stays inside it, and SG13G2 is 3 over with its two second
+opinions. The sweep and runner tests add their 20 short processes (above).
+
+| run | cores | commit | wall time | parts |
+|---|---|---|---|---|
+| `bash .ci/run` | 8 | cff7de5 | 563 s, exit status 2 | pytest 210 tests in 530 s; one test failed (test_sweep.py still held the SG13G2 width at 8 um), so signoff did not run |
+| `taskset -c 2-7 bash .ci/run`, beside the next run | 6 | 4f406a9 | 545 s | pytest 211 tests in 503 s (208 passed, 3 SKY130 release-1 cases expected to fail as listed misses); signoff: lock PASS, drc 4 s, lvs 1 s, pex 1 s, faults 2 s; 11.2 core-minutes of user time |
+| `taskset -c 0,1 bash .ci/run`, beside the run before | 2 | 4f406a9 | 551 s | pytest 211 tests in 508 s; signoff: lock PASS, drc 4 s, lvs 2 s, pex 2 s, faults 2 s; 11.2 core-minutes of user time |
+
+Two cores do as well as six here because the proof never runs more than two ngspice processes at a
+time (ISC and own-stage side by side) and the kits run one after the other. Both runs ended
+`SIGNOFF OPEN` with every open item listed, and `.ci/run` exited 0, well inside the 60 minutes.
+
