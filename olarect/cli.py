@@ -87,7 +87,7 @@ def _size(args: argparse.Namespace) -> int:
 
 def _verify(args: argparse.Namespace) -> int:
     from .release1 import write_proof
-    from .size import load_words, output_path, parse_ohm
+    from .size import load_words, output_path, parse_ohm, read_result
     from .sweep import default_cores, run_commit
     from .verify import report, verify, write_outcomes
     load_ohm = parse_ohm(args.load)
@@ -98,11 +98,13 @@ def _verify(args: argparse.Namespace) -> int:
     command = (f"olarect verify --kit {args.kit} --stages {args.stages} --load {args.load}"
                + _options(args, ("record", "result", "steps_per_cycle", "out")))
     out = Path(args.out) / "olarect" / args.kit
+    # Refuse a result for another chain before any run
+    sized = read_result(result_path, args.kit)
+    if int(sized["stages"]) != args.stages or abs(float(sized["load_ohm"]) - load_ohm) > 1e-6 * load_ohm:
+        raise OlarectError(f"sizing result {result_path} is for {sized['stages']} stages into "
+                           f"{load_words(float(sized['load_ohm']))}, not {args.stages} into {args.load}")
     result, outcomes = verify(args.kit, result_path, out, args.cores or default_cores(), args.steps_per_cycle,
                               record_file=record_file)
-    if int(result["stages"]) != args.stages or abs(float(result["load_ohm"]) - load_ohm) > 1e-6 * load_ohm:
-        raise OlarectError(f"sizing result {result_path} is for {result['stages']} stages into "
-                           f"{load_words(float(result['load_ohm']))}, not {args.stages} into {args.load}")
     lines, passed = report(args.kit, result, outcomes)
     print("\n".join(lines))
     commit = run_commit(root)

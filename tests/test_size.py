@@ -356,3 +356,12 @@ def test_secant_only_for_a_branch_within_100_mv_of_its_optimum():
     assert sizing.near_its_limit(sizing.Sized("p1", 0.533 + 0.0999, 0.533, 0.533, False, 1e5, 1e-7, 1e-7))
     assert not sizing.near_its_limit(sizing.Sized("p1", 0.533 + 0.1001, 0.533, 0.533, False, 1e6, 1e-7, 1e-7))
     assert sizing.near_its_limit(sizing.Sized("p1", 2.0, 0.895, 0.5, True, R_MIN, 1e-9, 1e-7))
+
+
+def test_verify_refuses_a_result_for_another_chain_before_any_run(kit, workdir: Path, capsys):
+    path = workdir / "size-1x500k.toml"
+    sizing.write_result(fake_sizing("sky130"), kit, path, "olarect size", "abc")
+    assert main(["verify", "--kit", "sky130", "--stages", "4", "--load", "500k", "--result", str(path),
+                 "--out", str(workdir / "build")]) == 2
+    one_line_error(capsys, "is for 1 stages into 500k, not 4 into 500k")
+    assert not (workdir / "build").exists()
