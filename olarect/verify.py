@@ -10,6 +10,7 @@ from typing import Any
 
 from . import multiplier as chain
 from . import size as sizing
+from . import spice
 from .design import load_record, record_path
 from .errors import OlarectError
 from .kit import load_kit
@@ -113,7 +114,6 @@ def verify(kit_name: str, result_path: Path, out: Path, cores: int, steps_per_cy
     tag = f"{result['stages']}x{sizing.load_words(float(result['load_ohm']))}"
     runs_dir = out / "runs"
     plans = [plan_of(result, network, steps_per_cycle, tag) for network in networks]
-    from . import spice
     with ThreadPoolExecutor(max_workers=max(1, min(cores, len(plans)))) as pool:
         results = list(pool.map(lambda plan: spice.run_one(kit, chain.run(kit, record, plan), runs_dir), plans))
     return result, {network: outcome_of(result, network, run.figures, steps_per_cycle)
