@@ -14,10 +14,10 @@ LAYOUT_SOURCES := $(wildcard olarect/layout/*.py) olarect/kits/$(KIT).toml desig
 XSCHEM := xschem --rcfile $(CURDIR)/xschem/$(KIT)/xschemrc --tcl 'set undo_type memory' \
           --tcl 'set lvs_netlist 1; set top_subckt 1' -r -n -s -q -x
 
-.PHONY: all setup netlists layouts pictures checks sweeps release1 attempts test pytest signoff pending clean
+.PHONY: all setup models netlists layouts pictures checks sweeps release1 attempts test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
-all: netlists layouts pictures
+all: netlists layouts pictures models
 
 setup: $(VENV)/.installed
 
@@ -46,6 +46,13 @@ $(B)/gds/%.gds: $(LAYOUT_SOURCES) | $(VENV)/.installed
 $(B)/png/%.png: $(B)/gds/%.gds | $(VENV)/.installed
 	klayout -zz -r olarect/render.py -rd gds=$< -rd png=$@
 
+# Junction models of the wells, for both kits: the cell netlists leave the junctions out, and every bench
+# and olarect run adds them.
+WELL_KITS := sky130 sg13g2
+build/%/models/wells.spice: olarect/wells.py olarect/kits/%.toml | $(VENV)/.installed
+	$(OLARECT) wells --kit $*
+
+models: $(WELL_KITS:%=build/%/models/wells.spice)
 netlists: $(CELLS:%=$(B)/netlist/%.spice)
 layouts: $(CELLS:%=$(B)/gds/%.gds)
 pictures: $(CELLS:%=$(B)/png/%.png)

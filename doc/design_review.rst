@@ -2,8 +2,8 @@ Design review
 =============
 
 This is the project's record of the findings of the plan's review (R1 to R10 from the first
-reading, S1 to S4 from the second, T1 to T5 from the third and U1 to U5 from the fourth) and of what
-answers each one. Keep it current: when a part is built, its row names the test or run that now
+reading, S1 to S4 from the second, T1 to T5 from the third, U1 to U5 from the fourth and V1 to V5
+from the fifth) and of what answers each one. Keep it current: when a part is built, its row names the test or run that now
 covers it in place of its pending keys.
 
 .. list-table::
@@ -302,6 +302,38 @@ covers it in place of its pending keys.
        ``olarect:fault:stage1_bias_tenth_sg13g2``, ``olarect:study:isc_sizing_sky130``,
        ``olarect:study:isc_sizing_sg13g2``, ``olarect:test:bias_tracking_sky130``,
        ``olarect:test:bias_tracking_sg13g2``.
+   * - V1
+     - The kit's combined-library pw2dn card is wrong wherever it runs. One junction of
+       567.6 um2 at tt 27 C gives 0 A at 0.4 V forward against 9.7 nA by hand, and a 0 to 0.4 V
+       reverse swing at 13.56 MHz draws 7.6 uA mean against 3.6 nA, so a check against it would
+       reject the right model.
+     - high
+     - Every SKY130 deck takes its well junctions from the parasitics folder: pw2dn in its
+       rs = 0 form, ps2dn and ps2nw, whose combined-library twins have the same fault. The card is
+       checked against the hand forward current and, on one sweep point, against a linear
+       capacitor of its value.
+     - ``olarect wells`` (olarect/wells.py) writes the three cards from
+       libs.tech/ngspice/parasitics with the corner's multipliers, under olarect_ names so that
+       no deck reaches the combined library's subcircuits of the kit's names.
+       tests/test_wells.py holds the forward current at 0.4 V within 5 % of the hand value
+       (9.72 nA against 9.75 nA) and the n-TCD's optimum half-wave point with the junction
+       against the same point with a linear capacitor of its value at its mean bias, PCE within
+       1 % (a factor of 2 in the capacitor moves PCE by about 5 %). doc/wells.md gives the runs.
+   * - V3
+     - The junction rule has no route into signoff's extracted runs. Magic extracts no well
+       junctions, only 120 aF/um2 of linear well capacitance, diodes in a cell schematic fail LVS,
+       signoff cannot extract SG13G2's isolbox, and a deck's own include of ps2nw is dropped.
+     - high
+     - The diodes stay out of the cell schematics. Every well net is labelled in the layout. The
+       benches add the diodes on those nets from one generated model file that the signoff
+       configuration names under ``[spice] include``, at tt, which the file says. One extracted
+       tt run with and without the diodes shows the double count with Magic's capacitance.
+     - xschem/sky130/tcd_n.sch and tcd_p.sch hold no junction. The layouts label PW, DNW and NW
+       (doc/cells-sky130.md). ``make`` writes build/K/models/wells.spice for both kits, and
+       signoff/rect5_sky130.toml includes the SKY130 file; its header says that the multipliers
+       are tt's. Every deck that ``olarect`` writes carries the junctions at the drawn sizes
+       (tests/test_wells.py). Not run yet, because no extracted bench exists:
+       ``olarect:study:well_double_count_sky130``, ``olarect:study:well_double_count_sg13g2``.
 
 Severity is judged from the failing case. High means that a signed-off macro could fail on a tag
 or a limit could pass falsely. Medium means that a run or check could be wrong or CI could miss its

@@ -26,6 +26,15 @@ def _sizes(args: argparse.Namespace) -> None:
     print(f"wrote {out}")
 
 
+def _wells(args: argparse.Namespace) -> None:
+    from .kit import load_kit
+    from .wells import write_models
+    kit = load_kit(args.kit)
+    out = Path(args.out) / args.kit / "models" / "wells.spice"
+    command = f"olarect wells --kit {args.kit}" + _options(args, ("corner", "out"))
+    print(f"wrote {write_models(kit, args.corner, out, command)}")
+
+
 def _check(args: argparse.Namespace) -> int:
     from .isolation import run
     from .kit import load_kit
@@ -42,7 +51,7 @@ def _sweep(args: argparse.Namespace) -> int:
                Path(args.record) if args.record else None)
 
 
-DEFAULTS = {"out": "build", "steps_per_cycle": 100}
+DEFAULTS = {"out": "build", "steps_per_cycle": 100, "corner": "tt"}
 
 
 def _options(args: argparse.Namespace, names: tuple[str, ...]) -> str:
@@ -141,6 +150,11 @@ def parser() -> argparse.ArgumentParser:
     sizes.add_argument("--kit", required=True)
     sizes.add_argument("--out", default="build")
     sizes.set_defaults(run=_sizes)
+    wells = sub.add_parser("wells", help="write build/K/models/wells.spice, the junction models of the wells")
+    wells.add_argument("--kit", required=True)
+    wells.add_argument("--corner", default="tt", help="process corner of the junction multipliers (default tt)")
+    wells.add_argument("--out", default="build")
+    wells.set_defaults(run=_wells)
     sweep = sub.add_parser("sweep", help="half-wave TCD sweep: VCE, PCE, VT and the optimum gate bias of each TCD type")
     sweep.add_argument("--kit", required=True)
     sweep.add_argument("--cores", type=int, help="ngspice runs side by side (default: every usable core)")

@@ -4,7 +4,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from typing import Any
 
-from . import spice
+from . import spice, wells
 from .errors import OlarectError
 from .kit import Kit
 
@@ -15,6 +15,9 @@ TEMP_C = 27
 CORNER = "tt"
 STEPS_PER_CYCLE = 100
 WINDOW_CYCLES = 100
+
+# The parent's tie of every n-TCD's deep n-well
+DEEP_NWELL_NODE = "vdd"
 
 NETWORKS = ("isc", "own_stage")
 NETWORK_WORDS = {
@@ -120,20 +123,21 @@ def _sizes(record: dict[str, Any], section: str, keys: tuple[str, ...]) -> dict[
 
 def tcd_lines(kit: Kit, record: dict[str, Any], tcd: Tcd, stages: int, bias: float | Branch,
               network: str) -> list[str]:
-    """One TCD: main device, bulk switches, and either an ideal gate bias (a float) or its real branch."""
+    """One TCD: main device, bulk switches, well tie and junctions, and either an ideal gate bias (a float) or
+    its real branch. Every n-TCD's deep n-well sits on VDD, which no terminal of a four-stage chain exceeds."""
     a, k, g = node(tcd.anode, stages), node(tcd.cathode, stages), tcd.gate
     i = tcd.name
     if tcd.kind == "n":
         cell = _sizes(record, "tcd_n", ("mn_w_um", "mn_l_um", "mn_nf", "mbn_w_um", "mbn_l_um", "mbn_nf",
-                                        "swn_w_um", "swn_l_um", "swp_w_um", "swp_l_um", "cb_w_um", "cb_l_um"))
-        pw, nw = f"pw{i}", f"nw{i}"
-        swn, swp = (cell["swn_w_um"], cell["swn_l_um"]), (cell["swp_w_um"], cell["swp_l_um"])
+                                        "swn_w_um", "swn_l_um", "cb_w_um", "cb_l_um"))
+        pw = f"pw{i}"
+        swn = (cell["swn_w_um"], cell["swn_l_um"])
         lines = [
             spice.instance(kit, "nmos_iso", f"MN{i}", (a, g, k, pw), cell["mn_w_um"], cell["mn_l_um"], cell["mn_nf"]),
             spice.instance(kit, "nmos_iso", f"MSN{i}a", (a, k, pw, pw), *swn),
             spice.instance(kit, "nmos_iso", f"MSN{i}b", (k, a, pw, pw), *swn),
-            spice.instance(kit, "pmos", f"MSP{i}a", (nw, k, a, nw), *swp),
-            spice.instance(kit, "pmos", f"MSP{i}b", (nw, a, k, nw), *swp),
+            *wells.tie_lines(record, kit, i, pw, a),
+            *wells.junction_lines(kit, record, "tcd_n", i, {"PW": pw, "DNW": DEEP_NWELL_NODE, "VSS": "0"}),
         ]
         if isinstance(bias, Branch):
             supply = node(supply_node(network, tcd, stages), stages)
@@ -148,6 +152,8 @@ def tcd_lines(kit: Kit, record: dict[str, Any], tcd: Tcd, stages: int, bias: flo
         spice.instance(kit, "pmos", f"MP{i}", (a, g, k, nw), cell["mp_w_um"], cell["mp_l_um"], cell["mp_nf"]),
         spice.instance(kit, "pmos", f"MSP{i}a", (nw, k, a, nw), *swp),
         spice.instance(kit, "pmos", f"MSP{i}b", (nw, a, k, nw), *swp),
+        *wells.tie_lines(record, kit, i, nw, k),
+        *wells.junction_lines(kit, record, "tcd_p", i, {"NW": nw, "VSS": "0"}),
     ]
     if isinstance(bias, Branch):
         sink = node(supply_node(network, tcd, stages), stages)
@@ -195,8 +201,9 @@ def bias_expression(tcd: Tcd, stages: int) -> str:
     return f"v({node(tcd.cathode, stages)})-v({tcd.gate})"
 
 
-def wells(tcd: Tcd) -> list[str]:
-    return [f"pw{tcd.name}", f"nw{tcd.name}"] if tcd.kind == "n" else [f"nw{tcd.name}"]
+def well_nodes(tcd: Tcd) -> list[str]:
+    """The TCD's switched well: the n-TCD's p-well or the p-TCD's n-well."""
+    return [f"pw{tcd.name}"] if tcd.kind == "n" else [f"nw{tcd.name}"]
 
 
 @dataclass(frozen=True)
@@ -223,7 +230,7 @@ def figure_names(stages: int) -> tuple[str, ...]:
     names += [f"v{index}_v" for index in range(1, 2 * stages)]
     for tcd in tcds(stages):
         names.append(f"vb_{tcd.name}_v")
-        names += [f"{well}_v" for well in wells(tcd)]
+        names += [f"{well}{window}_v" for well in well_nodes(tcd) for window in ("", "_early")]
     names += [f"{tcd.gate}_v" for tcd in tcds(stages)]
     return tuple(names)
 
@@ -242,10 +249,11 @@ def run(kit: Kit, record: dict[str, Any], plan: Plan) -> spice.Run:
     means = [(f"v{index}_v", f"v({node(index, plan.stages)})") for index in range(1, 2 * plan.stages)]
     for tcd in chain:
         means.append((f"vb_{tcd.name}_v", bias_expression(tcd, plan.stages)))
-        means += [(f"{well}_v", f"v({well})") for well in wells(tcd)]
+        means += [(f"{well}_v", f"v({well})") for well in well_nodes(tcd)]
         means.append((f"{tcd.gate}_v", f"v({tcd.gate})"))
+    early_means = [(f"{well}_early_v", f"v({well})") for tcd in chain for well in well_nodes(tcd)]
     saves = " ".join(["v(rf)", "i(vrf)", "v(vdd)"] + [f"v({node(index, plan.stages)})" for index in range(1, 2 * plan.stages)]
-                     + [f"v({tcd.gate})" for tcd in chain] + [f"v({well})" for tcd in chain for well in wells(tcd)])
+                     + [f"v({tcd.gate})" for tcd in chain] + [f"v({well})" for tcd in chain for well in well_nodes(tcd)])
 
     period = period_s()
     step = period / plan.steps_per_cycle
@@ -259,11 +267,12 @@ def run(kit: Kit, record: dict[str, Any], plan: Plan) -> spice.Run:
                                      f"{kit.name} {plan.corner} {TEMP_C} C",
         stages=plan.stages, bias_words=bias_words, bias_names=", ".join(f"vb_{tcd.name}_v" for tcd in chain),
         start_words="the given node voltages" if plan.start else "zero state",
-        models=spice.model_lines(kit, plan.corner), temp_c=TEMP_C, amplitude_v=AMPLITUDE_V,
+        models=spice.model_lines(kit, plan.corner) + wells.model_lines(kit, plan.corner), temp_c=TEMP_C, amplitude_v=AMPLITUDE_V,
         frequency_hz=f"{FREQUENCY_HZ:.6g}", load_ohm=f"{plan.load_ohm:.6g}", devices=devices,
         ic=initial_conditions(plan, chain), saves=saves, settle_cycles=settle, window_cycles=WINDOW_CYCLES,
         step_s=f"{step:.6e}", early_s=f"{settle * period:.9e}", window_s=f"{(settle + WINDOW_CYCLES) * period:.9e}",
-        stop_s=f"{(settle + 2 * WINDOW_CYCLES) * period:.9e}", means=means, waveforms=plan.waveforms)
+        stop_s=f"{(settle + 2 * WINDOW_CYCLES) * period:.9e}", means=means, early_means=early_means,
+        waveforms=plan.waveforms)
     return spice.Run(plan.name, deck, figure_names(plan.stages))
 
 
@@ -278,7 +287,7 @@ def initial_conditions(plan: Plan, chain: list[Tcd]) -> str:
             if key in plan.start.others:
                 values[tcd.gate] = plan.start.others[key]
     for tcd in chain:
-        for well in wells(tcd):
+        for well in well_nodes(tcd):
             if f"{well}_v" in plan.start.others:
                 values[well] = plan.start.others[f"{well}_v"]
     return " ".join(f"v({name})={volts:.4f}" for name, volts in values.items())
@@ -287,7 +296,8 @@ def initial_conditions(plan: Plan, chain: list[Tcd]) -> str:
 def state(figures: dict[str, float], stages: int) -> State:
     nodes = {0: 0.0, 2 * stages: figures["vdd_v"]}
     nodes.update({index: figures[f"v{index}_v"] for index in range(1, 2 * stages)})
-    others = {key: value for key, value in figures.items() if key.startswith(("g", "pw", "nw"))}
+    others = {key: value for key, value in figures.items()
+              if key.startswith(("g", "pw", "nw")) and not key.endswith("_early_v")}
     return State(nodes, others)
 
 

@@ -46,7 +46,17 @@ def _devices(devices: dict[str, Any]) -> list[str]:
         f"transistors MBN {size('tcd_n', 'mbn')} and MBP {size('tcd_p', 'mbp')}, CB "
         f"{devices['tcd_n.cb_w_um']:g} x {devices['tcd_n.cb_l_um']:g} um, Cf and Cs "
         f"{devices['stage.cf_w_um']:g} x {devices['stage.cf_l_um']:g} um, every capacitor and resistor a kit "
-        "device and every transistor with its junction geometry.")
+        f"device and every transistor with its junction geometry. {_wells(devices)}")
+
+
+def _wells(devices: dict[str, Any]) -> str:
+    words = ("The wells carry their junctions at their drawn sizes, every n-TCD's deep n-well is tied to VDD, "
+             "and the p-wells and n-wells keep their switches")
+    if "well_tie.segments" in devices:
+        length = devices["well_tie.segment_l_um"] * devices["well_tie.segments"]
+        return words + (f", each with a tie to its storage terminal ({devices['well_tie.r_w_um']:g} um wide, "
+                        f"{length:g} um long).")
+    return words + ", with no tie."
 
 
 def _ideal(result_ideal: dict[str, float], state: dict[str, float], stages: int, run: str) -> list[str]:
@@ -107,14 +117,15 @@ def write_proof(doc_dir: Path, kit_name: str, result: dict[str, Any], outcomes: 
                            f"{verify_run}, from the sizing's start state.")
         lines += _branch_table(part["branch"], outcome)
     lines += ["## ISC against own-stage", ""]
-    lines += ["| network | VDD (V) | PCE (%) | drift over the last window (%) | state | reference paper's VDD (V), for "
-              "comparison only |", "|---|---|---|---|---|---|"]
+    lines += ["| network | VDD (V) | PCE (%) | VDD drift over the last window (%) | largest well drift (mV) | state | "
+              "reference paper's VDD (V), for comparison only |", "|---|---|---|---|---|---|---|"]
     for network in chain.NETWORKS:
         outcome = outcomes[network]
         state = "held" if outcome.held else ("below 1.0 V" if outcome.vdd_v < sizing.OPERATING_FLOOR_V
                                              else "not settled")
+        well, drift = outcome.settling.worst_well
         lines.append(f"| {network.replace('_', '-')} | {outcome.vdd_v:.3f} | {outcome.pce_pct:.1f} | "
-                     f"{outcome.drift_pct:.3f} | {state} | {PAPER_VDD_V[network]:g} |")
+                     f"{outcome.drift_pct:.3f} | {1e3 * drift:.2f} ({well}) | {state} | {PAPER_VDD_V[network]:g} |")
     lines += [""]
     lines += paragraph(f"Figures from {verify_run}. The paper's 2.2 V with ISC and 1.63 V without come from its "
                        "own process and sizes (Section III); they are quoted for comparison, never as pass marks.")

@@ -11,7 +11,7 @@ import tempfile
 from pathlib import Path
 from typing import Any
 
-from .design import REQUIRED, load_record, record_path
+from .design import OPTIONAL, REQUIRED, kit_sections, load_record, record_path
 from .errors import OlarectError
 
 CELLS: tuple[str, ...] = tuple(REQUIRED)
@@ -26,27 +26,33 @@ def _number(value: int | float) -> str:
 
 
 def _derived(record: dict[str, Any]) -> dict[str, int | float]:
-    rbias = record["rbias"]
-    # The schematic holds the bias resistor as one device of the summed length of its segments.
-    return {"rbias_l_um": rbias["segment_l_um"] * rbias["segments"]}
+    # The schematics hold each folded resistor as one device of the summed length of its segments.
+    derived = {}
+    for section in ("rbias", "well_tie"):
+        if section in record:
+            sizes = record[section]
+            derived[f"{section}_l_um"] = sizes["segment_l_um"] * sizes["segments"]
+    return derived
 
 
 def sizes_tcl(record: dict[str, Any]) -> str:
     lines = ["# Generated from the design record by `olarect sizes`; do not edit, run `olarect sizes` again."]
-    for cell in CELLS:
-        for key, value in record[cell].items():
+    for section in CELLS + tuple(name for name in OPTIONAL if name in record):
+        for key, value in record[section].items():
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 continue
             if not _NAME.fullmatch(key):
-                raise OlarectError(f"design record: [{cell}] key {key!r} is not a plain lower-case name")
-            lines.append(f"set ::{cell}_{key} {_number(value)}")
+                raise OlarectError(f"design record: [{section}] key {key!r} is not a plain lower-case name")
+            lines.append(f"set ::{section}_{key} {_number(value)}")
     lines.append("# Derived sizes.")
     lines += [f"set ::{name} {_number(value)}" for name, value in _derived(record).items()]
     return "\n".join(lines) + "\n"
 
 
 def write_sizes_tcl(kit: str, record_path: Path, out: Path) -> None:
-    text = sizes_tcl(load_record(record_path, kit))
+    record = load_record(record_path, kit)
+    kit_sections(record, kit, record_path)
+    text = sizes_tcl(record)
     out.parent.mkdir(parents=True, exist_ok=True)
     # Written beside the target and renamed, so xschem never reads a half-written file.
     fd, tmp = tempfile.mkstemp(prefix=f".{out.name}.", dir=out.parent)

@@ -14,7 +14,7 @@ from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
 from . import multiplier as chain
-from . import spice
+from . import settle, spice
 from .design import load_record, record_path
 from .errors import OlarectError
 from .kit import Kit, load_kit
@@ -28,7 +28,9 @@ OPERATING_FLOOR_V = 1.0
 # Cycles of each run before its two windows. Rounds start from the last state; the first starts from zero.
 FIRST_SETTLE_CYCLES = 600
 ROUND_SETTLE_CYCLES = 400
-# Settled means VDD's last window moved less than this against the window before; else one run four times longer.
+# Settled means VDD's last window moved less than this against the window before (tighter than the settle
+# rule's 0.5 %, because the rounds converge to 5 mV) and every well less than the rule's 2 mV; else one run
+# four times longer.
 DRIFT_LIMIT_PCT = 0.1
 LONG_SETTLE_FACTOR = 4
 
@@ -217,10 +219,15 @@ class Solution:
     pce_pct: float = 0.0
     drift_pct: float = 0.0
     vdd_early_v: float = math.nan
+    well_drift_v: dict[str, float] = field(default_factory=dict)
 
     @property
     def vdd_v(self) -> float:
         return self.nodes[max(self.nodes)]
+
+    @property
+    def settling(self) -> settle.Settling:
+        return settle.Settling(self.drift_pct, DRIFT_LIMIT_PCT, self.well_drift_v)
 
     def state(self) -> chain.State:
         others = {f"{name}_v": volts for name, volts in {**self.wells, **self.gates}.items()}
@@ -357,7 +364,7 @@ def solution_from(result: spice.Result, stages: int, settle_cycles: int) -> Solu
     chain_tcds = chain.tcds(stages)
     nodes = {0: 0.0, 2 * stages: figures["vdd_v"]}
     nodes.update({index: figures[f"v{index}_v"] for index in range(1, 2 * stages)})
-    wells = {well: figures[f"{well}_v"] for tcd in chain_tcds for well in chain.wells(tcd)}
+    wells = {well: figures[f"{well}_v"] for tcd in chain_tcds for well in chain.well_nodes(tcd)}
     gates = {tcd.gate: figures[f"{tcd.gate}_v"] for tcd in chain_tcds}
     names = ["time"] + [f"v({chain.node(index, stages)})" for index in range(1, 2 * stages + 1)]
     names += [f"v({well})" for well in wells]
@@ -368,17 +375,18 @@ def solution_from(result: spice.Result, stages: int, settle_cycles: int) -> Solu
         raise OlarectError(f"run {result.name}: waveforms end before the last window")
     bodies = {tcd.name: body_samples(waves, tcd, stages, window) for tcd in chain_tcds}
     return Solution(nodes, wells, gates, bodies, chain.biases_measured(figures, stages),
-                    figures["pce_pct"], figures["drift_pct"], figures["vdd_early_v"])
+                    figures["pce_pct"], figures["drift_pct"], figures["vdd_early_v"],
+                    settle.well_drifts(figures, tuple(wells), result.name))
 
 
 def settled_run(kit: Kit, record: dict[str, Any], plan: chain.Plan, runs_dir: Path,
                 must_settle: bool = True) -> Solution:
-    """One run; if VDD has not settled, once more four times longer from where it ended.
+    """One run; if VDD or a well has not settled, once more four times longer from where it ended.
 
     A run that must settle and still drifts raises; otherwise its drift is returned for the caller to say."""
     solution = solution_from(spice.run_one(kit, chain.run(kit, record, plan), runs_dir), plan.stages,
                              plan.settle_cycles)
-    if solution.drift_pct <= DRIFT_LIMIT_PCT:
+    if solution.settling.settled:
         return solution
     if solution.vdd_v < OPERATING_FLOOR_V and solution.vdd_early_v > solution.vdd_v:
         print(f"  {plan.name}: VDD fell to {solution.vdd_v:.3f} V and still falls: out of the operating state")
@@ -386,12 +394,12 @@ def settled_run(kit: Kit, record: dict[str, Any], plan: chain.Plan, runs_dir: Pa
     longer = chain.Plan(f"{plan.name}_long", plan.stages, plan.load_ohm, plan.network, plan.biases,
                         LONG_SETTLE_FACTOR * plan.settle_cycles, solution.state(), plan.steps_per_cycle,
                         plan.corner, plan.waveforms)
-    print(f"  {plan.name}: drift {solution.drift_pct:.3f} %, run again with {longer.settle_cycles} cycles")
+    print(f"  {plan.name}: not settled ({solution.settling.words()}), run again with {longer.settle_cycles} cycles")
     solution = solution_from(spice.run_one(kit, chain.run(kit, record, longer), runs_dir), plan.stages,
                              longer.settle_cycles)
-    if solution.drift_pct > DRIFT_LIMIT_PCT and must_settle:
-        raise OlarectError(f"run {longer.name} did not settle: VDD drift {solution.drift_pct:.3f} % over "
-                           f"{chain.WINDOW_CYCLES} cycles, limit {DRIFT_LIMIT_PCT} %")
+    if not solution.settling.settled and must_settle:
+        raise OlarectError(f"run {longer.name} did not settle over {chain.WINDOW_CYCLES}-cycle windows: "
+                           f"{solution.settling.words()}")
     return solution
 
 
@@ -482,18 +490,25 @@ def sizer(network: str, stages: int, vb_opt: dict[str, float], tables: dict[str,
 # Sizes of the record that the sizing depends on, written with the result so that a stale one is refused.
 DEVICE_KEYS = {
     "tcd_n": ("mn_w_um", "mn_l_um", "mn_nf", "mbn_w_um", "mbn_l_um", "mbn_nf", "swn_w_um", "swn_l_um",
-              "swp_w_um", "swp_l_um", "cb_w_um", "cb_l_um"),
+              "cb_w_um", "cb_l_um"),
     "tcd_p": ("mp_w_um", "mp_l_um", "mp_nf", "mbp_w_um", "mbp_l_um", "mbp_nf", "swp_w_um", "swp_l_um",
               "cb_w_um", "cb_l_um"),
     "stage": ("cf_w_um", "cf_l_um", "cs_w_um", "cs_l_um"),
 }
 
 
+# The well tie, where the record draws one
+TIE_KEYS = ("r_w_um", "segment_l_um", "segments")
+
+
 def device_sizes(record: dict[str, Any]) -> dict[str, float]:
     try:
-        return {f"{cell}.{key}": record[cell][key] for cell, keys in DEVICE_KEYS.items() for key in keys}
+        sizes = {f"{cell}.{key}": record[cell][key] for cell, keys in DEVICE_KEYS.items() for key in keys}
+        if "well_tie" in record:
+            sizes.update({f"well_tie.{key}": record["well_tie"][key] for key in TIE_KEYS})
     except KeyError as error:
         raise OlarectError(f"design record: size {error} is missing") from None
+    return sizes
 
 
 def parse_vb_opt(text: str) -> dict[str, float]:

@@ -11,7 +11,7 @@ from typing import Any
 
 import numpy as np
 
-from . import spice
+from . import settle, spice, wells
 from .design import load_record, record_path
 from .errors import OlarectError
 from .kit import Kit, load_kit
@@ -71,11 +71,13 @@ class Point:
     pout_w: float
     pce_pct: float
     drift_pct: float
+    well_drift_mv: float
     settle_cycles: int
 
     @property
     def settled(self) -> bool:
-        return abs(self.vout_v) * self.drift_pct <= DRIFT_LIMIT_PCT * max(abs(self.vout_v), VOUT_FLOOR_V)
+        output = abs(self.vout_v) * self.drift_pct <= DRIFT_LIMIT_PCT * max(abs(self.vout_v), VOUT_FLOOR_V)
+        return output and self.well_drift_mv < 1e3 * settle.WELL_DRIFT_LIMIT_V
 
 
 @dataclass(frozen=True)
@@ -131,7 +133,8 @@ def check_point(point: Point) -> None:
     if not point.settled:
         raise OlarectError(f"{point.device}-TCD at VB = {point.vb_v:.4f} V did not settle in {point.settle_cycles} "
                            f"cycles: drift {point.drift_pct:.3f} % of {point.vout_v:.4g} V over {WINDOW_CYCLES} cycles, "
-                           f"limit {DRIFT_LIMIT_PCT} % of at least {VOUT_FLOOR_V:g} V")
+                           f"limit {DRIFT_LIMIT_PCT} % of at least {VOUT_FLOOR_V:g} V; well drift "
+                           f"{point.well_drift_mv:.3f} mV, limit {1e3 * settle.WELL_DRIFT_LIMIT_V:g} mV")
 
 
 def pick_peak(points: tuple[Point, ...] | list[Point]) -> Point:
@@ -183,23 +186,31 @@ def sizes(record: dict[str, Any], device: str) -> dict[str, Any]:
     return {"w_um": cell[f"{prefix}_w_um"], "l_um": cell[f"{prefix}_l_um"], "nf": cell[f"{prefix}_nf"]}
 
 
+# The switched well of each TCD in the half-wave bench
+WELLS = {"n": ("pw",), "p": ("nw",)}
+# The n-TCD's deep n-well goes to the bench's highest DC node, its cathode: with the anode on RF, its own
+# terminals swing below VSS.
+DEEP_NWELL_NODE = "out"
+
+
 def halfwave_devices(kit: Kit, record: dict[str, Any], device: str) -> list[str]:
-    """The TCD's main device and bulk switches, anode rf, cathode out, wells pw and nw."""
+    """The TCD's main device, bulk switches, well tie and well junctions; anode rf, cathode out."""
     main = sizes(record, device)
-    cell = record[DEVICES[device]["cell"]]
-    swp = (cell["swp_w_um"], cell["swp_l_um"])
-    well_switches = [
-        spice.instance(kit, "pmos", "MSP1", ("nw", "out", "rf", "nw"), *swp),
-        spice.instance(kit, "pmos", "MSP2", ("nw", "rf", "out", "nw"), *swp),
-    ]
+    cell = DEVICES[device]["cell"]
+    sizes_of = record[cell]
     if device == "n":
-        swn = (cell["swn_w_um"], cell["swn_l_um"])
+        swn = (sizes_of["swn_w_um"], sizes_of["swn_l_um"])
         return [spice.instance(kit, "nmos_iso", "MN", ("rf", "g", "out", "pw"), main["w_um"], main["l_um"], main["nf"]),
                 spice.instance(kit, "nmos_iso", "MSN1", ("rf", "out", "pw", "pw"), *swn),
                 spice.instance(kit, "nmos_iso", "MSN2", ("out", "rf", "pw", "pw"), *swn),
-                *well_switches]
+                *wells.tie_lines(record, kit, "n", "pw", "rf"),
+                *wells.junction_lines(kit, record, cell, "n", {"PW": "pw", "DNW": DEEP_NWELL_NODE, "VSS": "0"})]
+    swp = (sizes_of["swp_w_um"], sizes_of["swp_l_um"])
     return [spice.instance(kit, "pmos", "MP", ("rf", "g", "out", "nw"), main["w_um"], main["l_um"], main["nf"]),
-            *well_switches]
+            spice.instance(kit, "pmos", "MSP1", ("nw", "out", "rf", "nw"), *swp),
+            spice.instance(kit, "pmos", "MSP2", ("nw", "rf", "out", "nw"), *swp),
+            *wells.tie_lines(record, kit, "p", "nw", "out"),
+            *wells.junction_lines(kit, record, cell, "p", {"NW": "nw", "VSS": "0"})]
 
 
 def halfwave_run(kit: Kit, record: dict[str, Any], device: str, vb_v: float, stage: str = "coarse",
@@ -208,13 +219,15 @@ def halfwave_run(kit: Kit, record: dict[str, Any], device: str, vb_v: float, sta
     deck = spice.render(
         "halfwave.spice.j2", kind=device, vb_v=f"{vb_v:.4f}",
         title=f"Half-wave {device}-TCD rectifier, ideal gate bias {vb_v:.4f} V, {kit.name} {corner} {TEMP_C} C",
-        models=spice.model_lines(kit, corner), devices=halfwave_devices(kit, record, device), temp_c=TEMP_C,
+        models=spice.model_lines(kit, corner) + wells.model_lines(kit, corner),
+        devices=halfwave_devices(kit, record, device), temp_c=TEMP_C,
         amplitude_v=AMPLITUDE_V, frequency_hz=f"{FREQUENCY_HZ:.6g}", load_ohm=f"{LOAD_OHM:.6g}", hold_pf=f"{HOLD_PF:g}",
         settle_cycles=settle_cycles, window_cycles=WINDOW_CYCLES, step_s=f"{period / STEPS_PER_CYCLE:.6e}",
         early_s=f"{settle_cycles * period:.9e}", window_s=f"{(settle_cycles + WINDOW_CYCLES) * period:.9e}",
-        stop_s=f"{(settle_cycles + 2 * WINDOW_CYCLES) * period:.9e}", waveforms=waveforms)
+        stop_s=f"{(settle_cycles + 2 * WINDOW_CYCLES) * period:.9e}", wells=WELLS[device], waveforms=waveforms)
+    well_figures = tuple(f"{well}{window}_v" for well in WELLS[device] for window in ("", "_early"))
     return spice.Run(f"{device}_{stage}_vb{round(vb_v * 1e4):05d}_{settle_cycles}", deck,
-                     ("vout_v", "pin_w", "pout_w", "pce_pct", "vce", "drift_pct"))
+                     ("vout_v", "pin_w", "pout_w", "pce_pct", "vce", "drift_pct") + well_figures)
 
 
 def vt_run(kit: Kit, record: dict[str, Any], device: str, corner: str = CORNER) -> spice.Run:
@@ -233,8 +246,9 @@ def vt_run(kit: Kit, record: dict[str, Any], device: str, corner: str = CORNER) 
 
 def point_from(result: spice.Result, device: str, stage: str, vb_v: float, settle_cycles: int) -> Point:
     figures = result.figures
+    drifts = settle.well_drifts(figures, WELLS[device], result.name)
     return Point(device, stage, vb_v, figures["vout_v"], figures["vce"], figures["pin_w"], figures["pout_w"],
-                 figures["pce_pct"], figures["drift_pct"], settle_cycles)
+                 figures["pce_pct"], figures["drift_pct"], 1e3 * max(drifts.values()), settle_cycles)
 
 
 # Second opinions from the waveforms
@@ -387,8 +401,9 @@ def read_csv(path: Path) -> list[Point]:
     return points
 
 
-def summary_text(kit_name: str, diodes: list[Diode], header: str) -> str:
-    lines = [header.rstrip("\n"), f'kit = "{kit_name}"', f'corner = "{CORNER}"', f"temp_c = {TEMP_C}", ""]
+def summary_text(kit_name: str, diodes: list[Diode], header: str, wells_tied: bool) -> str:
+    lines = [header.rstrip("\n"), f'kit = "{kit_name}"', f'corner = "{CORNER}"', f"temp_c = {TEMP_C}",
+             f"well_tie = {'true' if wells_tied else 'false'}", ""]
     for diode in diodes:
         best = diode.optimum
         lines += [f"[{diode.device}]", f'model = "{diode.model}"', f"w_um = {diode.w_um:g}", f"l_um = {diode.l_um:g}",

@@ -4,13 +4,13 @@ from __future__ import annotations
 import math
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Any
 
 from . import multiplier as chain
 from . import size as sizing
-from . import spice
+from . import settle, spice
 from .design import load_record, record_path
 from .errors import OlarectError
 from .kit import load_kit
@@ -45,10 +45,15 @@ class Outcome:
     drift_pct: float
     rows: tuple[Row, ...]
     steps_per_cycle: int
+    well_drift_v: dict[str, float] = field(default_factory=dict)
+
+    @property
+    def settling(self) -> settle.Settling:
+        return settle.Settling(self.drift_pct, sizing.DRIFT_LIMIT_PCT, self.well_drift_v)
 
     @property
     def settled(self) -> bool:
-        return self.drift_pct <= sizing.DRIFT_LIMIT_PCT
+        return self.settling.settled
 
     @property
     def held(self) -> bool:
@@ -100,7 +105,9 @@ def outcome_of(result: dict[str, Any], network: str, figures: dict[str, float], 
         branch = result[network]["branch"][tcd.name]
         rows.append(Row(tcd.name, float(branch["vb_opt_v"]), float(branch["vb_v"]), bool(branch["capped"]),
                         measured[tcd.name]))
-    return Outcome(network, figures["vdd_v"], figures["pce_pct"], figures["drift_pct"], tuple(rows), steps_per_cycle)
+    wells = [well for tcd in chain.tcds(stages) for well in chain.well_nodes(tcd)]
+    return Outcome(network, figures["vdd_v"], figures["pce_pct"], figures["drift_pct"], tuple(rows), steps_per_cycle,
+                   settle.well_drifts(figures, wells, f"verify {network}"))
 
 
 def verify(kit_name: str, result_path: Path, out: Path, cores: int, steps_per_cycle: int = chain.STEPS_PER_CYCLE,
@@ -132,7 +139,7 @@ def report(kit_name: str, result: dict[str, Any], outcomes: dict[str, Outcome]) 
     """The printed tables and whether every ISC TCD met the 30 mV limit."""
     lines = []
     for network, outcome in outcomes.items():
-        state = "settled" if outcome.settled else f"did not settle (drift {outcome.drift_pct:.2f} % per window)"
+        state = "settled" if outcome.settled else f"did not settle ({outcome.settling.words()} per window)"
         if outcome.vdd_v < sizing.OPERATING_FLOOR_V:
             state += f"; below {sizing.OPERATING_FLOOR_V:g} V, so out of its operating state"
         lines += [f"{kit_name} {network}: {chain.NETWORK_WORDS[network]}",
@@ -163,6 +170,8 @@ def write_outcomes(outcomes: dict[str, Outcome], path: Path, command: str, commi
     for network, outcome in outcomes.items():
         lines += [f"[{network}]", f"vdd_v = {outcome.vdd_v:.6g}", f"pce_pct = {outcome.pce_pct:.6g}",
                   f"drift_pct = {outcome.drift_pct:.6g}", f"steps_per_cycle = {outcome.steps_per_cycle}", ""]
+        lines += [f"[{network}.well_drift_v]"] + [f"{well} = {drift:.6g}" for well, drift in outcome.well_drift_v.items()]
+        lines += [""]
         for row in outcome.rows:
             lines += [f"[{network}.tcd.{row.tcd}]", f"vb_opt_v = {row.vb_opt_v:.6g}", f"target_v = {row.target_v:.6g}",
                       f"capped = {'true' if row.capped else 'false'}", f"measured_v = {row.measured_v:.6g}", ""]
@@ -181,7 +190,8 @@ def read_outcomes(path: Path) -> tuple[dict[str, Outcome], str, str]:
             rows = tuple(Row(name, float(row["vb_opt_v"]), float(row["target_v"]), bool(row["capped"]),
                              float(row["measured_v"])) for name, row in part["tcd"].items())
             outcomes[network] = Outcome(network, float(part["vdd_v"]), float(part["pce_pct"]),
-                                        float(part["drift_pct"]), rows, int(part["steps_per_cycle"]))
+                                        float(part["drift_pct"]), rows, int(part["steps_per_cycle"]),
+                                        {well: float(drift) for well, drift in part["well_drift_v"].items()})
         return outcomes, str(data["command"]), str(data["commit"])
     except (tomllib.TOMLDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
         raise OlarectError(f"verify result {path} is garbled: {type(error).__name__} {error}") from None

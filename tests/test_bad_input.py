@@ -58,13 +58,28 @@ def test_wrong_size_value(workdir: Path, capsys: pytest.CaptureFixture[str], arg
 @pytest.mark.parametrize("old, new, words", [
     ("mn_l_um = 0.5", "mn_l_um = 0.495", "least length"),
     ("segment_l_um = 67.8", "segment_l_um = 0.5", "at least one segment"),
+    ("segment_l_um = 21.87", "segment_l_um = 0.505", "at least one segment"),
+    ("segments = 62", "segments = 63", "must be even"),
 ])
 def test_size_below_kit_least(workdir: Path, capsys: pytest.CaptureFixture[str], old: str, new: str, words: str) -> None:
     """A size the kit cannot draw stops the layout with one line and leaves no GDS."""
     path = workdir / "designs" / "sky130.toml"
+    print(f"layout with {new!r}")
     path.write_text(path.read_text().replace(old, new))
     assert main(["layout", "--kit", "sky130"]) == 2
     one_line_error(capsys, words)
+    assert files_under(workdir) == []
+
+
+@pytest.mark.parametrize("argv", COMMANDS + [["layout", "--kit", "{kit}", "--cell", "tcd_p"]])
+def test_record_without_well_tie(workdir: Path, capsys: pytest.CaptureFixture[str], argv: list[str]) -> None:
+    """The SKY130 cells and schematics draw their well ties from [well_tie], which the loader takes as optional."""
+    path = workdir / "designs" / "sky130.toml"
+    text = path.read_text()
+    path.write_text(text[:text.index("[well_tie]")] + text[text.index("[stage]"):])
+    print("olarect", " ".join(argv).format(kit="sky130"), "without [well_tie]")
+    assert run(argv) == 2
+    one_line_error(capsys, "no [well_tie] section")
     assert files_under(workdir) == []
 
 

@@ -24,25 +24,20 @@ def hand_resistance_ohm(l_um: float, w_um: float = 0.35, rsh_ohm: float = 2000.0
     return rsh_ohm * (l_um - 0.0592) / weff_um + 2 * head_ohm
 
 
+def dc_resistance_ohm(name: str, lines: list[str], workdir: Path) -> float:
+    """A resistor between nodes p and 0, its body at 0, driven with 1.0 V at tt, 27 C."""
+    kit = load_kit("sky130")
+    deck = "\n".join([f"{name} DC resistance at 1.0 V, tt, 27 C",
+                      "* Drives node p with 1.0 V against the other end and the body at ground; prints r_ohm.",
+                      spice.model_lines(kit, "tt")[0], *lines, "V1 p 0 1.0", ".control", "set num_threads=1", "op",
+                      "let r_ohm = -1.0/i(V1)", "print r_ohm", ".endc", ".end", ""])
+    return spice.run_one(kit, spice.Run(f"{name.replace(' ', '_')}_dc", deck, ("r_ohm",)), workdir).figures["r_ohm"]
+
+
 def simulated_resistance_ohm(netlist: Path, workdir: Path) -> float:
     if not netlist.is_file():
         raise OlarectError(f"{netlist} is missing: run `make netlists` first")
-    kit = load_kit("sky130")
-    deck = f"""rbias DC resistance at 1.0 V, tt, 27 C
-* Drives P with 1.0 V against N and VSS at ground; prints r_ohm.
-{spice.model_lines(kit, "tt")[0]}
-.include {netlist}
-X1 p 0 0 rbias
-V1 p 0 1.0
-.control
-set num_threads=1
-op
-let r_ohm = -1.0/i(V1)
-print r_ohm
-.endc
-.end
-"""
-    return spice.run_one(kit, spice.Run("rbias_dc", deck, ("r_ohm",)), workdir).figures["r_ohm"]
+    return dc_resistance_ohm("rbias", [f".include {netlist}", "X1 p 0 0 rbias"], workdir)
 
 
 def test_rbias_matches_hand_calculation(tmp_path: Path, record: dict) -> None:

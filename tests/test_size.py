@@ -159,7 +159,7 @@ def test_output_path_macro_goes_to_the_record(tmp_path: Path):
 def fake_sizing(kit_name: str) -> sizing.Sizing:
     branch = sizing.Sized("n1", 1.0, 0.72, 0.70, False, 2e6, 1.5e-7)
     capped = sizing.Sized("p1", 0.4, 0.895, 0.39, True, R_MIN, 1e-11)
-    state = sizing.Solution({0: 0.0, 1: 0.4, 2: 1.0}, {"pwn1": -0.1, "nwn1": 0.5, "nwp1": 1.0},
+    state = sizing.Solution({0: 0.0, 1: 0.4, 2: 1.0}, {"pwn1": -0.1, "nwp1": 1.0},
                             {"gn1": 0.7, "gp1": 0.0}, pce_pct=30.0, drift_pct=0.01)
     network = sizing.Network("isc", True, {"n1": branch, "p1": capped}, state, state,
                              [sizing.Round(1, 1.0, 0.002)])

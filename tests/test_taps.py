@@ -3,10 +3,11 @@ from __future__ import annotations
 
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from olarect.cli import main
-from olarect.isolation import Flat, taps
+from olarect.isolation import Flat, Nets, bodies, taps
 from olarect.kit import load_kit
 
 from .cases import layout_cases
@@ -36,6 +37,22 @@ def test_built_cells_pass(cell: str) -> None:
 def test_tcd_n_holds_three_bodies() -> None:
     results = findings("sky130", built_gds("tcd_n"), "tcd_n")
     assert sorted(finding.what for finding in results) == ["isolated p-well", "n-well", "substrate"]
+
+
+@pytest.mark.parametrize("cell, body, net", [
+    ("tcd_n", "isolated p-well", "PW"),
+    ("tcd_n", "n-well", "DNW"),
+    ("tcd_p", "n-well", "NW"),
+])
+def test_well_taps_carry_the_well_names(cell: str, body: str, net: str) -> None:
+    """Each well's taps lie on a net labelled with the well's name, so that extraction keeps it."""
+    flat = Flat(built_gds(cell), cell, load_kit("sky130", need_pdk=False))
+    nets = Nets(flat)
+    [well] = [found for found in bodies(flat) if found.what == body]
+    contacts = flat.region(flat.setting("stack")[0]) & well.taps
+    names = {nets.tie(db.Region(polygon))[1] for polygon in contacts.each()}
+    print(f"{cell} {body}: {contacts.count()} tap contacts on {sorted(names)}")
+    assert names == {net}
 
 
 def test_tcd_p_without_its_substrate_tap_fails(tmp_path: Path) -> None:

@@ -6,11 +6,14 @@ from dataclasses import dataclass
 from types import ModuleType
 from typing import Any
 
+from ..design import kit_sections
+from ..errors import OlarectError
 from .draw import Box, Drawing
 
 DEVICE_GAP_UM = 1.2     # between device diffusions: room for a gate riser on met1 and the implant spacings
 TRACK_PITCH_UM = 0.7    # met2 channel tracks below the device row
 RISER_OFFSET_UM = 0.6   # gate riser centre to the left of its device's diffusion
+SUBSTRATE_ROW_UM = 0.6  # height of the substrate p-tap row
 
 
 @dataclass
@@ -86,8 +89,80 @@ def _capacitor(d: Drawing, p: ModuleType, w_um: float, l_um: float, x0: float, y
     return cap.bottom.union(Box(xt - m3w / 2, cap.bottom.y1, xt + m3w / 2, cap.bottom.y2))
 
 
+def _wire(d: Drawing, layer: str, points: list[tuple[float, float]], half: float) -> None:
+    """A path of straight pieces, each drawn half a width past its ends so that the corners fill."""
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        d.rect(layer, Box(min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half))
+
+
+def _substrate_top(d: Drawing, p: ModuleType, above_y1: float) -> float:
+    """Top edge of the substrate p-tap row under a shape whose bottom edge is above_y1."""
+    return above_y1 - p.snap_up(d.kit.rule("mvnwell_ptap_space") + 0.4)
+
+
+def _substrate(d: Drawing, p: ModuleType, above: Box) -> None:
+    """A substrate p-tap row below everything, labelled VSS."""
+    top = _substrate_top(d, p, above.y1)
+    t = p.tap_row(d, "p", above.x1, top - SUBSTRATE_ROW_UM, above.w, SUBSTRATE_ROW_UM)
+    d.rect("m1", t.column)
+    d.label("m1_label", "VSS", t.column.cx, t.column.cy)
+
+
+def _well_tie(d: Drawing, p: ModuleType, record: dict[str, Any], ch: Channel, well: str, terminal: str,
+              x0: float, row_top: float) -> Box:
+    """The well's DC tie to its terminal: a poly resistor right of x0, standing on the substrate row whose
+    top edge is row_top. Returns the resistor's outline.
+
+    Both heads lie at the bottom. The well's track, below the terminal's, jogs down to the near head and
+    the terminal's track runs on to the far head, so that the two never cross.
+    """
+    k = d.kit
+    sizes = record["well_tie"]
+    if sizes["segments"] % 2:
+        raise OlarectError(f"design record: [well_tie] segments = {sizes['segments']} must be even, "
+                           "so that both ends of the tie lie at its bottom")
+    half = p.snap_up(k.rule("via1_w") / 2 + k.rule("m2_over_via1_end"))
+    m1_half = p.snap_up(k.rule("via1_w") / 2 + k.rule("m1_over_via1"))
+
+    # Keep three columns left of the resistor: the two jogs and the VSS riser (m1.2 to the first head)
+    x_well = x0 + TRACK_PITCH_UM / 2
+    x_terminal = x_well + TRACK_PITCH_UM
+    x_vss = x_terminal + TRACK_PITCH_UM
+    head_x = x_vss + m1_half + k.rule("m1_space") + half
+
+    # Stand the segments poly.9 above the row's tap
+    urpm = k.rule("urpm_over_res")
+    y0 = row_top + k.rule("res_poly_space") - urpm
+    res = p.poly_resistor(d, sizes["r_w_um"], sizes["segment_l_um"], sizes["segments"],
+                          p.snap_up(head_x - urpm - sizes["r_w_um"] / 2), y0)
+
+    # Fill the psdm between row and resistor: their own enclosures (rpm.4, nsd/psd.5a) leave a gap
+    # narrower than the psdm spacing
+    d.rect("psdm", Box(res.outline.x1, row_top, res.outline.x2, y0 + urpm))
+
+    # Run the two tracks down to the heads
+    y_well = p.snap_up(res.p.cy - TRACK_PITCH_UM / 2)
+    y_terminal = y_well + TRACK_PITCH_UM
+    if ch.y[well] >= ch.y[terminal] or y_terminal > ch.y[terminal] + 1e-9:
+        raise OlarectError(f"{d.name}: the {well} track must lie below the {terminal} track and above the tie's heads")
+    _wire(d, "m2", [(ch.x2, ch.y[well]), (x_well, ch.y[well]), (x_well, y_well), (res.p.cx, y_well)], half)
+    _wire(d, "m2", [(ch.x2, ch.y[terminal]), (x_terminal, ch.y[terminal]), (x_terminal, y_terminal),
+                    (res.n.cx, y_terminal)], half)
+    p.via1(d, res.p.cx, y_well)
+    p.via1(d, res.n.cx, y_terminal)
+
+    # Bring the resistor's own p-tap down to the substrate row's met1, drawn later along the row's centre line
+    d.rect("m1", Box(x_vss - m1_half, res.sub.y1, res.sub.x1 + m1_half, res.sub.y2))
+    d.rect("m1", Box(x_vss - m1_half, row_top - SUBSTRATE_ROW_UM / 2, x_vss + m1_half, res.sub.y2))
+    return res.outline
+
+
 def tcd_n(kit: Any, p: ModuleType, record: dict[str, Any]) -> Drawing:
-    """n-TCD: MN and its matched bias device MBN, the p-well and deep n-well bulk switches, CBN; all NMOS isolated."""
+    """n-TCD: MN and its matched bias device MBN, the p-well switches, CBN and the p-well's tie to A.
+
+    Every NMOS is isolated, and the deep n-well is the port DNW.
+    """
+    kit_sections(record, kit.name)
     r = record["tcd_n"]
     d = Drawing(kit, "tcd_n")
     nmos = [
@@ -100,47 +175,35 @@ def tcd_n(kit: Any, p: ModuleType, record: dict[str, Any]) -> Drawing:
     wtap = 0.6
     pw = p.tap(d, "p", x + 0.3, 0.0, wtap, max(r["swn_w_um"], 1.0))
     row_top = max(dev.gate.y2 for dev in placed.values())
-    nets = ["A", "K", "G", "PW", "NW"]
+    # The tie's two nets on neighbouring tracks, the well below its terminal
+    nets = ["K", "G", "A", "PW", "DNW"]
     ch = _channel(nets, -0.6, 0.0, 0.0)
     hole = Box(-0.6, min(ch.y.values()) - TRACK_PITCH_UM, pw.diff.x2 + 0.8, row_top + 0.8)
     iso = p.isolation(d, hole)
-    # PMOS bulk switches beside the ring, in the ring's n-well: their body is the deep n-well.
-    pmos = [
-        ("MSP1", r["swp_w_um"], r["swp_l_um"], 1, {"d": "A", "g": "K", "s": "NW"}),
-        ("MSP2", r["swp_w_um"], r["swp_l_um"], 1, {"d": "K", "g": "A", "s": "NW"}),
-    ]
-    pplaced, px = _row(d, p, "p", pmos, iso.nwell_outer.x2 + 0.2)
-    pbox = pplaced["MSP1"].outline.union(pplaced["MSP2"].outline)
-    well = p.nwell_over(d, Box(pbox.x1 - 0.8, pbox.y1, pbox.x2, pbox.y2))
-    d.rect("nwell", Box(iso.nwell_outer.x2 - 0.5, well.y1, well.x1 + 0.5, well.y2))
-    ch = Channel(ch.y, hole.x1 - 0.2, well.x2)
+    ch = Channel(ch.y, hole.x1 - 0.2, hole.x2)
     for name, *_size, dnets in nmos:
         _connect(d, p, placed[name], dnets, ch)
-    for name, *_size, dnets in pmos:
-        _connect(d, p, pplaced[name], dnets, ch)
     _drop(d, p, pw.column, ch.y["PW"])
-    # The ring's n-tap up to the NW track.
+    # Name the p-well on its tap's li, away from the metals that carry the ports
+    d.label("li_label", "PW", pw.column.cx, pw.column.cy)
+
+    # Take the ring's n-tap up to the DNW track
     xn = hole.x1 + 0.3
-    d.rect("m1", Box(xn - 0.145, iso.ntap.column.y1, xn + 0.145, ch.y["NW"]))
-    p.via1(d, xn, ch.y["NW"])
-    _tracks(d, p, ch, {"A": "A", "K": "K", "G": "G"})
+    d.rect("m1", Box(xn - 0.145, iso.ntap.column.y1, xn + 0.145, ch.y["DNW"]))
+    p.via1(d, xn, ch.y["DNW"])
+    _tracks(d, p, ch, {"A": "A", "K": "K", "G": "G", "DNW": "DNW"})
     cap = _capacitor(d, p, r["cb_w_um"], r["cb_l_um"], hole.x1, iso.nwell_outer.y2 + 0.5, ch, "G", "A")
-    _substrate(d, p, Box(min(iso.nwell_outer.x1, cap.x1), iso.nwell_outer.y1, max(well.x2, cap.x2), iso.nwell_outer.y2))
+
+    # Tie the p-well to A beside the ring
+    tie = _well_tie(d, p, record, ch, "PW", "A", iso.nwell_outer.x2, _substrate_top(d, p, iso.nwell_outer.y1))
+    _substrate(d, p, Box(min(iso.nwell_outer.x1, cap.x1), iso.nwell_outer.y1, tie.x2, cap.y2))
     p.finish(d)
     return d
 
 
-def _substrate(d: Drawing, p: ModuleType, above: Box) -> None:
-    """A substrate p-tap row below everything, labelled VSS."""
-    k = d.kit
-    gap = p.snap_up(k.rule("mvnwell_ptap_space") + 0.4)
-    t = p.tap_row(d, "p", above.x1, above.y1 - gap - 0.6, above.w, 0.6)
-    d.rect("m1", t.column)
-    d.label("m1_label", "VSS", t.column.cx, t.column.cy)
-
-
 def tcd_p(kit: Any, p: ModuleType, record: dict[str, Any]) -> Drawing:
-    """p-TCD: MP and its matched bias device MBP, the n-well bulk switches, CBP; one n-well, the body net NW."""
+    """p-TCD: MP and its matched bias device MBP, the n-well switches, CBP and the n-well's tie to K."""
+    kit_sections(record, kit.name)
     r = record["tcd_p"]
     d = Drawing(kit, "tcd_p")
     pmos = [
@@ -152,7 +215,8 @@ def tcd_p(kit: Any, p: ModuleType, record: dict[str, Any]) -> Drawing:
     placed, x = _row(d, p, "p", pmos, 0.0)
     nt = p.tap(d, "n", x + 0.3, 0.0, 0.6, 1.0)
     row_top = max(dev.gate.y2 for dev in placed.values())
-    nets = ["A", "K", "G", "NW"]
+    # The tie's two nets on neighbouring tracks, the well below its terminal
+    nets = ["A", "G", "K", "NW"]
     ch = _channel(nets, -0.6, -0.6, nt.diff.x2 + 0.5)
     body = Box(0.0, 0.0, nt.diff.x2, row_top)
     for dev in placed.values():
@@ -161,9 +225,15 @@ def tcd_p(kit: Any, p: ModuleType, record: dict[str, Any]) -> Drawing:
     for name, *_size, dnets in pmos:
         _connect(d, p, placed[name], dnets, ch)
     _drop(d, p, nt.column, ch.y["NW"])
+    # Name the n-well on its tap's li, away from the metals that carry the ports
+    d.label("li_label", "NW", nt.column.cx, nt.column.cy)
     _tracks(d, p, ch, {"A": "A", "K": "K", "G": "G"})
     cap = _capacitor(d, p, r["cb_w_um"], r["cb_l_um"], ch.x1, well.y2 + 0.8, ch, "G", "K")
-    _substrate(d, p, Box(min(ch.x1, cap.x1), min(ch.y.values()) - 0.5, max(ch.x2, cap.x2), well.y2))
+
+    # Tie the n-well to K beside the well
+    bottom = min(ch.y.values()) - 0.5
+    tie = _well_tie(d, p, record, ch, "NW", "K", max(ch.x2, well.x2), _substrate_top(d, p, bottom))
+    _substrate(d, p, Box(min(ch.x1, cap.x1), bottom, tie.x2, well.y2))
     p.finish(d)
     return d
 

@@ -1,10 +1,12 @@
 {{ title }}
 * Drives the anode RF with {{ amplitude_v }} V at {{ frequency_hz }} Hz from an ideal source.
-* The diode is the {{ kind }}-TCD's main device with its bulk switches and an ideal gate bias,
-* {{ "VBN from the anode to the gate" if kind == "n" else "VBP from the gate to the cathode" }}; no bias branch.
+* The diode is the {{ kind }}-TCD's main device with its bulk switches, its well tie where the design record
+* draws one, and its wells' junctions at their drawn sizes{{ " (deep n-well on OUT)" if kind == "n" else "" }},
+* with an ideal gate bias, {{ "VBN from the anode to the gate" if kind == "n" else "VBP from the gate to the cathode" }}; no bias branch.
 * Loads the cathode OUT with {{ load_ohm }} Ohm and a {{ hold_pf }} pF hold capacitor.
 * Prints, over {{ window_cycles }} RF cycles after {{ settle_cycles }} cycles of settling:
-* vout_v, pin_w, pout_w, pce_pct, vce, and drift_pct against the {{ window_cycles }} cycles before.
+* vout_v, pin_w, pout_w, pce_pct, vce, and drift_pct against the {{ window_cycles }} cycles before;
+* the mean of each switched well ({{ wells | join(", ") }}) over both windows.
 {% for line in models %}
 {{ line }}
 {% endfor %}
@@ -25,7 +27,8 @@ RL out 0 {{ load_ohm }}
 
 .control
 set num_threads=1
-save v(rf) v(out) i(vrf)
+save v(rf) v(out) i(vrf){% for well in wells %} v({{ well }}){% endfor %}
+
 tran {{ step_s }} {{ stop_s }} 0 {{ step_s }}
 meas tran vout_early_v avg v(out) from={{ early_s }} to={{ window_s }}
 meas tran vout_v avg v(out) from={{ window_s }} to={{ stop_s }}
@@ -33,6 +36,10 @@ let p_in = -v(rf)*i(vrf)
 let p_out = v(out)*v(out)/{{ load_ohm }}
 meas tran pin_w avg p_in from={{ window_s }} to={{ stop_s }}
 meas tran pout_w avg p_out from={{ window_s }} to={{ stop_s }}
+{% for well in wells %}
+meas tran {{ well }}_early_v avg v({{ well }}) from={{ early_s }} to={{ window_s }}
+meas tran {{ well }}_v avg v({{ well }}) from={{ window_s }} to={{ stop_s }}
+{% endfor %}
 let pce_pct = 100*pout_w/pin_w
 let vce = vout_v/{{ amplitude_v }}
 let drift_pct = 100*abs(vout_v - vout_early_v)/abs(vout_v)

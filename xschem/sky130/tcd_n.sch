@@ -75,40 +75,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X}
+N 500 -90 500 -110 {lab=PW}
 N 500 -30 500 -10 {lab=A}
-N 460 -60 440 -60 {lab=K}
-N 500 -90 500 -110 {lab=NW}
-N 500 -60 520 -60 {lab=NW}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 -60 0 0 {name=MSP1
-W=tcleval($::tcd_n_swp_w_um)
-L=tcleval($::tcd_n_swp_l_um)
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X}
-N 740 -30 740 -10 {lab=K}
-N 700 -60 680 -60 {lab=A}
-N 740 -90 740 -110 {lab=NW}
-N 740 -60 760 -60 {lab=NW}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -60 0 0 {name=MSP2
-W=tcleval($::tcd_n_swp_w_um)
-L=tcleval($::tcd_n_swp_l_um)
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X}
+N 480 -60 460 -60 {lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 -60 0 0 {name=RT
+L=tcleval($::well_tie_l_um)
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l1 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} -40 -300 0 0 {name=l2 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l3 sig_type=std_logic lab=K}
@@ -127,19 +101,16 @@ C {devices/lab_pin.sym} 260 -110 0 1 {name=l15 sig_type=std_logic lab=K}
 C {devices/lab_pin.sym} 200 -60 0 0 {name=l16 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 260 -10 0 1 {name=l17 sig_type=std_logic lab=PW}
 C {devices/lab_pin.sym} 280 -60 0 1 {name=l18 sig_type=std_logic lab=PW}
-C {devices/lab_pin.sym} 500 -10 0 1 {name=l19 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 440 -60 0 0 {name=l20 sig_type=std_logic lab=K}
-C {devices/lab_pin.sym} 500 -110 0 1 {name=l21 sig_type=std_logic lab=NW}
-C {devices/lab_pin.sym} 520 -60 0 1 {name=l22 sig_type=std_logic lab=NW}
-C {devices/lab_pin.sym} 740 -10 0 1 {name=l23 sig_type=std_logic lab=K}
-C {devices/lab_pin.sym} 680 -60 0 0 {name=l24 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 740 -110 0 1 {name=l25 sig_type=std_logic lab=NW}
-C {devices/lab_pin.sym} 760 -60 0 1 {name=l26 sig_type=std_logic lab=NW}
+C {devices/lab_pin.sym} 500 -110 0 1 {name=l19 sig_type=std_logic lab=PW}
+C {devices/lab_pin.sym} 500 -10 0 1 {name=l20 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 460 -60 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} -260 -340 0 1 {name=p1 lab=A}
 C {devices/iopin.sym} -260 -300 0 1 {name=p2 lab=K}
 C {devices/iopin.sym} -260 -260 0 1 {name=p3 lab=G}
-C {devices/iopin.sym} -260 -220 0 1 {name=p4 lab=VSS}
+C {devices/iopin.sym} -260 -220 0 1 {name=p4 lab=DNW}
+C {devices/iopin.sym} -260 -180 0 1 {name=p5 lab=VSS}
 T {n-TCD: MN conducts from anode A to cathode K with its gate G held above A by the bias branch
 (MBN, CB here; the bias resistor outside). MSN1/MSN2 tie the isolated p-well PW to the lower of A and K,
-MSP1/MSP2 tie the deep n-well NW to the higher. VSS is the substrate: no device here, the layout's taps.
+and RT gives PW its DC level at A. DNW is the deep n-well under PW, tied by the parent to VDD; it holds
+no device here. VSS is the substrate: the layout's taps and RT's body.
 Every size is read from the design record (build/sky130/xschem/sizes.tcl).} -260 80 0 0 0.3 0.3 {}

@@ -75,6 +75,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
+N 500 -90 500 -110 {lab=NW}
+N 500 -30 500 -10 {lab=K}
+N 480 -60 460 -60 {lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 -60 0 0 {name=RT
+L=tcleval($::well_tie_l_um)
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l1 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} -40 -300 0 0 {name=l2 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l3 sig_type=std_logic lab=K}
@@ -93,11 +101,14 @@ C {devices/lab_pin.sym} 260 -10 0 1 {name=l15 sig_type=std_logic lab=K}
 C {devices/lab_pin.sym} 200 -60 0 0 {name=l16 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 260 -110 0 1 {name=l17 sig_type=std_logic lab=NW}
 C {devices/lab_pin.sym} 280 -60 0 1 {name=l18 sig_type=std_logic lab=NW}
+C {devices/lab_pin.sym} 500 -110 0 1 {name=l19 sig_type=std_logic lab=NW}
+C {devices/lab_pin.sym} 500 -10 0 1 {name=l20 sig_type=std_logic lab=K}
+C {devices/lab_pin.sym} 460 -60 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} -260 -340 0 1 {name=p1 lab=A}
 C {devices/iopin.sym} -260 -300 0 1 {name=p2 lab=K}
 C {devices/iopin.sym} -260 -260 0 1 {name=p3 lab=G}
 C {devices/iopin.sym} -260 -220 0 1 {name=p4 lab=VSS}
 T {p-TCD: MP conducts from anode A to cathode K with its gate G held below K by the bias branch
-(MBP, CB here; the bias resistor outside). MSP1/MSP2 tie the n-well NW to the higher of A and K.
-VSS is the substrate: no device here, the layout's taps.
+(MBP, CB here; the bias resistor outside). MSP1/MSP2 tie the n-well NW to the higher of A and K,
+and RT gives NW its DC level at K. VSS is the substrate: the layout's taps and RT's body.
 Every size is read from the design record (build/sky130/xschem/sizes.tcl).} -260 80 0 0 0.3 0.3 {}

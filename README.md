@@ -13,8 +13,11 @@ The macro `rect5` is a five-stage Greinacher (Dickson) multiplier with ports `RF
 stage has a flying capacitor from RF, an n-TCD and a p-TCD in series, and a storage capacitor to
 VSS. With interstage compensation (ISC) the n-TCD bias resistors connect to VDD and the p-TCD
 bias resistors to VSS instead of to the stage's own nodes, so each bias branch has more voltage
-available than an own-stage branch. Every NMOS sits in an isolated p-well, and bulk switches
-tie each well to the lower (p-well) or higher (n-well) of the diode's two terminals. The
+available than an own-stage branch. Every NMOS sits in an isolated p-well over a deep n-well that
+the parent ties to VDD, and bulk switches tie the p-well to the lower and a p-TCD's n-well to the
+higher of the diode's two terminals. On SKY130 a high-resistance poly tie of about 10 MOhm also
+holds each switched well at its storage terminal, because the switches alone leave it without a DC
+level. The
 circuit follows "A Temperature and Process Compensated Ultralow-Voltage Rectifier in Standard
 Threshold CMOS for Energy-Harvesting Applications" (Xu and Ortmanns).
 
@@ -32,10 +35,15 @@ doc/release1-attempts.md). The rect5 macro and the SG13G2 (ihp-sg13g2) cells fol
 ## Commands
 
     make         set-up, then the main job: every netlist and layout built from source
-                 into build/sky130/...
+                 into build/sky130/..., and the wells' junction models of both kits
     make test    set-up, then every test: the build, the isolation and tap checks, pytest,
                  `signoff run signoff/rect5_sky130.toml` (with its planted faults),
                  then prints signoff/pending
+
+The cell schematics and Magic's extraction carry no well junction, so `olarect wells --kit K`
+writes them from the kit's own model files into build/K/models/wells.spice, which the signoff
+configuration includes (at tt) and whose models every `olarect` deck carries at its own corner,
+sized from the drawn wells (doc/wells.md).
 
 `make sweeps` runs `olarect sweep` on both kits (doc/ci-budget.md gives its runs and time)
 and rewrites doc/sweep-K.md, its plot and the copies in tests/cases, whose optimum points the

@@ -44,20 +44,21 @@ of one such contact.
 The distance is measured from the centre of a tap contact and grown square, as Magic grows a tap
 contact for LU.2 and LU.3, and the growth is kept inside the body. The SG13G2 rules measure to the
 tie's edge, so the check is stricter there by the contact's enclosure. The well nets are only held to
-reach metal 1; the check does not compare them with the schematic's PW and NW, which lvs does.
+reach metal 1; the check does not compare them with the schematic's PW, DNW and NW, which lvs does.
 
 The layer names, the contact stack, the label layers and the substrate net come from the `[checks]`
 section of olarect/kits/K.toml, and the distances from its `[rules]`.
 
 ## Results on the SKY130 cells
 
-`make checks` at commit 776d539, on the layouts built from the first-estimate design record:
+`make checks` at commit COMMIT_CELLS, on the layouts built from the first-estimate design record with
+the deep n-well of tcd_n on its own port and the well ties (doc/cells-sky130.md):
 
 | cell | check | result |
 |---|---|---|
 | tcd_n | isolation | 5 NMOS gates (MSN1, MSN2, the two fingers of MN, MBN), enclosed by 2.365 to 5.550 um |
-| tcd_n | taps | n-well: 53 n-tap contacts, farthest p-diffusion 5.920 um; isolated p-well: 3 p-tap contacts, farthest n-diffusion 12.010 um; substrate: 71 p-tap contacts on VSS |
-| tcd_p | taps | n-well: 3 n-tap contacts, farthest p-diffusion 12.010 um; substrate: 42 p-tap contacts on VSS |
+| tcd_n | taps | n-well ring over the deep n-well: 53 n-tap contacts, no p-diffusion; isolated p-well: 3 p-tap contacts, farthest n-diffusion 12.010 um; substrate: 361 p-tap contacts on VSS |
+| tcd_p | taps | n-well: 3 n-tap contacts, farthest p-diffusion 12.010 um; substrate: 349 p-tap contacts on VSS |
 | rbias | taps | substrate: 47 p-tap contacts on VSS |
 
 Every line passed.
