@@ -86,7 +86,7 @@ release1: | $(VENV)/.installed
 # sweep (doc/release1-attempts.md gives the sweep runs; the widened SKY130 sweeps stop at their shape
 # check, so their optimum points are read from their tables).
 ATTEMPTS := sg13g2:sg13g2-mn8:0.576,0.587 sky130:sky130-mn32:0.648,0.8214 sky130:sky130-mn32-f1:0.636,0.756 \
-            sky130:sky130-mn64:0.612,0.792
+            sky130:sky130-mn64:0.612,0.792 sg13g2:sg13g2-mb8:0.512,0.523
 attempts: | $(VENV)/.installed
 	status=0; for attempt in $(ATTEMPTS); do \
 	  kit=$${attempt%%:*}; rest=$${attempt#*:}; name=$${rest%%:*}; vb=$${rest#*:}; \

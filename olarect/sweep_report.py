@@ -99,7 +99,9 @@ def write_doc(kit_name: str, diodes: list[Diode], doc_dir: Path, command: str, c
         "the n-TCD's deep n-well is tied to the output, the highest DC node of the bench, and every well carries "
         "its junctions at its drawn size. " + (
             "A well tie from the p-well to the anode and from the n-well to the cathode is in place, as the "
-            "cells draw it." if wells_tied else "The cells draw no well tie on this kit."))
+            "cells draw it." if wells_tied else "The cells draw no well tie on this kit.") +
+        " Note that the n-TCD is driven at its anode here, so its p-well follows the RF input through its "
+        "switches, whereas in the multiplier the n-TCD's anode is a DC storage node and RF reaches its cathode.")
     lines += paragraph(
         f"The figures come from `{command}` at commit {commit}, {bench.CORNER}, {bench.TEMP_C} C, in {runs} ngspice "
         f"runs. You repeat the sweep with `make sweeps`. No other corner or temperature is swept.")

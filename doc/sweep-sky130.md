@@ -7,14 +7,21 @@ switches, conducts from the RF input to the output, and an ideal source holds it
 anode (n-TCD) or below the cathode (p-TCD). The table gives the optimum bias, the threshold it is
 compared with and the efficiency reached there.
 
-The figures come from `olarect sweep --kit sky130 --cores 8 --doc doc` at commit 7ccaedb, tt, 27 C,
-in 55 ngspice runs. You repeat the sweep with `make sweeps`. No other corner or temperature is
+The wells are those of the drawn cells. The n-TCD's p-well and the p-TCD's n-well keep their
+switches, the n-TCD's deep n-well is tied to the output, the highest DC node of the bench, and every
+well carries its junctions at its drawn size. A well tie from the p-well to the anode and from the
+n-well to the cathode is in place, as the cells draw it. Note that the n-TCD is driven at its anode
+here, so its p-well follows the RF input through its switches, whereas in the multiplier the n-TCD's
+anode is a DC storage node and RF reaches its cathode.
+
+The figures come from `olarect sweep --kit sky130 --cores 8 --doc doc` at commit 4f0c8e2, tt, 27 C,
+in 50 ngspice runs. You repeat the sweep with `make sweeps`. No other corner or temperature is
 swept.
 
 | device | model | W/L (um) | VT (V) | optimum VB (V) | below VT (mV) | PCE (%) | VCE |
 |---|---|---|---|---|---|---|---|
-| n-TCD | sky130_fd_pr__nfet_g5v0d10v5 | 8/0.5 (2 fingers) | 0.740 | 0.720 | 20 | 39.26 | 0.431 |
-| p-TCD | sky130_fd_pr__pfet_g5v0d10v5 | 8/0.5 (2 fingers) | 0.925 | 0.895 | 30 | 38.13 | 0.405 |
+| n-TCD | sky130_fd_pr__nfet_g5v0d10v5 | 8/0.5 (2 fingers) | 0.740 | 0.672 | 68 | 25.09 | 0.320 |
+| p-TCD | sky130_fd_pr__pfet_g5v0d10v5 | 8/0.5 (2 fingers) | 0.925 | 0.880 | 45 | 43.89 | 0.458 |
 
 ![PCE and VCE against VB, SKY130](sweep-sky130.png)
 
@@ -27,12 +34,12 @@ to VT, where a fall of 0.32 % is still accepted because each settled mean may be
 / (1 - 1/e). The PCE peak must lie inside the sweep, stand more than 0.01 points above at least one
 neighbour, and sit below VT.
 
-The n-TCD passes both. Its PCE peaks at 39.3 % at VB = 0.720 V, 20 mV below VT, and falls to 14.4 %
-at 0.900 V. VCE reaches 0.521 at 0.840 V. Past VT the diode conducts in both directions and VCE can
+The n-TCD passes both. Its PCE peaks at 25.1 % at VB = 0.672 V, 68 mV below VT, and falls to 6.0 %
+at 0.900 V. VCE reaches 0.415 at 0.840 V. Past VT the diode conducts in both directions and VCE can
 fall, which the table shows but the check does not hold against the rise.
 
-The p-TCD passes both. Its PCE peaks at 38.1 % at VB = 0.895 V, 30 mV below VT, and falls to 13.7 %
-at 1.100 V. VCE reaches 0.462 at 1.027 V. Past VT the diode conducts in both directions and VCE can
+The p-TCD passes both. Its PCE peaks at 43.9 % at VB = 0.880 V, 45 mV below VT, and falls to 14.0 %
+at 1.100 V. VCE reaches 0.503 at 1.027 V. Past VT the diode conducts in both directions and VCE can
 fall, which the table shows but the check does not hold against the rise.
 
 ## Bench
@@ -43,69 +50,69 @@ within RL x C, 13.6 RF cycles. The p-TCD's n-well is held only by its switches, 
 the diode's own terminal voltage, so where they stay below threshold the well floats at a leakage
 balance and settles more slowly. Each point therefore runs 400 cycles, then averages over 100 cycles
 and compares that mean with the 100 cycles before (drift). A point must drift by 0.1 % or less of
-its output, or of 5 mV when the output is smaller. A point that does not is run once more with 1600
-cycles (5 points here), and one that still has not settled stops the sweep.
+its output, or of 5 mV when the output is smaller, and its switched well's mean must move less than
+2 mV. A point that does not is run once more with 1600 cycles (0 points here), and one that still
+has not settled stops the sweep.
 
 PCE is the mean of V(OUT)^2 / RL over the mean power that the RF source delivers, and VCE is VOUT /
-0.5 V. Every device has its junction geometry, and well diodes are not modelled. VT is the gate
-voltage of the same device, diode-connected with source and bulk at 0 V, at a forced current of 0.1
-uA x W/L. The grid runs from 0 to VT + 0.15 V in 16 points, then adds 4 points on each side of the
-coarse peak.
+0.5 V. Every device has its junction geometry. VT is the gate voltage of the same device, diode-
+connected with source and bulk at 0 V, at a forced current of 0.1 uA x W/L. The grid runs from 0 to
+VT + 0.15 V in 16 points, then adds 4 points on each side of the coarse peak.
 
 ## Points, n-TCD
 
-| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | settling cycles |
-|---|---|---|---|---|---|---|
-| 0.0000 | 0.0001736 | 0.0003471 | 0.0497 | 0.001594 | 0.0047 | 400 |
-| 0.0600 | 0.0004544 | 0.0009087 | 0.101 | 0.004273 | 0.053 | 400 |
-| 0.1200 | 0.00121 | 0.002421 | 0.257 | 0.01148 | 8.3e-05 | 400 |
-| 0.1800 | 0.003206 | 0.006412 | 0.676 | 0.03046 | 0.00028 | 400 |
-| 0.2400 | 0.00792 | 0.01584 | 1.67 | 0.07528 | 0.001 | 400 |
-| 0.3000 | 0.01845 | 0.03689 | 3.88 | 0.1754 | 0.00027 | 400 |
-| 0.3600 | 0.03553 | 0.07107 | 7.47 | 0.338 | 0.00014 | 400 |
-| 0.4200 | 0.05844 | 0.1169 | 12.3 | 0.5561 | 5.1e-05 | 400 |
-| 0.4800 | 0.08534 | 0.1707 | 17.9 | 0.8132 | 0.0037 | 400 |
-| 0.5400 | 0.116 | 0.232 | 24.2 | 1.111 | 0.00017 | 400 |
-| 0.6000 | 0.1488 | 0.2976 | 30.7 | 1.444 | 0.0041 | 400 |
-| 0.6600 | 0.1827 | 0.3654 | 36.4 | 1.837 | 0.0013 | 400 |
-| 0.6720 | 0.1895 | 0.3789 | 37.3 | 1.928 | 0.0012 | 400 |
-| 0.6840 | 0.1962 | 0.3923 | 38 | 2.025 | 0.00041 | 400 |
-| 0.6960 | 0.2028 | 0.4056 | 38.6 | 2.13 | 9.9e-05 | 400 |
-| 0.7080 | 0.2093 | 0.4187 | 39.1 | 2.245 | 0.0019 | 400 |
-| 0.7200 | 0.2157 | 0.4314 | 39.3 | 2.371 | 0.00023 | 400 |
-| 0.7320 | 0.2219 | 0.4438 | 39.2 | 2.512 | 4.5e-05 | 400 |
-| 0.7440 | 0.2279 | 0.4559 | 38.9 | 2.672 | 8.8e-05 | 400 |
-| 0.7560 | 0.2336 | 0.4673 | 38.3 | 2.852 | 8.6e-05 | 400 |
-| 0.7680 | 0.2391 | 0.4781 | 37.4 | 3.062 | 0.0018 | 400 |
-| 0.7800 | 0.2441 | 0.4881 | 36.1 | 3.304 | 8.2e-05 | 400 |
-| 0.8400 | 0.2607 | 0.5214 | 25.8 | 5.276 | 0.00023 | 400 |
-| 0.9000 | 0.2588 | 0.5177 | 14.4 | 9.332 | 0.00027 | 400 |
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well drift (mV) | settling cycles |
+|---|---|---|---|---|---|---|---|
+| 0.0000 | 9.247e-05 | 0.0001849 | 0.00339 | 0.01446 | 0.0028 | 0.00018 | 400 |
+| 0.0600 | 0.0002891 | 0.0005782 | 0.0122 | 0.01639 | 0.0012 | 0.00015 | 400 |
+| 0.1200 | 0.0008457 | 0.001691 | 0.0672 | 0.02179 | 0.00035 | 0.00021 | 400 |
+| 0.1800 | 0.002388 | 0.004775 | 0.312 | 0.03668 | 0.037 | 0.085 | 400 |
+| 0.2400 | 0.006251 | 0.0125 | 1.06 | 0.07397 | 9.6e-05 | 0.00011 | 400 |
+| 0.3000 | 0.01472 | 0.02943 | 2.78 | 0.1559 | 0.002 | 0.00097 | 400 |
+| 0.3600 | 0.02921 | 0.05841 | 5.75 | 0.297 | 0.00014 | 0.00012 | 400 |
+| 0.4200 | 0.04928 | 0.09855 | 9.8 | 0.4959 | 6.1e-05 | 0.00011 | 400 |
+| 0.4800 | 0.07322 | 0.1464 | 14.4 | 0.7422 | 0.02 | 0.14 | 400 |
+| 0.5400 | 0.09965 | 0.1993 | 19.2 | 1.037 | 0.0014 | 0.013 | 400 |
+| 0.6000 | 0.1273 | 0.2545 | 23.1 | 1.403 | 0.0017 | 0.028 | 400 |
+| 0.6120 | 0.1328 | 0.2656 | 23.7 | 1.489 | 0.0009 | 0.0058 | 400 |
+| 0.6240 | 0.1383 | 0.2767 | 24.2 | 1.582 | 0.00072 | 0.0087 | 400 |
+| 0.6360 | 0.1438 | 0.2877 | 24.6 | 1.682 | 7e-05 | 0.0004 | 400 |
+| 0.6480 | 0.1493 | 0.2986 | 24.9 | 1.791 | 6.7e-05 | 0.0004 | 400 |
+| 0.6600 | 0.1547 | 0.3094 | 25.1 | 1.91 | 0.00013 | 0.0004 | 400 |
+| 0.6720 | 0.16 | 0.32 | 25.1 | 2.041 | 0.00013 | 0.0004 | 400 |
+| 0.6840 | 0.1652 | 0.3304 | 25 | 2.188 | 6.1e-05 | 0.0004 | 400 |
+| 0.6960 | 0.1702 | 0.3405 | 24.7 | 2.351 | 0.00012 | 0.0004 | 400 |
+| 0.7080 | 0.1751 | 0.3503 | 24.2 | 2.536 | 0.00011 | 0.0004 | 400 |
+| 0.7200 | 0.1798 | 0.3597 | 23.6 | 2.747 | 0.00011 | 0.0005 | 400 |
+| 0.7800 | 0.199 | 0.3981 | 18.2 | 4.367 | 0.00015 | 0.0006 | 400 |
+| 0.8400 | 0.2073 | 0.4146 | 11.3 | 7.642 | 9.6e-05 | 0.017 | 400 |
+| 0.9000 | 0.2016 | 0.4032 | 6.03 | 13.65 | 9.9e-05 | 0.0031 | 400 |
 
 ## Points, p-TCD
 
-| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | settling cycles |
-|---|---|---|---|---|---|---|
-| 0.0000 | 9.843e-06 | 1.969e-05 | 0.0944 | 9.889e-05 | 1.5 | 400 |
-| 0.0733 | 3.662e-05 | 7.323e-05 | 0.0332 | 0.0003585 | 2.1 | 400 |
-| 0.1467 | 0.0001471 | 0.0002941 | 0.0372 | 0.001416 | 2.6 | 400 |
-| 0.2200 | 0.000568 | 0.001136 | 0.12 | 0.005454 | 0.086 | 1600 |
-| 0.2933 | 0.002091 | 0.004181 | 0.437 | 0.02002 | 0.14 | 1600 |
-| 0.3667 | 0.00743 | 0.01486 | 1.56 | 0.07092 | 0.0013 | 1600 |
-| 0.4400 | 0.0207 | 0.04139 | 4.35 | 0.1968 | 0.0083 | 1600 |
-| 0.5133 | 0.04469 | 0.08937 | 9.45 | 0.4229 | 0.041 | 400 |
-| 0.5867 | 0.06817 | 0.1363 | 14.5 | 0.6427 | 0.0073 | 1600 |
-| 0.6600 | 0.09669 | 0.1934 | 20.6 | 0.9091 | 0.00031 | 400 |
-| 0.7333 | 0.1284 | 0.2568 | 27.3 | 1.209 | 0.053 | 400 |
-| 0.8067 | 0.1629 | 0.3259 | 33.9 | 1.565 | 0.042 | 400 |
-| 0.8214 | 0.17 | 0.34 | 35.1 | 1.647 | 0 | 400 |
-| 0.8360 | 0.1765 | 0.353 | 36.1 | 1.728 | 0.0044 | 400 |
-| 0.8507 | 0.1837 | 0.3674 | 37 | 1.825 | 0.0086 | 400 |
-| 0.8653 | 0.1902 | 0.3804 | 37.6 | 1.923 | 0.0075 | 400 |
-| 0.8800 | 0.1966 | 0.3932 | 38 | 2.033 | 0.0025 | 400 |
-| 0.8947 | 0.2027 | 0.4054 | 38.1 | 2.156 | 0.00039 | 400 |
-| 0.9093 | 0.2085 | 0.4169 | 37.9 | 2.295 | 0.0019 | 400 |
-| 0.9240 | 0.2138 | 0.4275 | 37.3 | 2.453 | 4.7e-05 | 400 |
-| 0.9386 | 0.2184 | 0.4368 | 36.3 | 2.629 | 4.6e-05 | 400 |
-| 0.9533 | 0.2226 | 0.4451 | 34.9 | 2.84 | 9e-05 | 400 |
-| 1.0267 | 0.2312 | 0.4623 | 24.2 | 4.426 | 0.00017 | 400 |
-| 1.1000 | 0.2206 | 0.4411 | 13.7 | 7.146 | 0.001 | 400 |
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well drift (mV) | settling cycles |
+|---|---|---|---|---|---|---|---|
+| 0.0000 | 0.0001022 | 0.0002043 | 0.0241 | 0.001004 | 0.0016 | 0.00042 | 400 |
+| 0.0733 | 0.0003019 | 0.0006039 | 0.0635 | 0.002926 | 9.9e-05 | 5.3e-05 | 400 |
+| 0.1467 | 0.0009714 | 0.001943 | 0.202 | 0.00935 | 7.2e-05 | 5.7e-05 | 400 |
+| 0.2200 | 0.003074 | 0.006149 | 0.642 | 0.02948 | 6.5e-05 | 6e-05 | 400 |
+| 0.2933 | 0.008837 | 0.01767 | 1.85 | 0.08453 | 6.8e-05 | 7e-05 | 400 |
+| 0.3667 | 0.02107 | 0.04213 | 4.42 | 0.2009 | 0.00062 | 0.0018 | 400 |
+| 0.4400 | 0.04057 | 0.08114 | 8.54 | 0.3855 | 7.4e-05 | 8e-05 | 400 |
+| 0.5133 | 0.06602 | 0.132 | 14 | 0.6248 | 0.00058 | 0.0026 | 400 |
+| 0.5867 | 0.09576 | 0.1915 | 20.3 | 0.9027 | 0.0016 | 0.011 | 400 |
+| 0.6600 | 0.1283 | 0.2567 | 27.3 | 1.207 | 0.00039 | 0.0039 | 400 |
+| 0.7333 | 0.1627 | 0.3254 | 34.5 | 1.534 | 0.00025 | 0.0023 | 400 |
+| 0.8067 | 0.1975 | 0.3949 | 41 | 1.903 | 5.1e-05 | 0.0016 | 400 |
+| 0.8214 | 0.2042 | 0.4085 | 42 | 1.986 | 4.9e-05 | 0 | 400 |
+| 0.8360 | 0.2108 | 0.4217 | 42.8 | 2.076 | 0.00081 | 0.022 | 400 |
+| 0.8507 | 0.2173 | 0.4345 | 43.5 | 2.172 | 0.00055 | 0.0091 | 400 |
+| 0.8653 | 0.2234 | 0.4468 | 43.8 | 2.278 | 0.00018 | 0.0016 | 400 |
+| 0.8800 | 0.2292 | 0.4585 | 43.9 | 2.395 | 4.4e-05 | 0 | 400 |
+| 0.8947 | 0.2346 | 0.4693 | 43.6 | 2.528 | 8.5e-05 | 0.0001 | 400 |
+| 0.9093 | 0.2395 | 0.479 | 42.9 | 2.677 | 4.2e-05 | 0.0068 | 400 |
+| 0.9240 | 0.2438 | 0.4876 | 41.7 | 2.85 | 8.2e-05 | 0.0001 | 400 |
+| 0.9386 | 0.2473 | 0.4946 | 40.2 | 3.045 | 8.1e-05 | 0.0001 | 400 |
+| 0.9533 | 0.2501 | 0.5003 | 38.2 | 3.275 | 8e-05 | 0.0001 | 400 |
+| 1.0267 | 0.2517 | 0.5034 | 25.3 | 5.023 | 0.00016 | 0.0001 | 400 |
+| 1.1000 | 0.236 | 0.472 | 14 | 7.993 | 0.0003 | 0.0001 | 400 |
