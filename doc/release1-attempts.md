@@ -1,7 +1,9 @@
 # Release 1: attempts at other device sizes
 
 The four-stage proof (500 mV at 13.56 MHz into 500 kOhm, tt, 27 C) runs at the design record's
-sizes. Where the ISC chain holds no operating state there, architecture section 3 has MN and MP
+sizes. The attempts in the first two tables were run before the decks carried the wells' junctions
+and the SKY130 well ties, and before tcd_n's deep n-well was tied to VDD; the last section gives the
+attempt made with them. Where the ISC chain holds no operating state there, architecture section 3 has MN and MP
 widened first. This page records each variant that was tried, with the runs that gave its figures.
 The variants are design records of their own in designs/attempts/. You rerun them with
 `make attempts`, which sizes each into build/attempts/NAME/ and writes its document there.
@@ -50,3 +52,20 @@ into the bias-collapse loop of architecture section 2. Widening MN and MP raises
 about 70 mV from 8 to 64 um, and the diagnostic VDD by 0.5 V, but round 1 still collapses. The
 planned answer is the half-stage bias rails of the rect5 issue, which give the chain ends their
 own headroom. The three SKY130 rows stay in signoff/pending with these figures.
+
+## With the wells' junctions
+
+Once every deck carried the wells' junctions (doc/wells.md), the SG13G2 sweep's optimum moved from
+0.523 / 0.533 V to 0.512 / 0.523 V, and the ideal four-stage chain rose from 2.233 V (commit
+14bcdc0) to 2.381 V. With the bias transistors the record held until then, 8/0.5 um in 2 fingers
+(the variant sg13g2-mb8), the sizing raised: n1's ISC branch needed 21.5 MOhm, above the largest
+drawable 20 MOhm. The run was
+`olarect size --kit sg13g2 --stages 4 --load 500k --record designs/attempts/sg13g2-mb8.toml --vb-opt
+0.512,0.523 --out build/attempts/sg13g2-mb8 --doc build/attempts/sg13g2-mb8` at commit edd11ea. Own-stage
+compensation held there at 2.264 V. The record's bias transistors were then widened to 12/0.5 um in 3
+fingers, and the proof holds again (doc/release1-sg13g2.md).
+
+| attempt | devices (MN and MP; bias transistors) | optimum VBN / VBP (V) | ideal gate sources: VDD, PCE | outcome |
+|---|---|---|---|---|
+| sg13g2-mb8 | 32/0.5 um in 8 fingers; 8/0.5 um in 2 | 0.512 / 0.523 (`make sweeps`, commit 4f0c8e2) | 2.379 V, 58.0 % | raised: n1 needs 21.5 MOhm, above the largest drawable 20 MOhm |
+| sg13g2 record | 32/0.5 um in 8 fingers; 12/0.5 um in 3 | the same | 2.381 V, 58.0 % | ISC held at 2.253 V, worst TCD -7.9 mV |
