@@ -316,9 +316,11 @@ covers it in place of its pending keys.
        libs.tech/ngspice/parasitics with the corner's multipliers, under olarect_ names so that
        no deck reaches the combined library's subcircuits of the kit's names.
        tests/test_wells.py holds the forward current at 0.4 V within 5 % of the hand value
-       (9.72 nA against 9.75 nA) and the n-TCD's optimum half-wave point with the junction
-       against the same point with a linear capacitor of its value at its mean bias, PCE within
-       1 % (a factor of 2 in the capacitor moves PCE by about 5 %). doc/wells.md gives the runs.
+       (9.750 nA both ways) and the n-TCD's optimum half-wave point with the junction against the
+       same point with a linear capacitor of its value at its mean bias, PCE within 1 % (25.093
+       and 25.096 %), while twice the capacitor must miss by more (24.465 %). Each card's sidewall
+       is written as a bottom wall of its own, because ngspice 45 integrates the sidewall charge
+       wrongly in forward bias. doc/wells.md gives the runs.
    * - V3
      - The junction rule has no route into signoff's extracted runs. Magic extracts no well
        junctions, only 120 aF/um2 of linear well capacitance, diodes in a cell schematic fail LVS,

@@ -127,7 +127,8 @@ def pw2dn_capacitance_f(area_um2: float, perimeter_um: float, reverse_v: float, 
 
 def test_pw2dn_acts_as_its_capacitance_on_a_sweep_point(tmp_path: Path) -> None:
     """V1: the n-TCD's optimum half-wave point with the p-well junction, and again with a linear capacitor of
-    the junction's value at its mean reverse bias in its place: PCE within 1 %."""
+    the junction's value at its mean reverse bias in its place: PCE within 1 %. A capacitor of twice the
+    value must miss by more, or the comparison could not tell a factor of 2."""
     kit, record = load_kit("sky130"), record_of("sky130")
     optimum = tomllib.loads((CASES / "sweep_sky130.toml").read_text())["n"]["vb_opt_v"]
     run = sweep.halfwave_run(kit, record, "n", optimum, stage="junction")
@@ -138,11 +139,16 @@ def test_pw2dn_acts_as_its_capacitance_on_a_sweep_point(tmp_path: Path) -> None:
     with_junction = spice.run_one(kit, run, tmp_path).figures
     reverse_v = with_junction["vout_v"] - with_junction["pw_v"]
     farad = pw2dn_capacitance_f(area_um2, perimeter_um, reverse_v, sweep.TEMP_C)
-    deck = "\n".join(line for line in lines if line != side).replace(bottom, f"Cpw2dn_n pw out {farad:.6e}")
-    with_capacitor = spice.run_one(kit, spice.Run("n_linear_well", deck, run.figures), tmp_path).figures
+    runs = []
+    for factor in (1, 2):
+        deck = "\n".join(line for line in lines if line != side).replace(bottom, f"Cpw2dn_n pw out {factor * farad:.6e}")
+        runs.append(spice.Run(f"n_linear_well_x{factor}", deck, run.figures))
+    with_capacitor, with_twice = (result.figures for result in spice.run_all(kit, runs, tmp_path, 2))
     print(f"junction of {area_um2:g} um2 and {perimeter_um:g} um at {reverse_v:.3f} V reverse: {farad * 1e15:.1f} fF; PCE "
-          f"{with_junction['pce_pct']:.3f} % with the junction, {with_capacitor['pce_pct']:.3f} % with the capacitor")
+          f"{with_junction['pce_pct']:.3f} % with the junction, {with_capacitor['pce_pct']:.3f} % with the capacitor, "
+          f"{with_twice['pce_pct']:.3f} % with twice the capacitor")
     assert with_capacitor["pce_pct"] == pytest.approx(with_junction["pce_pct"], rel=0.01)
+    assert with_twice["pce_pct"] != pytest.approx(with_junction["pce_pct"], rel=0.01)
 
 
 def kit_with(kit: Kit, change) -> Kit:

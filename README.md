@@ -25,7 +25,9 @@ The Python tool `olarect` holds the kit data, the design record `designs/KIT.tom
 source of every size) and the layout, drawn with our own `klayout.db` primitives. Built so far:
 the SKY130 central cells `tcd_n`, `tcd_p` and `rbias` at first-estimate sizes, each clean in DRC,
 LVS and extraction through `signoff` (doc/cells-sky130.md), with the project's own isolation
-and tap checks on their layouts (doc/isolation.md); the half-wave TCD sweep that gives each
+and tap checks on their layouts (doc/isolation.md); the wells' junctions, added to every
+simulated deck from one generated model file, and the settle rule on VDD and every well
+(doc/wells.md); the half-wave TCD sweep that gives each
 kit's optimum gate bias against VT (doc/sweep-sky130.md, doc/sweep-sg13g2.md); and release 1's
 bias sizing, `olarect size` and `olarect verify`, with the four-stage proof of each kit
 (doc/release1-sky130.md, doc/release1-sg13g2.md, and the recorded attempts in

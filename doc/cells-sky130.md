@@ -10,8 +10,8 @@ whose terminals reach above VDD). The p-well of tcd_n and the n-well of tcd_p ke
 and each well also has a DC tie of about 10 MOhm to its storage terminal, drawn inside the cell, so that
 the well has a DC level of its own (architecture section 2, Wells).
 
-Sign-off run: `signoff run signoff/rect5_sky130.toml --only drc,lvs,pex -v` on the uncommitted work tree
-on top of commit 9248a7a gave drc, lvs and pex PASS on all three cells (KLayout deck sky130A_mr.drc and
+Sign-off run: `signoff run signoff/rect5_sky130.toml --only drc,lvs,pex,faults -v` at commit 4f0c8e2 gave
+drc, lvs and pex PASS on all three cells, and caught both missing_isolation entries (KLayout deck sky130A_mr.drc and
 Magic's full rules for drc; Magic extraction and netgen's compare for lvs; Magic extraction with coupling
 capacitance for pex). The areas and wiring capacitances below are that run's figures. The sizes are the
 bounding boxes of the same build's GDS, as KLayout reads them:
@@ -92,8 +92,9 @@ summed length, and signoff merges the 62 extracted segments into it.
 | tcd_p | NW to K | VSS | 62 x 21.87 | 10.0011 | 10.0011 |
 
 R is measured at tt, 27 C, 1.0 V on the tie of each built schematic netlist by
-tests/test_well_tie_resistance.py (`.venv/bin/python -m pytest -q -s tests/test_well_tie_resistance.py`,
-same work tree), which also checks the record's length against the closed form within 0.5 %.
+tests/test_well_tie_resistance.py (`.venv/bin/python -m pytest -q -s tests/test_well_tie_resistance.py`
+at commit 767a02b), which also checks the record's length against the closed form within 0.5 %. The
+capacitance of each well and the time constant that its tie gives it are in doc/wells.md.
 
 The ties cost most of each cell's area. The figures before are from `signoff run
 signoff/rect5_sky130.toml --only drc,lvs,pex -v` at commit 9248a7a (clean tree) and the same bounding-box
@@ -122,6 +123,6 @@ away with the DNW port. tcd_p also grows by 5.06 um in height, because the share
 
 ## What was not run
 
-- No simulation of the cells themselves is part of this issue's sign-off; the half-wave TCD sweep of
-  release 1 is the first one.
+- signoff simulates nothing on these cells; the half-wave TCD sweep and the four-stage proof of
+  release 1 simulate their devices, with the wells' junctions of doc/wells.md.
 - The cells are not yet placed in a stage or in rect5, so nothing here is a figure of the rectifier.

@@ -51,7 +51,7 @@ section of olarect/kits/K.toml, and the distances from its `[rules]`.
 
 ## Results on the SKY130 cells
 
-`make checks` at commit COMMIT_CELLS, on the layouts built from the first-estimate design record with
+`make checks` at commit 4f0c8e2, on the layouts built from the first-estimate design record with
 the deep n-well of tcd_n on its own port and the well ties (doc/cells-sky130.md):
 
 | cell | check | result |
