@@ -93,7 +93,7 @@ summed length, and signoff merges the 62 extracted segments into it.
 
 R is measured at tt, 27 C, 1.0 V on the tie of each built schematic netlist by
 tests/test_well_tie_resistance.py (`.venv/bin/python -m pytest -q -s tests/test_well_tie_resistance.py`
-at commit 767a02b), which also checks the record's length against the closed form within 0.5 %. The
+at commit 82b0842), which also checks the record's length against the closed form within 0.5 %. The
 capacitance of each well and the time constant that its tie gives it are in doc/wells.md.
 
 The ties cost most of each cell's area. The figures before are from `signoff run

@@ -29,7 +29,7 @@ within 1 %. No SG13G2 cell is drawn yet, so its wells are estimated from the dev
 assembly places it (contact strips of Cnt.a + 2 x Cnt.f between gates, 1.2 um between devices, a
 0.6 um tap), grown by NW.d1 (PW) or NW.c1 (NW), with the isolation box's own 1.05 um ring around PW.
 The figures below come from `.venv/bin/python -m pytest -q -s tests/test_wells.py` at commit
-767a02b, on the record's sizes.
+82b0842, on the record's sizes.
 
 | kit | cell | well | area (um2) | perimeter (um) | box (um) | source |
 |---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ the split (its run folder was not kept), ISC round 1, whose upper p-wells pass 0
 collapsing VDD, stopped with "timestep too small" at 23 us, and runs with the sidewall capacitance
 of pw2dn set to zero did not. In reverse bias the split card has the small-signal capacitance of the card in one piece
 (44.993, 52.432 and 71.819 fF at 2, 1 and 0 V reverse, and 82.090 fF at 0.2 V forward, both ways,
-tests/test_wells.py at commit 767a02b). The SG13G2 subcircuits are not split. They are used as the
+tests/test_wells.py at commit 82b0842). The SG13G2 subcircuits are not split. They are used as the
 kit ships them, so the same fault can act there where a p-well passes fc x php forward of its ring.
 
 ## Well ties (SKY130)
@@ -85,7 +85,7 @@ A bench window of 50 RF cycles is 3.69 us. Both ties settle their wells well ins
 13.9 cycles is above the quarter window (12.5 cycles) that tests/test_wells.py holds them to, so that
 case is a listed miss (`olarect:test:well_tie_time_constant_tcd_n_sky130`). The capacitance grows
 with the devices, so a wider MN needs a shorter tie. The figures come from the same pytest run at
-commit 767a02b.
+commit 82b0842.
 
 ## Settle rule
 
