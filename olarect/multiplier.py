@@ -93,17 +93,27 @@ class State:
     others: dict[str, float] = field(default_factory=dict)
 
 
-def resistor_length_um(kit: Kit, r_ohm: float) -> float:
-    """Drawn body length of the kit's bias resistor for a value at tt, 27 C."""
+def _resistor_model(kit: Kit) -> tuple[float, float, float, float]:
     data = kit.data.get("bias_resistor", {})
     try:
-        rsh, weff, dl, heads = (float(data[key]) for key in ("ohm_per_sq", "weff_um", "dl_um", "heads_ohm"))
+        return tuple(float(data[key]) for key in ("ohm_per_sq", "weff_um", "dl_um", "heads_ohm"))
     except (KeyError, TypeError, ValueError):
         raise OlarectError(f"kit {kit.name}: [bias_resistor] with ohm_per_sq, weff_um, dl_um and heads_ohm is "
                            f"missing from olarect/kits/{kit.name}.toml") from None
+
+
+def resistor_length_um(kit: Kit, r_ohm: float) -> float:
+    """Drawn body length of the kit's bias resistor for a value at tt, 27 C."""
+    rsh, weff, dl, heads = _resistor_model(kit)
     if r_ohm <= heads:
         raise OlarectError(f"a {r_ohm:.4g} ohm resistor is below the kit resistor's heads ({heads:g} ohm)")
     return (r_ohm - heads) * weff / rsh + dl
+
+
+def resistor_value_ohm(kit: Kit, l_um: float) -> float:
+    """The kit's bias resistor of a drawn body length, at tt, 27 C."""
+    rsh, weff, dl, heads = _resistor_model(kit)
+    return rsh * (l_um - dl) / weff + heads
 
 
 def passive(kit: Kit, role: str, name: str, nodes: dict[str, str], **sizes: float) -> str:
@@ -124,7 +134,7 @@ def _sizes(record: dict[str, Any], section: str, keys: tuple[str, ...]) -> dict[
 def tcd_lines(kit: Kit, record: dict[str, Any], tcd: Tcd, stages: int, bias: float | Branch,
               network: str) -> list[str]:
     """One TCD: main device, bulk switches, well tie and junctions, and either an ideal gate bias (a float) or
-    its real branch. Every n-TCD's deep n-well sits on VDD, which no terminal of a four-stage chain exceeds."""
+    its real branch. Every n-TCD's deep n-well sits on VDD, which no node of this chain exceeds."""
     a, k, g = node(tcd.anode, stages), node(tcd.cathode, stages), tcd.gate
     i = tcd.name
     if tcd.kind == "n":

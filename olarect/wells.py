@@ -301,12 +301,9 @@ def junction_lines(kit: Kit, record: dict[str, Any], cell: str, instance: str, n
 
 def tie_ohm(kit: Kit, record: dict[str, Any]) -> float:
     """The well tie's resistance at tt, 27 C, from the kit resistor's model figures."""
-    from .multiplier import resistor_length_um
+    from .multiplier import resistor_value_ohm
     tie = record["well_tie"]
-    length = tie["segment_l_um"] * tie["segments"]
-    # Invert the length formula, which is linear in R
-    slope = resistor_length_um(kit, 2e6) - resistor_length_um(kit, 1e6)
-    return 1e6 + (length - resistor_length_um(kit, 1e6)) / slope * 1e6
+    return resistor_value_ohm(kit, tie["segment_l_um"] * tie["segments"])
 
 
 def tie_lines(record: dict[str, Any], kit: Kit, instance: str, well: str, terminal: str) -> list[str]:

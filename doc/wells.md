@@ -102,7 +102,7 @@ mean with the chain nodes, and the next run starts from them (`.ic`).
 
 | figure | check | result |
 |---|---|---|
-| pw2dn forward current | 567.6 um2 and 97.2 um at 0.4 V, tt 27 C, against (js A + jsw P) scaled from tref = 30 C by eg and xti, times exp(V / n Vt) | 9.750 nA by ngspice, 9.750 nA by hand, within 5 % |
+| pw2dn forward current | 567.6 um2 and 97.2 um at 0.4 V, tt 27 C, against (js A + jsw P) scaled from tref = 30 C by eg and xti, times exp(V / n Vt) | 9.750 nA by ngspice, 9.750 nA from the closed form, within 5 % |
 | pw2dn as a capacitance | the n-TCD's optimum half-wave point, then the same point with a linear capacitor of the junction's value at its mean reverse bias (62.1 fF at 0.331 V) in its place, and with twice that | PCE 25.093 % with the junction, 25.096 % with the capacitor (within 1 %), 24.465 % with twice it |
 | junction sizes | `wells.cell_wells` against KLayout's area and perimeter of the built GDS | equal within 1 % |
 | tie resistance | ngspice on each cell's tie against the kit model's closed form | 10.0011 MOhm both ways |
