@@ -64,6 +64,7 @@ opinions. The sweep and runner tests add their 20 short processes (above).
 | `taskset -c 0,1 bash .ci/run`, beside the run before | 2 | 4f406a9 | 551 s | pytest 211 tests in 508 s; signoff: lock PASS, drc 4 s, lvs 2 s, pex 2 s, faults 2 s; 11.2 core-minutes of user time |
 
 | `bash .ci/run`, with the wells' junctions and ties in every deck | 8 | 45c0e50 | 388 s | pytest 273 tests in 353 s (269 passed, 4 listed misses expected to fail: the three SKY130 release-1 cases and tcd_n's tie time constant); signoff: lock PASS, drc 4 s, lvs 1 s, pex 1 s, faults 2 s |
+| `taskset -c 0,1 bash .ci/run`, the same | 2 | 05ca0a8 | 368 s | pytest 273 tests in 328 s (269 passed, 4 listed misses); signoff: lock PASS, drc 4 s, lvs 1 s, pex 1 s, faults 2 s |
 
 Two cores do as well as six here because the proof never runs more than two ngspice processes at a
 time (ISC and own-stage side by side) and the kits run one after the other. Both runs ended
