@@ -304,7 +304,7 @@ covers it in place of its pending keys.
        ``olarect:test:bias_tracking_sg13g2``.
    * - V1
      - The kit's combined-library pw2dn card is wrong wherever it runs. One junction of
-       567.6 um2 at tt 27 C gives 0 A at 0.4 V forward against 9.7 nA by hand, and a 0 to 0.4 V
+       567.6 um2 at tt 27 C gives 0 A at 0.4 V forward against 9.7 nA from its js and jsw, and a 0 to 0.4 V
        reverse swing at 13.56 MHz draws 7.6 uA mean against 3.6 nA, so a check against it would
        reject the right model.
      - high

@@ -14,8 +14,6 @@ from .kit import Kit
 
 # Cells whose wells carry junctions
 CELLS = ("tcd_n", "tcd_p")
-# Width of the well tap beside a device row, as the cell assembly draws it
-TAP_W_UM = 0.6
 
 
 @dataclass(frozen=True)
@@ -89,15 +87,14 @@ def _multipliers(text: str, path: str) -> dict[str, float]:
     return values
 
 
-def _card_with_corner(card: str, model: str, name: str, multipliers: dict[str, float], path: str) -> str:
-    """The card under its new name, every corner multiplier it reads written in as a number."""
+def _card_with_corner(card: str, model: str, multipliers: dict[str, float], path: str) -> str:
+    """The card with every corner multiplier it reads written in as a number."""
     def value(match: re.Match[str]) -> str:
         if match[0] not in multipliers:
             raise OlarectError(f"corner file {path} does not set {match[0]}, which card {model} reads")
         return f"{multipliers[match[0]]:.6g}"
 
-    renamed = re.sub(rf"(\.model\s+){re.escape(model)}\b", rf"\g<1>{name}", card, count=1, flags=re.I)
-    return re.sub(r"\b\w+__[ap]junction_mult\b", value, renamed)
+    return re.sub(r"\b\w+__[ap]junction_mult\b", value, card)
 
 
 # ngspice 45 integrates a diode's sidewall charge wrongly past fc x php in forward bias: the current rings
@@ -152,8 +149,8 @@ def model_text(kit: Kit, corner: str) -> str:
             text = _read(kit, card["file"])
             lines.append(f"* {card['name']} and {card['name']}_sw: {card['model']} from {card['file']}, multipliers of "
                          f"{multiplier_file}, bottom wall and sidewall apart")
-            whole = _card_with_corner(_model_card(text, card["model"], card["file"]), card["model"], card["model"],
-                                      multipliers, multiplier_file)
+            whole = _card_with_corner(_model_card(text, card["model"], card["file"]), card["model"], multipliers,
+                                      multiplier_file)
             lines.append(_split_card(whole, card["model"], card["name"], card["file"]))
     elif "subckts" in data:
         source = data["subckts"]
@@ -226,7 +223,7 @@ def _row_um(kit: Kit, devices: list[tuple[float, float, int]], gap_um: float, ta
 def estimated_wells(kit: Kit, record: dict[str, Any], cell: str) -> dict[str, Well]:
     """The wells of a cell not yet drawn: its devices in one row as the cell assembly places them, with the
     kit's enclosures around thick-oxide Activ."""
-    from .layout.cells import DEVICE_GAP_UM
+    from .layout.cells import DEVICE_GAP_UM, TAP_W_UM
     sizes = record[cell]
     if cell == "tcd_n":
         devices = [(sizes["mn_w_um"], sizes["mn_l_um"], sizes["mn_nf"]), (sizes["mbn_w_um"], sizes["mbn_l_um"], sizes["mbn_nf"])]

@@ -95,8 +95,8 @@ def test_the_split_card_keeps_the_kits_capacitance_and_charges_smoothly(tmp_path
 
 
 def test_pw2dn_forward_current_against_the_hand_value(tmp_path: Path) -> None:
-    """V1: 567.6 um2 and 97.2 um at 0.4 V forward, tt 27 C. By hand from the card: (js A + jsw P) scaled
-    from tref 30 C with eg 1.17 eV and xti 3, times exp(V / (n Vt)): 9.8 nA."""
+    """V1: 567.6 um2 and 97.2 um at 0.4 V forward, tt 27 C, against the closed form from the card's
+    figures: (js A + jsw P) scaled from tref 30 C with eg 1.17 eV and xti 3, times exp(V / (n Vt)): 9.8 nA."""
     area_um2, perimeter_um, forward_v, temp_c = 567.6, 97.2, 0.4, 27.0
     js, jsw, n, eg, xti, tref_c = 1.4693e-17, 7.41e-18, 1.0791, 1.17, 3.0, 30.0
     t, tnom = temp_c + 273.15, tref_c + 273.15
@@ -110,7 +110,7 @@ def test_pw2dn_forward_current_against_the_hand_value(tmp_path: Path) -> None:
                       *wells.model_lines(kit, "tt"), f".temp {temp_c:g}", f"V1 pw 0 {forward_v}", *junction,
                       ".control", "set num_threads=1", "op", "let i_a = -i(V1)", "print i_a", ".endc", ".end", ""])
     simulated_a = spice.run_one(kit, spice.Run("pw2dn_forward", deck, ("i_a",)), tmp_path).figures["i_a"]
-    print(f"pw2dn at 0.4 V: ngspice {simulated_a * 1e9:.3f} nA, by hand {hand_a * 1e9:.3f} nA")
+    print(f"pw2dn at 0.4 V: ngspice {simulated_a * 1e9:.3f} nA, closed form {hand_a * 1e9:.3f} nA")
     assert hand_a == pytest.approx(9.8e-9, rel=0.01)
     assert simulated_a == pytest.approx(hand_a, rel=0.05)
 
@@ -257,7 +257,7 @@ def test_junction_sizes_match_the_gds(cell: str) -> None:
 
 
 def test_sg13g2_wells_are_estimated_from_the_enclosure_rules() -> None:
-    """By hand for the record's tcd_n: MN 8 x 0.5 + 9 strips of 0.38 um (Cnt.a 0.16 + 2 Cnt.f 0.11), MBN
+    """The record's tcd_n worked out from the rules: MN 8 x 0.5 + 9 strips of 0.38 um (Cnt.a 0.16 + 2 Cnt.f 0.11), MBN
     3 x 0.5 + 4 strips, two switches 0.45 + 2 strips, four 1.2 um gaps and a 0.6 um tap: 18.26 um, 4 um
     high; NW.d1 0.62 um on each side, then the isolbox ring of 1.05 um."""
     record = record_of("sg13g2")

@@ -14,6 +14,7 @@ DEVICE_GAP_UM = 1.2     # between device diffusions: room for a gate riser on me
 TRACK_PITCH_UM = 0.7    # met2 channel tracks below the device row
 RISER_OFFSET_UM = 0.6   # gate riser centre to the left of its device's diffusion
 SUBSTRATE_ROW_UM = 0.6  # height of the substrate p-tap row
+TAP_W_UM = 0.6          # width of a well tap beside the device row
 
 
 @dataclass
@@ -172,8 +173,7 @@ def tcd_n(kit: Any, p: ModuleType, record: dict[str, Any]) -> Drawing:
         ("MBN", r["mbn_w_um"], r["mbn_l_um"], r["mbn_nf"], {"d": "G", "g": "G", "s": "A"}),
     ]
     placed, x = _row(d, p, "n", nmos, 0.0)
-    wtap = 0.6
-    pw = p.tap(d, "p", x + 0.3, 0.0, wtap, max(r["swn_w_um"], 1.0))
+    pw = p.tap(d, "p", x + 0.3, 0.0, TAP_W_UM, max(r["swn_w_um"], 1.0))
     row_top = max(dev.gate.y2 for dev in placed.values())
     # The tie's two nets on neighbouring tracks, the well below its terminal
     nets = ["K", "G", "A", "PW", "DNW"]
@@ -213,7 +213,7 @@ def tcd_p(kit: Any, p: ModuleType, record: dict[str, Any]) -> Drawing:
         ("MBP", r["mbp_w_um"], r["mbp_l_um"], r["mbp_nf"], {"s": "K", "g": "G", "d": "G"}),
     ]
     placed, x = _row(d, p, "p", pmos, 0.0)
-    nt = p.tap(d, "n", x + 0.3, 0.0, 0.6, 1.0)
+    nt = p.tap(d, "n", x + 0.3, 0.0, TAP_W_UM, 1.0)
     row_top = max(dev.gate.y2 for dev in placed.values())
     # The tie's two nets on neighbouring tracks, the well below its terminal
     nets = ["A", "G", "K", "NW"]
