@@ -229,6 +229,7 @@ class Plan:
     steps_per_cycle: int = STEPS_PER_CYCLE
     corner: str = CORNER
     waveforms: bool = False
+    temp_c: int = TEMP_C
 
     @property
     def real(self) -> bool:
@@ -274,10 +275,11 @@ def run(kit: Kit, record: dict[str, Any], plan: Plan) -> spice.Run:
         bias_words = "ideal gate bias sources, VBN from anode to gate and VBP from gate to cathode"
     deck = spice.render(
         "multiplier.spice.j2", title=f"{plan.stages}-stage TCD multiplier, {bias_words.split(',')[0]}, "
-                                     f"{kit.name} {plan.corner} {TEMP_C} C",
+                                     f"{kit.name} {plan.corner} {plan.temp_c} C",
         stages=plan.stages, bias_words=bias_words, bias_names=", ".join(f"vb_{tcd.name}_v" for tcd in chain),
         start_words="the given node voltages" if plan.start else "zero state",
-        models=spice.model_lines(kit, plan.corner) + wells.model_lines(kit, plan.corner), temp_c=TEMP_C, amplitude_v=AMPLITUDE_V,
+        models=spice.model_lines(kit, plan.corner) + wells.model_lines(kit, plan.corner), temp_c=plan.temp_c,
+        amplitude_v=AMPLITUDE_V,
         frequency_hz=f"{FREQUENCY_HZ:.6g}", load_ohm=f"{plan.load_ohm:.6g}", devices=devices,
         ic=initial_conditions(plan, chain), saves=saves, settle_cycles=settle, window_cycles=WINDOW_CYCLES,
         step_s=f"{step:.6e}", early_s=f"{settle * period:.9e}", window_s=f"{(settle + WINDOW_CYCLES) * period:.9e}",

@@ -79,6 +79,28 @@ def _branch_table(branches: dict[str, Any], measured: Outcome | None) -> list[st
     return lines + [""]
 
 
+# The release-1 figures before the n-TCD's sweep was driven at its cathode: `olarect size` and `olarect verify`
+# at commit edd11ea, with the wells' junctions and ties, from the anode-driven sweep at 4f0c8e2.
+PREVIOUS_COMMIT = "edd11ea"
+PREVIOUS = {
+    "sky130": ("VBN_opt 0.672 V and VBP_opt 0.880 V; ideal gate sources gave VDD 1.990 V; ISC round 1 fell to "
+               "0.067 V, ideal sources at the same capped targets held 1.696 V, and own-stage fell to 0.182 V"),
+    "sg13g2": ("VBN_opt 0.512 V and VBP_opt 0.523 V; ideal gate sources gave VDD 2.381 V; ISC held 2.253 V at "
+               "48.4 % PCE with every bias within 7.9 mV of its target, and own-stage held 2.266 V"),
+}
+
+
+def _moved(kit_name: str, now: str) -> list[str]:
+    before = PREVIOUS.get(kit_name)
+    if before is None:
+        return []
+    return ["## What moved", ""] + paragraph(
+        f"Before the half-wave sweep drove the n-TCD at its cathode (`olarect size` and `olarect verify` at commit "
+        f"{PREVIOUS_COMMIT}, with the wells' junctions and ties, from the anode-driven sweep): {before}. Now: {now}. "
+        "Only VBN_opt and VBP_opt changed between the two runs: the sizes, the wells and the benches are the same, "
+        "and the sweep document says why the cathode-driven n-TCD peaks elsewhere.")
+
+
 def finish(doc_dir: Path, kit_name: str, lines: list[str]) -> Path:
     """The closing pointer to the attempts, then the file."""
     lines += ["## Attempts", ""] + paragraph(
@@ -142,6 +164,12 @@ def write_proof(doc_dir: Path, kit_name: str, result: dict[str, Any], outcomes: 
                    + ", ".join(f"{row.tcd} {1e3 * row.difference_v:+.1f} mV" for row in over) + ".")
     lines += paragraph(f"{verdict} Own-stage biases are printed for comparison and not judged. The test "
                        "tests/test_release1.py runs the same sizing and verify in CI.")
+    own = outcomes["own_stage"]
+    lines += _moved(kit_name, f"VBN_opt {result['vbn_opt_v']:.3f} V and VBP_opt {result['vbp_opt_v']:.3f} V; ideal "
+                              f"gate sources give VDD {result['ideal']['vdd_v']:.3f} V; ISC "
+                              f"{'holds' if isc.held else 'does not hold'} {isc.vdd_v:.3f} V at {isc.pce_pct:.1f} % "
+                              f"PCE, worst bias {far.tcd} {1e3 * far.difference_v:+.1f} mV, and own-stage "
+                              f"{'holds' if own.held else 'ends at'} {own.vdd_v:.3f} V")
     return finish(doc_dir, kit_name, lines)
 
 
@@ -180,4 +208,11 @@ def write_dead_chain(doc_dir: Path, kit_name: str, dead: sizing.DeadChain, comma
         lines += paragraph(f"In the same run, own-stage compensation ({chain.NETWORK_WORDS['own_stage']}) {state}. "
                            f"The reference paper's 2.2 V with ISC and 1.63 V without (Section III) are quoted for "
                            "comparison only.")
+    own_words = ("" if own is None else f", and own-stage {'holds' if own.held else 'falls to'} "
+                                        f"{own.solution.vdd_v:.3f} V")
+    lines += _moved(kit_name, f"VBN_opt {result.vb_opt_v['n']:.3f} V and VBP_opt {result.vb_opt_v['p']:.3f} V; "
+                              f"ideal gate sources give VDD {result.ideal.vdd_v:.3f} V; ISC round {fell.number} falls "
+                              f"to {fell.solution.vdd_v:.3f} V, ideal sources at the same targets "
+                              f"{'hold' if dead.at_targets.vdd_v >= sizing.OPERATING_FLOOR_V else 'fall to'} "
+                              f"{dead.at_targets.vdd_v:.3f} V{own_words}")
     return finish(doc_dir, kit_name, lines)

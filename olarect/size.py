@@ -391,9 +391,8 @@ def settled_run(kit: Kit, record: dict[str, Any], plan: chain.Plan, runs_dir: Pa
     if solution.vdd_v < OPERATING_FLOOR_V and solution.vdd_early_v > solution.vdd_v:
         print(f"  {plan.name}: VDD fell to {solution.vdd_v:.3f} V and still falls: out of the operating state")
         return solution
-    longer = chain.Plan(f"{plan.name}_long", plan.stages, plan.load_ohm, plan.network, plan.biases,
-                        LONG_SETTLE_FACTOR * plan.settle_cycles, solution.state(), plan.steps_per_cycle,
-                        plan.corner, plan.waveforms)
+    longer = replace(plan, name=f"{plan.name}_long", settle_cycles=LONG_SETTLE_FACTOR * plan.settle_cycles,
+                     start=solution.state())
     print(f"  {plan.name}: not settled ({solution.settling.words()}), run again with {longer.settle_cycles} cycles")
     solution = solution_from(spice.run_one(kit, chain.run(kit, record, longer), runs_dir), plan.stages,
                              longer.settle_cycles)

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from olarect import multiplier as chain
+from olarect import presets
 from olarect import size as sizing
 from olarect import spice
 from olarect.design import load_record, record_path
@@ -138,3 +139,45 @@ def test_one_resistor_by_hand(proof: Proof):
     print(f"n2: V_avail {branch['v_avail_v']:.4f} V, VB {branch['vb_v']:.4f} V, body {shares[0]:.3f} to "
           f"{shares[-1]:.3f} V, mean I {current:.4g} A: R recomputed {r_hand:.4g} ohm, sized {branch['r_ohm']:.4g} ohm")
     assert branch["r_ohm"] == pytest.approx(r_hand, rel=HAND_AGREEMENT)
+
+
+# The well-preset test (architecture section 2, Wells)
+
+def release1_plan(proof: Proof) -> tuple[chain.Plan, str]:
+    """The release-1 multiplier from its solved state: ISC with its sized branches where the chain holds, else
+    ideal gate sources at the ISC branch targets, which `olarect size` runs when the chain falls."""
+    if proof.error is None:
+        return presets.plan_of_sizing(proof.sized), "ISC with its sized bias branches"
+    if isinstance(proof.error, sizing.DeadChain):
+        return (presets.plan_of_dead_chain(proof.error, STAGES, LOAD_OHM),
+                "ideal gate sources at the ISC branch targets, since the ISC chain holds no operating state")
+    pytest.fail(f"{proof.kit}: no release-1 multiplier to preset: {proof.error}")
+
+
+def preset_test(proof: Proof, record: dict, label: str) -> presets.Presets:
+    plan, words = release1_plan(proof)
+    found = presets.run(load_kit(proof.kit), record, plan, label, proof.out / label, default_cores())
+    print(f"{proof.kit}, {words}")
+    print(found.words())
+    return found
+
+
+def test_well_presets(proof: Proof, request: pytest.FixtureRequest):
+    """At ss -40 C, wells started 0.25 V off their solved levels either way give the solved VDD within 0.5 %
+    after the run's fixed cycle count."""
+    listed_miss(request, f"olarect:test:well_presets_{proof.kit}")
+    record = load_record(record_path(proof.kit, ROOT), proof.kit, cells=("tcd_n", "tcd_p"))
+    found = preset_test(proof, record, "presets")
+    assert found.solved.settling.settled, f"the solve at ss -40 C did not settle: {found.words()}"
+    assert found.passes, found.words()
+
+
+@pytest.mark.parametrize("proof", ["sky130"], indirect=True)
+def test_well_presets_without_the_ties(proof: Proof):
+    """What SKY130's well ties buy: the same test with the tie resistors left out of the netlist. It prints its
+    figures for doc/wells.md and gates nothing beyond running."""
+    record = load_record(record_path(proof.kit, ROOT), proof.kit, cells=("tcd_n", "tcd_p"))
+    assert "well_tie" in record
+    del record["well_tie"]
+    found = preset_test(proof, record, "presets_untied")
+    print(f"without the ties the test {'passes' if found.passes else 'fails'}")

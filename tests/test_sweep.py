@@ -15,7 +15,7 @@ from olarect.errors import OlarectError
 from olarect.kit import load_kit
 from olarect.sweep import Diode, Point
 
-from .conftest import ROOT, one_line_error
+from .conftest import ROOT, listed_miss, one_line_error
 
 KITS = ("sky130", "sg13g2")
 CASES = ROOT / "tests" / "cases"
@@ -24,8 +24,12 @@ CASES = ROOT / "tests" / "cases"
 def point(vb_v: float, pce_pct: float = 10.0, vce: float = 0.1, drift_pct: float = 0.0, vout_v: float | None = None,
           pin_w: float = 1e-6, device: str = "n", well_drift_mv: float = 0.0) -> Point:
     vout = vce * sweep.AMPLITUDE_V if vout_v is None else vout_v
-    return Point(device, "coarse", vb_v, vout, vce, pin_w, pce_pct * pin_w / 100, pce_pct, drift_pct, well_drift_mv,
-                 400)
+    return Point(device, "coarse", "tt", 27, vb_v, vout, vce, pin_w, pce_pct * pin_w / 100, pce_pct, drift_pct,
+                 vout - 0.01, well_drift_mv, 400)
+
+
+def diode_of(points: list[Point], device: str = "n") -> Diode:
+    return Diode(device, "tt", 27, "model", 8.0, 0.5, 2, 0.74, 1.6e-6, tuple(points))
 
 
 def curve(pce: list[float]) -> list[Point]:
@@ -128,24 +132,27 @@ def test_fine_grid_lies_between_the_neighbours() -> None:
 # Sweep table
 
 def test_table_round_trip(tmp_path: Path) -> None:
-    diode = Diode("n", "model", 8.0, 0.5, 2, 0.74, 1.6e-6, tuple(curve([1.0, 3.0, 2.0])))
+    cold = [Point("p", "fine", "ss", -40, *astuple(one)[4:]) for one in curve([2.0, 4.0, 3.0])]
+    diodes = [diode_of(curve([1.0, 3.0, 2.0])), Diode("p", "ss", -40, "model", 8.0, 0.5, 2, -0.9, 1.6e-6, tuple(cold))]
     path = tmp_path / "sweep.csv"
-    sweep.write_csv([diode], path, "# Written by a test.\n")
-    for read, written in zip(sweep.read_csv(path), diode.points, strict=True):
-        assert (read.device, read.stage, read.settle_cycles) == (written.device, written.stage, written.settle_cycles)
-        assert astuple(read)[2:-1] == pytest.approx(astuple(written)[2:-1], rel=1e-5)
+    sweep.write_csv(diodes, path, "# Written by a test.\n")
+    for read, written in zip(sweep.read_csv(path), [one for diode in diodes for one in diode.points], strict=True):
+        assert astuple(read)[:4] + (read.settle_cycles,) == astuple(written)[:4] + (written.settle_cycles,)
+        assert astuple(read)[4:-1] == pytest.approx(astuple(written)[4:-1], rel=1e-5)
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("n,coarse,0.1,", "n,coarse,wide,", "row 3 is garbled"),
-    ("n,coarse,0.1,", "x,coarse,0.1,", "row 3 is garbled"),
-    ("n,coarse,0.1,", "n,coarse,nan,", "row 3 is garbled"),
+    ("n,coarse,tt,27,0.1,", "n,coarse,tt,27,wide,", "row 3 is garbled"),
+    ("n,coarse,tt,27,0.1,", "x,coarse,tt,27,0.1,", "row 3 is garbled"),
+    ("n,coarse,tt,27,0.1,", "n,coarse,tt,27,nan,", "row 3 is garbled"),
+    ("n,coarse,tt,27,0.1,", "n,coarse,hot,27,0.1,", "row 3 is garbled"),
+    ("n,coarse,tt,27,0.1,", "n,coarse,tt,27.5,0.1,", "row 3 is garbled"),
     (",400\n", ",400.5\n", "garbled"),
     ("device,stage", "device,step", "columns"),
 ])
 def test_garbled_table_fails(tmp_path: Path, old: str, new: str, words: str) -> None:
     path = tmp_path / "sweep.csv"
-    sweep.write_csv([Diode("n", "model", 8.0, 0.5, 2, 0.74, 1.6e-6, tuple(curve([1.0, 3.0, 2.0])))], path, "")
+    sweep.write_csv([diode_of(curve([1.0, 3.0, 2.0]))], path, "")
     text = path.read_text()
     assert old in text
     path.write_text(text.replace(old, new, 1))
@@ -194,25 +201,72 @@ def test_sweep_needs_only_the_diode_cells_of_the_record() -> None:
 # The committed sweeps
 
 def committed(kit: str) -> tuple[dict, list[Diode]]:
+    """The committed summary and every committed curve, each with the VT and sizes its summary table gives."""
     summary = tomllib.loads((CASES / f"sweep_{kit}.toml").read_text())
     points = sweep.read_csv(CASES / f"sweep_{kit}.csv")
     diodes = []
-    for device in sweep.DEVICES:
-        entry = summary[device]
-        diodes.append(Diode(device, entry["model"], entry["w_um"], entry["l_um"], entry["nf"], entry["vt_v"],
-                            entry["vt_current_a"], tuple(p for p in points if p.device == device)))
+    for case in sweep.sweep_cases():
+        mine = tuple(one for one in points if (one.device, one.corner, one.temp_c) == (case.device, case.corner,
+                                                                                       case.temp_c))
+        probe = Diode(case.device, case.corner, case.temp_c, "", 0, 0, 0, 0, 0, mine)
+        entry = summary
+        for key in sweep.summary_table(probe).split("."):
+            entry = entry[key]
+        diodes.append(Diode(case.device, case.corner, case.temp_c, entry["model"], entry["w_um"], entry["l_um"],
+                            entry["nf"], entry["vt_v"], entry["vt_current_a"], mine))
     return summary, diodes
+
+
+def release(diodes: list[Diode]) -> list[Diode]:
+    return sweep_report.release_diodes(diodes)
 
 
 @pytest.mark.parametrize("kit", KITS)
 def test_committed_sweep_has_the_reference_shape(kit: str) -> None:
+    """The release figures: each TCD type in its chain's orientation at tt 27 C."""
     summary, diodes = committed(kit)
     assert (CASES / f"sweep_{kit}.csv").read_text().startswith(f"# Generated by `olarect sweep --kit {kit}")
-    for diode in diodes:
+    assert [(diode.device, diode.bench.driven) for diode in release(diodes)] == [("n", "cathode"), ("p", "anode")]
+    for diode in release(diodes):
         print(f"{kit} {diode.device}-TCD: optimum {diode.optimum.vb_v} V, VT {diode.vt_v} V")
         sweep.check_shape(diode)
         assert summary[diode.device]["vb_opt_v"] == pytest.approx(diode.optimum.vb_v, abs=1e-6)
+        assert summary[diode.device]["shape"] == "passed"
         assert summary[diode.device]["points"] == len(diode.points) == sweep.COARSE_POINTS + 2 * sweep.FINE_POINTS
+
+
+OTHER_CORNERS = [(corner, temp_c) for corner, temp_c in sweep.CORNERS if (corner, temp_c) != (sweep.CORNER, sweep.TEMP_C)]
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("corner, temp_c", OTHER_CORNERS)
+def test_committed_sweep_shape_at_the_other_corners(kit: str, corner: str, temp_c: int,
+                                                    request: pytest.FixtureRequest) -> None:
+    """Both TCD types at the slow cold and fast hot corners; a miss is listed with its figure."""
+    listed_miss(request, f"olarect:test:sweep_shape_{kit}_{sweep.corner_key(corner, temp_c)}")
+    summary, diodes = committed(kit)
+    found = [diode for diode in diodes if (diode.corner, diode.temp_c) == (corner, temp_c)]
+    assert sorted(diode.device for diode in found) == ["n", "p"]
+    errors = []
+    for diode in found:
+        table = summary[sweep.corner_key(corner, temp_c)][diode.device]
+        print(f"{kit} {diode.bench.words} at {diode.where}: VT {diode.vt_v:.3f} V, best VB {diode.best.vb_v:.3f} V, "
+              f"PCE {diode.best.pce_pct:.2f} %, shape {table['shape']}")
+        assert table["vb_opt_v"] == pytest.approx(diode.best.vb_v, abs=1e-6)
+        assert (table["shape"] == "passed") == (diode.shape_error is None)
+        if diode.shape_error:
+            errors.append(diode.shape_error)
+    assert not errors, "; ".join(errors)
+
+
+@pytest.mark.parametrize("kit", KITS)
+def test_the_anode_driven_form_is_printed_for_comparison_only(kit: str) -> None:
+    summary, diodes = committed(kit)
+    compared = sweep_report.comparison_diodes(diodes)
+    assert [(diode.device, diode.corner, diode.temp_c) for diode in compared] == [("n_anode", "tt", 27)]
+    assert summary["n_anode"]["comparison"] is True and summary["n_anode"]["driven"] == "anode"
+    text = (ROOT / "doc" / f"sweep-{kit}.md").read_text()
+    assert "The anode-driven n-TCD, for comparison only" in text
 
 
 @pytest.mark.parametrize("kit", KITS)
@@ -226,14 +280,89 @@ def test_committed_document_matches_the_committed_sweep(kit: str, tmp_path: Path
     assert (tmp_path / f"sweep-{kit}.md").read_text() == (ROOT / "doc" / f"sweep-{kit}.md").read_text()
 
 
+# Orientation, read from the netlist
+
+def netlist_nodes(deck: str) -> dict[str, list[str]]:
+    """Each element's nodes, by its name without the subcircuit prefix X."""
+    nodes = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words and words[0][0] in "XVRCMxvrcm" and not line.startswith("*"):
+            name = words[0][1:] if words[0][0] in "Xx" else words[0]
+            nodes[name.upper()] = words[1:5]
+    return nodes
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("device, rf_terminal", [("n", "cathode"), ("p", "anode"), ("n_anode", "anode")])
+def test_the_netlist_drives_the_terminal_the_chain_drives(kit: str, device: str, rf_terminal: str) -> None:
+    """The main device's drain is the anode and its source the cathode (current flows anode to cathode);
+    the gate source VB hangs on the anode (n) or the cathode (p). RF must sit on the named terminal, and the
+    load on the other one."""
+    record = load_record(ROOT / "designs" / f"{kit}.toml", kit, cells=("tcd_n", "tcd_p"))
+    deck = sweep.halfwave_run(load_kit(kit), record, device, 0.5).deck
+    nodes = netlist_nodes(deck)
+    main = nodes["MN"] if device.startswith("n") else nodes["MP"]
+    anode, gate, cathode = main[0], main[1], main[2]
+    rf, load = nodes["VRF"][0], nodes["RL"][0]
+    assert nodes["VRF"][1] == "0" and nodes["RL"][1] == "0" and nodes["CL"][0] == load
+    assert (anode, cathode) == ((rf, load) if rf_terminal == "anode" else (load, rf)), deck
+    assert nodes["VB"][:2] == ([gate, anode] if device.startswith("n") else [cathode, gate])
+    if device == "n":
+        assert "deep n-well on VSS" in deck
+
+
+def drawn_sweep(failing: sweep.Case | None) -> list[Diode]:
+    """Every curve of a sweep as drawn numbers: a clear peak inside, or for the failing one a peak at the edge."""
+    diodes = []
+    for case in sweep.sweep_cases():
+        pce = [3.0, 2.0, 1.0] if case == failing else [1.0, 3.0, 2.0]
+        points = [Point(case.device, "coarse", case.corner, case.temp_c, *astuple(one)[4:]) for one in curve(pce)]
+        diodes.append(Diode(case.device, case.corner, case.temp_c, "model", 8.0, 0.5, 2,
+                            -0.74 if case.device == "p" else 0.74, 1.6e-6, tuple(points)))
+    return diodes
+
+
+@pytest.mark.parametrize("failing, fails", [
+    (None, False),
+    (sweep.Case("n_anode", "tt", 27), False),
+    (sweep.Case("n", "ss", -40), False),
+    (sweep.Case("n", "tt", 27), True),
+    (sweep.Case("p", "tt", 27), True),
+])
+def test_only_the_release_curves_stop_the_command(failing, fails, tmp_path: Path, monkeypatch: pytest.MonkeyPatch,
+                                                  capsys: pytest.CaptureFixture[str]) -> None:
+    """A failed shape at tt 27 C stops `olarect sweep`; one at another corner is written into the summary as
+    failed; the comparison form's shape gates nothing."""
+    monkeypatch.setattr(sweep, "sweep", lambda *args: drawn_sweep(failing))
+    record = ROOT / "designs" / "sky130.toml"
+    if fails:
+        with pytest.raises(OlarectError, match="shape check failed"):
+            sweep_report.run("sky130", 1, tmp_path, None, "a test", record)
+        assert not (tmp_path / "olarect" / "sky130" / "summary.toml").exists()
+        return
+    assert sweep_report.run("sky130", 1, tmp_path, None, "a test", record) == 0
+    summary = tomllib.loads((tmp_path / "olarect" / "sky130" / "summary.toml").read_text())
+    shapes = {(case.device, case.corner, case.temp_c): sweep.summary_table(Diode(case.device, case.corner, case.temp_c,
+                                                                                 "", 0, 0, 0, 0, 0, ()))
+              for case in sweep.sweep_cases()}
+    for key, table in shapes.items():
+        entry = summary
+        for word in table.split("."):
+            entry = entry[word]
+        assert entry["shape"].startswith("failed" if failing and key == (failing.device, failing.corner,
+                                                                          failing.temp_c) else "passed"), (key, entry)
+
+
 @pytest.fixture(scope="module", params=KITS)
 def rerun(request: pytest.FixtureRequest, tmp_path_factory: pytest.TempPathFactory):
-    """The committed optimum of each device and its VT, simulated again with waveforms."""
+    """The committed optimum of each release curve and its VT, simulated again with waveforms."""
     kit_name = request.param
     kit = load_kit(kit_name)
     record = load_record(ROOT / "designs" / f"{kit_name}.toml", kit_name, cells=("tcd_n", "tcd_p"))
-    summary, diodes = committed(kit_name)
-    runs = [sweep.vt_run(kit, record, device) for device in sweep.DEVICES]
+    _, diodes = committed(kit_name)
+    diodes = release(diodes)
+    runs = [sweep.vt_run(kit, record, diode.device) for diode in diodes]
     runs += [sweep.halfwave_run(kit, record, diode.device, diode.optimum.vb_v, waveforms=True,
                                 settle_cycles=diode.optimum.settle_cycles) for diode in diodes]
     print(f"running {len(runs)} {kit_name} sweep runs again")

@@ -1,11 +1,12 @@
 {{ title }}
-* Drives the anode RF with {{ amplitude_v }} V at {{ frequency_hz }} Hz from an ideal source.
+* Drives the {{ kind }}-TCD's {{ driven }} at node RF with {{ amplitude_v }} V at {{ frequency_hz }} Hz from an ideal source;
+* its {{ output }} is the output OUT{{ " (negative)" if kind == "n" and driven == "cathode" else "" }}.
 * The diode is the {{ kind }}-TCD's main device with its bulk switches, its well tie where the design record
-* draws one, and its wells' junctions at their drawn sizes{{ " (deep n-well on OUT)" if kind == "n" else "" }},
+* draws one, and its wells' junctions at their drawn sizes{{ (" (deep n-well on " ~ ("VSS" if deep_nwell == "0" else "OUT") ~ ")") if kind == "n" else "" }},
 * with an ideal gate bias, {{ "VBN from the anode to the gate" if kind == "n" else "VBP from the gate to the cathode" }}; no bias branch.
-* Loads the cathode OUT with {{ load_ohm }} Ohm and a {{ hold_pf }} pF hold capacitor.
+* Loads OUT with {{ load_ohm }} Ohm and a {{ hold_pf }} pF hold capacitor to VSS.
 * Prints, over {{ window_cycles }} RF cycles after {{ settle_cycles }} cycles of settling:
-* vout_v, pin_w, pout_w, pce_pct, vce, and drift_pct against the {{ window_cycles }} cycles before;
+* vout_v (signed), pin_w, pout_w, pce_pct, vce = |vout_v| / {{ amplitude_v }} V, and drift_pct against the {{ window_cycles }} cycles before;
 * the mean of each switched well ({{ wells | join(", ") }}) over both windows.
 {% for line in models %}
 {{ line }}
@@ -14,11 +15,7 @@
 
 
 VRF rf 0 sin(0 {{ amplitude_v }} {{ frequency_hz }})
-{% if kind == "n" %}
-VB g rf {{ vb_v }}
-{% else %}
-VB out g {{ vb_v }}
-{% endif %}
+{{ bias_line }}
 {% for line in devices %}
 {{ line }}
 {% endfor %}
@@ -41,7 +38,7 @@ meas tran {{ well }}_early_v avg v({{ well }}) from={{ early_s }} to={{ window_s
 meas tran {{ well }}_v avg v({{ well }}) from={{ window_s }} to={{ stop_s }}
 {% endfor %}
 let pce_pct = 100*pout_w/pin_w
-let vce = vout_v/{{ amplitude_v }}
+let vce = abs(vout_v)/{{ amplitude_v }}
 let drift_pct = 100*abs(vout_v - vout_early_v)/abs(vout_v)
 print pce_pct
 print vce
