@@ -80,25 +80,32 @@ def _branch_table(branches: dict[str, Any], measured: Outcome | None) -> list[st
 
 
 # The release-1 figures before the n-TCD's sweep was driven at its cathode: `olarect size` and `olarect verify`
-# at commit edd11ea, with the wells' junctions and ties, from the anode-driven sweep at 4f0c8e2.
+# at commit edd11ea, with the wells' junctions and SKY130's well ties, from the anode-driven sweep at 4f0c8e2:
+# the optimum (VBN_opt, VBP_opt) and what the runs gave.
 PREVIOUS_COMMIT = "edd11ea"
 PREVIOUS = {
-    "sky130": ("VBN_opt 0.672 V and VBP_opt 0.880 V; ideal gate sources gave VDD 1.990 V; ISC round 1 fell to "
-               "0.067 V, ideal sources at the same capped targets held 1.696 V, and own-stage fell to 0.182 V"),
-    "sg13g2": ("VBN_opt 0.512 V and VBP_opt 0.523 V; ideal gate sources gave VDD 2.381 V; ISC held 2.253 V at "
-               "48.4 % PCE with every bias within 7.9 mV of its target, and own-stage held 2.266 V"),
+    "sky130": ((0.672, 0.880), "ideal gate sources gave VDD 1.990 V; ISC round 1 fell to 0.067 V, ideal sources at "
+                               "the same capped targets held 1.696 V, and own-stage fell to 0.182 V"),
+    "sg13g2": ((0.512, 0.523), "ideal gate sources gave VDD 2.381 V; ISC held 2.253 V at 48.4 % PCE with every "
+                               "bias within 7.9 mV of its target, and own-stage held 2.266 V"),
 }
 
 
-def _moved(kit_name: str, now: str) -> list[str]:
+def _moved(kit_name: str, vb_opt: tuple[float, float], now: str) -> list[str]:
     before = PREVIOUS.get(kit_name)
     if before is None:
         return []
+    (vbn, vbp), figures = before
+    same = abs(vb_opt[0] - vbn) < 5e-4 and abs(vb_opt[1] - vbp) < 5e-4
+    why = ("The cathode-driven n-TCD peaks at the same VB on this kit, so the targets did not change, and "
+           "neither should the figures: the runs are the same but for the commit." if same else
+           "Only VBN_opt and VBP_opt changed between the two runs: the sizes, the wells and the benches are the same, "
+           "and the sweep document says why the cathode-driven n-TCD peaks elsewhere.")
     return ["## What moved", ""] + paragraph(
         f"Before the half-wave sweep drove the n-TCD at its cathode (`olarect size` and `olarect verify` at commit "
-        f"{PREVIOUS_COMMIT}, with the wells' junctions and ties, from the anode-driven sweep): {before}. Now: {now}. "
-        "Only VBN_opt and VBP_opt changed between the two runs: the sizes, the wells and the benches are the same, "
-        "and the sweep document says why the cathode-driven n-TCD peaks elsewhere.")
+        f"{PREVIOUS_COMMIT}, with the wells' junctions, and the well ties where the kit draws them, from the "
+        f"anode-driven sweep): VBN_opt {vbn:.3f} V and VBP_opt {vbp:.3f} V; {figures}. Now: VBN_opt {vb_opt[0]:.3f} V "
+        f"and VBP_opt {vb_opt[1]:.3f} V; {now}. {why}")
 
 
 def finish(doc_dir: Path, kit_name: str, lines: list[str]) -> Path:
@@ -165,11 +172,11 @@ def write_proof(doc_dir: Path, kit_name: str, result: dict[str, Any], outcomes: 
     lines += paragraph(f"{verdict} Own-stage biases are printed for comparison and not judged. The test "
                        "tests/test_release1.py runs the same sizing and verify in CI.")
     own = outcomes["own_stage"]
-    lines += _moved(kit_name, f"VBN_opt {result['vbn_opt_v']:.3f} V and VBP_opt {result['vbp_opt_v']:.3f} V; ideal "
-                              f"gate sources give VDD {result['ideal']['vdd_v']:.3f} V; ISC "
-                              f"{'holds' if isc.held else 'does not hold'} {isc.vdd_v:.3f} V at {isc.pce_pct:.1f} % "
-                              f"PCE, worst bias {far.tcd} {1e3 * far.difference_v:+.1f} mV, and own-stage "
-                              f"{'holds' if own.held else 'ends at'} {own.vdd_v:.3f} V")
+    lines += _moved(kit_name, (result['vbn_opt_v'], result['vbp_opt_v']),
+                    f"ideal gate sources give VDD {result['ideal']['vdd_v']:.3f} V; ISC "
+                    f"{'holds' if isc.held else 'does not hold'} {isc.vdd_v:.3f} V at {isc.pce_pct:.1f} % PCE, worst "
+                    f"bias {far.tcd} {1e3 * far.difference_v:+.1f} mV, and own-stage "
+                    f"{'holds' if own.held else 'ends at'} {own.vdd_v:.3f} V")
     return finish(doc_dir, kit_name, lines)
 
 
@@ -210,9 +217,9 @@ def write_dead_chain(doc_dir: Path, kit_name: str, dead: sizing.DeadChain, comma
                            "comparison only.")
     own_words = ("" if own is None else f", and own-stage {'holds' if own.held else 'falls to'} "
                                         f"{own.solution.vdd_v:.3f} V")
-    lines += _moved(kit_name, f"VBN_opt {result.vb_opt_v['n']:.3f} V and VBP_opt {result.vb_opt_v['p']:.3f} V; "
-                              f"ideal gate sources give VDD {result.ideal.vdd_v:.3f} V; ISC round {fell.number} falls "
-                              f"to {fell.solution.vdd_v:.3f} V, ideal sources at the same targets "
-                              f"{'hold' if dead.at_targets.vdd_v >= sizing.OPERATING_FLOOR_V else 'fall to'} "
-                              f"{dead.at_targets.vdd_v:.3f} V{own_words}")
+    lines += _moved(kit_name, (result.vb_opt_v['n'], result.vb_opt_v['p']),
+                    f"ideal gate sources give VDD {result.ideal.vdd_v:.3f} V; ISC round {fell.number} falls to "
+                    f"{fell.solution.vdd_v:.3f} V, ideal sources at the same targets "
+                    f"{'hold' if dead.at_targets.vdd_v >= sizing.OPERATING_FLOOR_V else 'fall to'} "
+                    f"{dead.at_targets.vdd_v:.3f} V{own_words}")
     return finish(doc_dir, kit_name, lines)

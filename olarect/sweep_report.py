@@ -111,6 +111,12 @@ def _dc_terminal_offset_mv(point: bench.Point) -> float:
     return 1e3 * abs(point.well_v - point.vout_v)
 
 
+def _signed(value: float, places: int) -> str:
+    """A change with its sign, and no sign where it rounds to zero."""
+    text = f"{value:+.{places}f}"
+    return text[1:] if float(text) == 0 else text
+
+
 def _moved(kit_name: str, diodes: list[Diode], wells_tied: bool) -> list[str]:
     previous = PREVIOUS.get(kit_name)
     if previous is None:
@@ -118,11 +124,11 @@ def _moved(kit_name: str, diodes: list[Diode], wells_tied: bool) -> list[str]:
     by_device = {diode.device: diode for diode in diodes if bench.is_release(diode)}
     n, p, anode = by_device["n"], by_device["p"], by_device.get("n_anode")
     text = (f"The sweep before this one (`olarect sweep` at commit {PREVIOUS_COMMIT}, tt 27 C, with the wells' "
-            f"junctions and ties) drove the n-TCD at its anode and found VB_opt {previous['n'][0]:.3f} V at "
+            f"junctions{' and ties' if wells_tied else ''}) drove the n-TCD at its anode and found VB_opt {previous['n'][0]:.3f} V at "
             f"{previous['n'][1]:.1f} % for it, and {previous['p'][0]:.3f} V at {previous['p'][1]:.1f} % for the "
             f"p-TCD. The n-TCD is now driven at its cathode, as the chain drives it, and peaks at "
-            f"{n.optimum.vb_v:.3f} V with {n.optimum.pce_pct:.1f} % ({1e3 * (n.optimum.vb_v - previous['n'][0]):+.0f} mV, "
-            f"{n.optimum.pce_pct - previous['n'][1]:+.1f} points). ")
+            f"{n.optimum.vb_v:.3f} V with {n.optimum.pce_pct:.1f} % ({_signed(1e3 * (n.optimum.vb_v - previous['n'][0]), 0)} "
+            f"mV, {_signed(n.optimum.pce_pct - previous['n'][1], 1)} points). ")
     if anode is not None:
         best = anode.best
         again = abs(best.vb_v - previous["n"][0]) < 1e-3 and abs(best.pce_pct - previous["n"][1]) < 0.05
@@ -136,8 +142,8 @@ def _moved(kit_name: str, diodes: list[Diode], wells_tied: bool) -> list[str]:
                  f"rises. Driven at the cathode, the p-well sits {_dc_terminal_offset_mv(n.optimum):.0f} mV from "
                  "the anode, its DC terminal. ")
     text += (f"The p-TCD's bench did not change; it peaks at {p.optimum.vb_v:.3f} V with {p.optimum.pce_pct:.1f} % "
-             f"({1e3 * (p.optimum.vb_v - previous['p'][0]):+.0f} mV, {p.optimum.pce_pct - previous['p'][1]:+.2f} "
-             "points).")
+             f"({_signed(1e3 * (p.optimum.vb_v - previous['p'][0]), 0)} mV, "
+             f"{_signed(p.optimum.pce_pct - previous['p'][1], 2)} points).")
     return ["## What moved", ""] + paragraph(text)
 
 

@@ -49,7 +49,10 @@ sized from the drawn wells (doc/wells.md).
 
 `make sweeps` runs `olarect sweep` on both kits (doc/ci-budget.md gives its runs and time)
 and rewrites doc/sweep-K.md, its plot and the copies in tests/cases, whose optimum points the
-tests run again. Commit the tool first, so that the documents name a commit that holds it.
+tests run again. The sweep drives each TCD at the terminal that the chain drives (the n-TCD at its
+cathode, the p-TCD at its anode), gives the release optimum at tt 27 C and the optimum at ss -40 C
+and ff +60 C for the design, and prints the anode-driven n-TCD of the earlier sweeps for comparison
+only. Commit the tool first, so that the documents name a commit that holds it.
 
 `make release1` runs, for each kit, `olarect size --kit K --stages 4 --load 500k` from the
 sweep summary in tests/cases and then `olarect verify` with the same arguments, and rewrites
@@ -57,8 +60,10 @@ doc/release1-K.md. `olarect size` solves the node voltages with ideal gate sourc
 bias branch (target, capped flag and resistor) and repeats with the real branches until no node
 moves 5 mV, in at most 5 rounds; it raises instead of sizing a chain that falls out of its
 operating state. `olarect verify` measures each TCD's bias against its target (limit 30 mV) and
-prints ISC and own-stage side by side; it exits 1 when a TCD misses. `make attempts` sweeps and
-sizes the record variants in designs/attempts/ into build/attempts/.
+prints ISC and own-stage side by side; it exits 1 when a TCD misses. `make attempts` sizes
+and verifies the record variants in designs/attempts/ into build/attempts/, each at the optimum
+that doc/release1-attempts.md gives for it. `make test` also runs the
+well-preset test on the release-1 multiplier at ss -40 C (olarect/presets.py, doc/wells.md).
 
 Set-up makes the Python environment `.venv` with the pins of `requirements.txt` and the
 `olarect` package. `make test` is what CI runs, through `.ci/run`; it fails when a test fails or

@@ -2,27 +2,65 @@
 # Half-wave TCD sweep, SG13G2
 
 This sweep gives the gate bias at which one threshold-compensated diode converts power best. Each
-TCD type is simulated as a half-wave rectifier. The main device of the design record, with its bulk
-switches, conducts from the RF input to the output, and an ideal source holds its gate VB above the
-anode (n-TCD) or below the cathode (p-TCD). The table gives the optimum bias, the threshold it is
-compared with and the efficiency reached there.
+TCD type is simulated as a half-wave rectifier with its terminals where the multiplier puts them.
+The p-TCD's anode takes RF, as it does from its flying capacitor, and its cathode is the output. The
+n-TCD's cathode takes RF and its anode is the output, which is negative, as the n-TCD's anode is a
+storage node in the chain. The main device of the design record, with its bulk switches, conducts
+between RF and the output, and an ideal source holds its gate VB above the anode (n-TCD) or below
+the cathode (p-TCD). The table gives the optimum bias, the threshold it is compared with and the
+efficiency reached there.
 
 The wells are those of the drawn cells. The n-TCD's p-well and the p-TCD's n-well keep their
-switches, the n-TCD's deep n-well is tied to the output, the highest DC node of the bench, and every
-well carries its junctions at its drawn size. The cells draw no well tie on this kit. Note that the
-n-TCD is driven at its anode here, so its p-well follows the RF input through its switches, whereas
-in the multiplier the n-TCD's anode is a DC storage node and RF reaches its cathode.
+switches, the n-TCD's deep n-well is tied to VSS, the highest DC node of its bench, and every well
+carries its junctions at its drawn size. The cells draw no well tie on this kit.
 
-The figures come from `olarect sweep --kit sg13g2 --cores 8 --doc doc` at commit 4f0c8e2, tt, 27 C,
-in 50 ngspice runs. You repeat the sweep with `make sweeps`. No other corner or temperature is
-swept.
+The figures come from `olarect sweep --kit sg13g2 --cores 8 --doc doc` at commit 0dd7744, in 185
+ngspice runs. The release figures are those at tt, 27 C; the sweep also runs at ss -40 C and ff +60
+C for the design. You repeat the sweep with `make sweeps`.
 
-| device | model | W/L (um) | VT (V) | optimum VB (V) | below VT (mV) | PCE (%) | VCE |
-|---|---|---|---|---|---|---|---|
-| n-TCD | sg13_hv_nmos | 32/0.5 (8 fingers) | 0.609 | 0.512 | 97 | 37.22 | 0.424 |
-| p-TCD | sg13_hv_pmos | 32/0.5 (8 fingers) | 0.644 | 0.523 | 121 | 54.24 | 0.551 |
+| device | driven | model | W/L (um) | VT (V) | optimum VB (V) | below VT (mV) | PCE (%) | VCE |
+|---|---|---|---|---|---|---|---|---|
+| n-TCD | cathode | sg13_hv_nmos | 32/0.5 (8 fingers) | 0.609 | 0.512 | 97 | 61.22 | 0.627 |
+| p-TCD | anode | sg13_hv_pmos | 32/0.5 (8 fingers) | 0.644 | 0.523 | 121 | 54.24 | 0.551 |
 
 ![PCE and VCE against VB, SG13G2](sweep-sg13g2.png)
+
+## Corners
+
+The same benches at the slow corner at -40 C and the fast corner at +60 C, where VT and the optimum
+move furthest. A curve that fails its shape check gives its point of greatest PCE in place of an
+optimum, marked as such; its miss is listed in signoff/pending.
+
+| device | corner | VT (V) | optimum VB (V) | below VT (mV) | PCE (%) | VCE | shape |
+|---|---|---|---|---|---|---|---|
+| n-TCD | tt 27 C | 0.609 | 0.512 | 97 | 61.22 | 0.627 | passes |
+| n-TCD | ss -40 C | 0.715 | 0.636 (greatest PCE) | 79 | 65.38 | 0.664 | fails: n-TCD at ss -40 C at VB = 0.0000 V did not settle in 1600 cycles: drift 1.856 % of -0.0004654 V over 100 cycles, limit 0.1 % of at least 0.005 V; well drift 1.535 mV, limit 2 mV |
+| n-TCD | ff +60 C | 0.520 | 0.420 | 100 | 59.41 | 0.618 | passes |
+| p-TCD | tt 27 C | 0.644 | 0.523 | 121 | 54.24 | 0.551 | passes |
+| p-TCD | ss -40 C | 0.773 | 0.671 | 102 | 57.36 | 0.579 | passes |
+| p-TCD | ff +60 C | 0.544 | 0.420 | 124 | 53.00 | 0.547 | passes |
+
+## The anode-driven n-TCD, for comparison only
+
+The earlier sweeps drove the n-TCD at its anode, with its deep n-well on the output. That form is
+run again at tt, 27 C and printed here beside the cathode-driven one; neither its shape nor its
+optimum is used.
+
+| device | driven | VT (V) | greatest PCE at VB (V) | PCE (%) | VCE | well mean - output (mV) |
+|---|---|---|---|---|---|---|
+| n-TCD | anode | 0.609 | 0.512 | 37.22 | 0.424 | -499 |
+
+## What moved
+
+The sweep before this one (`olarect sweep` at commit 4f0c8e2, tt 27 C, with the wells' junctions)
+drove the n-TCD at its anode and found VB_opt 0.512 V at 37.2 % for it, and 0.523 V at 54.2 % for
+the p-TCD. The n-TCD is now driven at its cathode, as the chain drives it, and peaks at 0.512 V with
+61.2 % (0 mV, +24.0 points). The anode-driven form, run again here, gives 0.512 V at 37.2 %, the
+earlier figure again. At its best point its p-well's mean sits 499 mV below the output, the DC
+terminal of that bench: the switches take the well to the lower of the output and the anode, which
+RF moves. The conducting device's body is then reverse-biased against its source and its threshold
+rises. Driven at the cathode, the p-well sits 23 mV from the anode, its DC terminal. The p-TCD's
+bench did not change; it peaks at 0.523 V with 54.2 % (0 mV, 0.00 points).
 
 ## Shape
 
@@ -33,85 +71,230 @@ to VT, where a fall of 0.32 % is still accepted because each settled mean may be
 / (1 - 1/e). The PCE peak must lie inside the sweep, stand more than 0.01 points above at least one
 neighbour, and sit below VT.
 
-The n-TCD passes both. Its PCE peaks at 37.2 % at VB = 0.512 V, 97 mV below VT, and falls to 2.1 %
-at 0.800 V. VCE reaches 0.529 at 0.640 V. Past VT the diode conducts in both directions and VCE can
-fall, which the table shows but the check does not hold against the rise.
+At tt, 27 C the n-TCD passes both. Its PCE peaks at 61.2 % at VB = 0.512 V, 97 mV below VT, and
+falls to 2.7 % at 0.800 V. VCE reaches 0.708 at 0.640 V. Past VT the diode conducts in both
+directions and VCE can fall, which the table shows but the check does not hold against the rise.
 
-The p-TCD passes both. Its PCE peaks at 54.2 % at VB = 0.523 V, 121 mV below VT, and falls to 7.8 %
-at 0.800 V. VCE reaches 0.620 at 0.640 V. Past VT the diode conducts in both directions and VCE can
-fall, which the table shows but the check does not hold against the rise.
+At tt, 27 C the p-TCD passes both. Its PCE peaks at 54.2 % at VB = 0.523 V, 121 mV below VT, and
+falls to 7.8 % at 0.800 V. VCE reaches 0.620 at 0.640 V. Past VT the diode conducts in both
+directions and VCE can fall, which the table shows but the check does not hold against the rise.
 
 ## Bench
 
 The input is 500 mV at 13.56 MHz from an ideal source, and the load is 50 kOhm, as in the reference
 paper's Section II, with a 20 pF hold capacitor (the paper gives none). The output alone settles
-within RL x C, 13.6 RF cycles. The p-TCD's n-well is held only by its switches, whose gate drive is
-the diode's own terminal voltage, so where they stay below threshold the well floats at a leakage
-balance and settles more slowly. Each point therefore runs 400 cycles, then averages over 100 cycles
-and compares that mean with the 100 cycles before (drift). A point must drift by 0.1 % or less of
-its output, or of 5 mV when the output is smaller, and its switched well's mean must move less than
-2 mV. A point that does not is run once more with 1600 cycles (0 points here), and one that still
-has not settled stops the sweep.
+within RL x C, 13.6 RF cycles. A switched well is held only by its switches, whose gate drive is the
+diode's own terminal voltage, and by its tie where the cell draws one, so it settles more slowly
+than the output. Each point therefore runs 400 cycles, then averages over 100 cycles and compares
+that mean with the 100 cycles before (drift). A point must drift by 0.1 % or less of its output, or
+of 5 mV when the output is smaller, and its switched well's mean must move less than 2 mV. A point
+that does not is run once more with 1600 cycles (11 points here), and one that still has not settled
+fails the shape check of its curve.
 
-PCE is the mean of V(OUT)^2 / RL over the mean power that the RF source delivers, and VCE is VOUT /
-0.5 V. Every device has its junction geometry. VT is the gate voltage of the same device, diode-
-connected with source and bulk at 0 V, at a forced current of 0.1 uA x W/L. The grid runs from 0 to
-VT + 0.15 V in 16 points, then adds 4 points on each side of the coarse peak.
+PCE is the mean of V(OUT)^2 / RL over the mean power that the RF source delivers, and VCE is |VOUT|
+/ 0.5 V. Every device has its junction geometry. VT is the gate voltage of the same device, diode-
+connected with source and bulk at 0 V, at a forced current of 0.1 uA x W/L, at each corner. The grid
+runs from 0 to VT + 0.15 V in 16 points, then adds 4 points on each side of the coarse peak.
 
-## Points, n-TCD
+## Points, n-TCD, tt 27 C
 
-| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well drift (mV) | settling cycles |
-|---|---|---|---|---|---|---|---|
-| 0.0000 | 0.0006193 | 0.001239 | 0.128 | 0.01007 | 1.6e-05 | 0.0001 | 400 |
-| 0.0533 | 0.003288 | 0.006577 | 0.612 | 0.03615 | 6.1e-05 | 0.0001 | 400 |
-| 0.1067 | 0.01128 | 0.02256 | 2.24 | 0.114 | 8.9e-05 | 0 | 400 |
-| 0.1600 | 0.02663 | 0.05326 | 5.38 | 0.2636 | 7.5e-05 | 0 | 400 |
-| 0.2133 | 0.04795 | 0.09591 | 9.75 | 0.4719 | 6.3e-05 | 0.0001 | 400 |
-| 0.2667 | 0.07325 | 0.1465 | 14.9 | 0.7204 | 6.8e-05 | 0.0001 | 400 |
-| 0.3200 | 0.1011 | 0.2021 | 20.5 | 0.9972 | 9.9e-05 | 0.0003 | 400 |
-| 0.3733 | 0.1306 | 0.2613 | 26.3 | 1.3 | 7.7e-05 | 0.0005 | 400 |
-| 0.4267 | 0.1616 | 0.3231 | 31.9 | 1.64 | 6.2e-05 | 0.0008 | 400 |
-| 0.4800 | 0.1932 | 0.3864 | 36.2 | 2.062 | 0.0001 | 0.0012 | 400 |
-| 0.4907 | 0.1996 | 0.3992 | 36.8 | 2.168 | 0.0001 | 0.0012 | 400 |
-| 0.5013 | 0.2059 | 0.4117 | 37.1 | 2.285 | 4.9e-05 | 0.0014 | 400 |
-| 0.5120 | 0.2121 | 0.4243 | 37.2 | 2.419 | 9.4e-05 | 0.0014 | 400 |
-| 0.5226 | 0.2183 | 0.4365 | 37.1 | 2.572 | 9.2e-05 | 0.0015 | 400 |
-| 0.5333 | 0.2243 | 0.4486 | 36.6 | 2.752 | 8.9e-05 | 0.0016 | 400 |
-| 0.5440 | 0.2302 | 0.4604 | 35.8 | 2.964 | 8.7e-05 | 0.0015 | 400 |
-| 0.5547 | 0.2359 | 0.4717 | 34.6 | 3.219 | 0.00013 | 0.0016 | 400 |
-| 0.5653 | 0.2412 | 0.4823 | 33 | 3.523 | 0.00012 | 0.0017 | 400 |
-| 0.5760 | 0.2461 | 0.4923 | 31.1 | 3.896 | 0.00012 | 0.0017 | 400 |
-| 0.5867 | 0.2507 | 0.5013 | 28.9 | 4.347 | 0.00012 | 0.0018 | 400 |
-| 0.6400 | 0.2647 | 0.5294 | 16.7 | 8.391 | 0.00023 | 0.002 | 400 |
-| 0.6933 | 0.263 | 0.5259 | 8.17 | 17.13 | 0.00049 | 0.0025 | 400 |
-| 0.7467 | 0.2469 | 0.4938 | 3.96 | 32.38 | 0.0011 | 0.0035 | 400 |
-| 0.8000 | 0.2182 | 0.4363 | 2.11 | 53.88 | 0.0022 | 0.0048 | 400 |
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well (V) | well drift (mV) | settling cycles |
+|---|---|---|---|---|---|---|---|---|
+| 0.0000 | -0.01891 | 0.03781 | 3.91 | 0.1831 | 0.00011 | -0.1247 | 0.0001 | 400 |
+| 0.0533 | -0.04156 | 0.08312 | 8.59 | 0.4025 | 7.2e-05 | -0.1145 | 0.0001 | 400 |
+| 0.1067 | -0.07066 | 0.1413 | 14.6 | 0.6834 | 7.1e-05 | -0.1123 | 0 | 400 |
+| 0.1600 | -0.1002 | 0.2004 | 20.8 | 0.9677 | 0 | -0.1288 | 0 | 400 |
+| 0.2133 | -0.13 | 0.2601 | 27 | 1.254 | 0 | -0.1557 | 0 | 400 |
+| 0.2667 | -0.1611 | 0.3221 | 33.5 | 1.552 | 6.2e-05 | -0.1862 | 0.0001 | 400 |
+| 0.3200 | -0.1932 | 0.3864 | 40.2 | 1.859 | 0.0001 | -0.2181 | 0 | 400 |
+| 0.3733 | -0.2263 | 0.4526 | 47 | 2.178 | 4.4e-05 | -0.2510 | 0 | 400 |
+| 0.4267 | -0.2601 | 0.5203 | 53.9 | 2.513 | 3.8e-05 | -0.2844 | 0.0001 | 400 |
+| 0.4800 | -0.294 | 0.5879 | 59.6 | 2.9 | 6.8e-05 | -0.3177 | 0 | 400 |
+| 0.4907 | -0.3006 | 0.6012 | 60.4 | 2.994 | 6.7e-05 | -0.3242 | 0 | 400 |
+| 0.5013 | -0.3071 | 0.6143 | 61 | 3.096 | 6.5e-05 | -0.3306 | 0.0001 | 400 |
+| 0.5120 | -0.3136 | 0.6271 | 61.2 | 3.213 | 9.6e-05 | -0.3369 | 0 | 400 |
+| 0.5226 | -0.3198 | 0.6396 | 61.1 | 3.347 | 9.4e-05 | -0.3429 | 0 | 400 |
+| 0.5333 | -0.3258 | 0.6516 | 60.6 | 3.506 | 9.2e-05 | -0.3487 | 0 | 400 |
+| 0.5440 | -0.3315 | 0.663 | 59.5 | 3.698 | 6e-05 | -0.3542 | 0 | 400 |
+| 0.5547 | -0.3368 | 0.6736 | 57.7 | 3.931 | 8.9e-05 | -0.3593 | 0 | 400 |
+| 0.5653 | -0.3416 | 0.6832 | 55.4 | 4.217 | 8.8e-05 | -0.3639 | 0 | 400 |
+| 0.5760 | -0.3458 | 0.6916 | 52.3 | 4.575 | 8.7e-05 | -0.3678 | 0 | 400 |
+| 0.5867 | -0.3493 | 0.6986 | 48.6 | 5.021 | 8.6e-05 | -0.3711 | 0 | 400 |
+| 0.6400 | -0.3539 | 0.7079 | 27 | 9.311 | 0.00017 | -0.3735 | 0.0001 | 400 |
+| 0.6933 | -0.337 | 0.674 | 12.1 | 18.94 | 0.00039 | -0.3518 | 0 | 400 |
+| 0.7467 | -0.3024 | 0.6048 | 5.47 | 35.02 | 0.00073 | -0.3076 | 0.0001 | 400 |
+| 0.8000 | -0.252 | 0.504 | 2.74 | 55.31 | 0.00075 | -0.2409 | 0.0002 | 400 |
 
-## Points, p-TCD
+## Points, p-TCD, tt 27 C
 
-| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well drift (mV) | settling cycles |
-|---|---|---|---|---|---|---|---|
-| 0.0000 | 0.02451 | 0.04902 | 5.1 | 0.2356 | 8.2e-05 | 0.0004 | 400 |
-| 0.0533 | 0.04574 | 0.09147 | 9.52 | 0.4395 | 6.6e-05 | 0.0003 | 400 |
-| 0.1067 | 0.07161 | 0.1432 | 14.9 | 0.6868 | 7e-05 | 0.0002 | 400 |
-| 0.1600 | 0.09762 | 0.1952 | 20.4 | 0.9341 | 6.1e-05 | 0.0002 | 400 |
-| 0.2133 | 0.1229 | 0.2459 | 25.8 | 1.174 | 8.1e-05 | 0.0002 | 400 |
-| 0.2667 | 0.1484 | 0.2968 | 31.2 | 1.414 | 6.7e-05 | 0.0003 | 400 |
-| 0.3200 | 0.1743 | 0.3487 | 36.7 | 1.658 | 5.7e-05 | 0.0003 | 400 |
-| 0.3733 | 0.2009 | 0.4019 | 42.3 | 1.91 | 5e-05 | 0.0003 | 400 |
-| 0.4267 | 0.228 | 0.4561 | 47.8 | 2.176 | 4.4e-05 | 0.0003 | 400 |
-| 0.4800 | 0.255 | 0.51 | 52.5 | 2.478 | 3.9e-05 | 0.001 | 400 |
-| 0.4907 | 0.2603 | 0.5206 | 53.2 | 2.549 | 3.8e-05 | 0.0011 | 400 |
-| 0.5013 | 0.2655 | 0.531 | 53.7 | 2.624 | 7.5e-05 | 0.0004 | 400 |
-| 0.5120 | 0.2706 | 0.5412 | 54.1 | 2.709 | 7.4e-05 | 0.0004 | 400 |
-| 0.5226 | 0.2756 | 0.5511 | 54.2 | 2.801 | 7.3e-05 | 0.0004 | 400 |
-| 0.5333 | 0.2804 | 0.5608 | 54.1 | 2.906 | 7.1e-05 | 0.0003 | 400 |
-| 0.5440 | 0.285 | 0.57 | 53.7 | 3.026 | 0.00011 | 0.0003 | 400 |
-| 0.5547 | 0.2894 | 0.5787 | 52.9 | 3.164 | 0.0001 | 0.0004 | 400 |
-| 0.5653 | 0.2934 | 0.5868 | 51.8 | 3.322 | 0.0001 | 0.0004 | 400 |
-| 0.5760 | 0.2971 | 0.5942 | 50.4 | 3.507 | 6.7e-05 | 0.0004 | 400 |
-| 0.5867 | 0.3004 | 0.6008 | 48.5 | 3.723 | 0.0001 | 0.0004 | 400 |
-| 0.6400 | 0.3098 | 0.6196 | 35.6 | 5.401 | 0.00013 | 0.0006 | 400 |
-| 0.6933 | 0.307 | 0.6139 | 22.3 | 8.465 | 0.0002 | 0.0007 | 400 |
-| 0.7467 | 0.2948 | 0.5896 | 13.2 | 13.29 | 0.00034 | 0.0009 | 400 |
-| 0.8000 | 0.2769 | 0.5539 | 7.8 | 19.99 | 0.00058 | 0.0013 | 400 |
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well (V) | well drift (mV) | settling cycles |
+|---|---|---|---|---|---|---|---|---|
+| 0.0000 | 0.02451 | 0.04902 | 5.1 | 0.2356 | 8.2e-05 | 0.1571 | 0.0004 | 400 |
+| 0.0533 | 0.04574 | 0.09147 | 9.52 | 0.4395 | 6.6e-05 | 0.1474 | 0.0003 | 400 |
+| 0.1067 | 0.07161 | 0.1432 | 14.9 | 0.6868 | 7e-05 | 0.1429 | 0.0002 | 400 |
+| 0.1600 | 0.09762 | 0.1952 | 20.4 | 0.9341 | 6.1e-05 | 0.1513 | 0.0002 | 400 |
+| 0.2133 | 0.1229 | 0.2459 | 25.8 | 1.174 | 8.1e-05 | 0.1697 | 0.0002 | 400 |
+| 0.2667 | 0.1484 | 0.2968 | 31.2 | 1.414 | 6.7e-05 | 0.1929 | 0.0003 | 400 |
+| 0.3200 | 0.1743 | 0.3487 | 36.7 | 1.658 | 5.7e-05 | 0.2183 | 0.0003 | 400 |
+| 0.3733 | 0.2009 | 0.4019 | 42.3 | 1.91 | 5e-05 | 0.2447 | 0.0003 | 400 |
+| 0.4267 | 0.228 | 0.4561 | 47.8 | 2.176 | 4.4e-05 | 0.2717 | 0.0003 | 400 |
+| 0.4800 | 0.255 | 0.51 | 52.5 | 2.478 | 3.9e-05 | 0.2985 | 0.001 | 400 |
+| 0.4907 | 0.2603 | 0.5206 | 53.2 | 2.549 | 3.8e-05 | 0.3037 | 0.0011 | 400 |
+| 0.5013 | 0.2655 | 0.531 | 53.7 | 2.624 | 7.5e-05 | 0.3088 | 0.0004 | 400 |
+| 0.5120 | 0.2706 | 0.5412 | 54.1 | 2.709 | 7.4e-05 | 0.3139 | 0.0004 | 400 |
+| 0.5226 | 0.2756 | 0.5511 | 54.2 | 2.801 | 7.3e-05 | 0.3188 | 0.0004 | 400 |
+| 0.5333 | 0.2804 | 0.5608 | 54.1 | 2.906 | 7.1e-05 | 0.3235 | 0.0003 | 400 |
+| 0.5440 | 0.285 | 0.57 | 53.7 | 3.026 | 0.00011 | 0.3280 | 0.0003 | 400 |
+| 0.5547 | 0.2894 | 0.5787 | 52.9 | 3.164 | 0.0001 | 0.3323 | 0.0004 | 400 |
+| 0.5653 | 0.2934 | 0.5868 | 51.8 | 3.322 | 0.0001 | 0.3362 | 0.0004 | 400 |
+| 0.5760 | 0.2971 | 0.5942 | 50.4 | 3.507 | 6.7e-05 | 0.3399 | 0.0004 | 400 |
+| 0.5867 | 0.3004 | 0.6008 | 48.5 | 3.723 | 0.0001 | 0.3431 | 0.0004 | 400 |
+| 0.6400 | 0.3098 | 0.6196 | 35.6 | 5.401 | 0.00013 | 0.3524 | 0.0006 | 400 |
+| 0.6933 | 0.307 | 0.6139 | 22.3 | 8.465 | 0.0002 | 0.3502 | 0.0007 | 400 |
+| 0.7467 | 0.2948 | 0.5896 | 13.2 | 13.29 | 0.00034 | 0.3393 | 0.0009 | 400 |
+| 0.8000 | 0.2769 | 0.5539 | 7.8 | 19.99 | 0.00058 | 0.3229 | 0.0013 | 400 |
+
+## Points, n-TCD driven at its anode, tt 27 C
+
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well (V) | well drift (mV) | settling cycles |
+|---|---|---|---|---|---|---|---|---|
+| 0.0000 | 0.0006193 | 0.001239 | 0.128 | 0.01007 | 1.6e-05 | -0.1571 | 0.0001 | 400 |
+| 0.0533 | 0.003288 | 0.006577 | 0.612 | 0.03615 | 6.1e-05 | -0.1581 | 0.0001 | 400 |
+| 0.1067 | 0.01128 | 0.02256 | 2.24 | 0.114 | 8.9e-05 | -0.1625 | 0 | 400 |
+| 0.1600 | 0.02663 | 0.05326 | 5.38 | 0.2636 | 7.5e-05 | -0.1717 | 0 | 400 |
+| 0.2133 | 0.04795 | 0.09591 | 9.75 | 0.4719 | 6.3e-05 | -0.1850 | 0.0001 | 400 |
+| 0.2667 | 0.07325 | 0.1465 | 14.9 | 0.7204 | 6.8e-05 | -0.2011 | 0.0001 | 400 |
+| 0.3200 | 0.1011 | 0.2021 | 20.5 | 0.9972 | 9.9e-05 | -0.2190 | 0.0003 | 400 |
+| 0.3733 | 0.1306 | 0.2613 | 26.3 | 1.3 | 7.7e-05 | -0.2382 | 0.0005 | 400 |
+| 0.4267 | 0.1616 | 0.3231 | 31.9 | 1.64 | 6.2e-05 | -0.2580 | 0.0008 | 400 |
+| 0.4800 | 0.1932 | 0.3864 | 36.2 | 2.062 | 0.0001 | -0.2769 | 0.0012 | 400 |
+| 0.4907 | 0.1996 | 0.3992 | 36.8 | 2.168 | 0.0001 | -0.2803 | 0.0012 | 400 |
+| 0.5013 | 0.2059 | 0.4117 | 37.1 | 2.285 | 4.9e-05 | -0.2835 | 0.0014 | 400 |
+| 0.5120 | 0.2121 | 0.4243 | 37.2 | 2.419 | 9.4e-05 | -0.2865 | 0.0014 | 400 |
+| 0.5226 | 0.2183 | 0.4365 | 37.1 | 2.572 | 9.2e-05 | -0.2892 | 0.0015 | 400 |
+| 0.5333 | 0.2243 | 0.4486 | 36.6 | 2.752 | 8.9e-05 | -0.2916 | 0.0016 | 400 |
+| 0.5440 | 0.2302 | 0.4604 | 35.8 | 2.964 | 8.7e-05 | -0.2936 | 0.0015 | 400 |
+| 0.5547 | 0.2359 | 0.4717 | 34.6 | 3.219 | 0.00013 | -0.2953 | 0.0016 | 400 |
+| 0.5653 | 0.2412 | 0.4823 | 33 | 3.523 | 0.00012 | -0.2966 | 0.0017 | 400 |
+| 0.5760 | 0.2461 | 0.4923 | 31.1 | 3.896 | 0.00012 | -0.2977 | 0.0017 | 400 |
+| 0.5867 | 0.2507 | 0.5013 | 28.9 | 4.347 | 0.00012 | -0.2984 | 0.0018 | 400 |
+| 0.6400 | 0.2647 | 0.5294 | 16.7 | 8.391 | 0.00023 | -0.2995 | 0.002 | 400 |
+| 0.6933 | 0.263 | 0.5259 | 8.17 | 17.13 | 0.00049 | -0.2981 | 0.0025 | 400 |
+| 0.7467 | 0.2469 | 0.4938 | 3.96 | 32.38 | 0.0011 | -0.2941 | 0.0035 | 400 |
+| 0.8000 | 0.2182 | 0.4363 | 2.11 | 53.88 | 0.0022 | -0.2830 | 0.0048 | 400 |
+
+## Points, n-TCD, ss -40 C
+
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well (V) | well drift (mV) | settling cycles |
+|---|---|---|---|---|---|---|---|---|
+| 0.0000 | -0.0004654 | 0.0009308 | 0.109 | 0.004588 | 1.9 | -0.1202 | 1.5 | 1600 |
+| 0.0600 | -0.003524 | 0.007048 | 0.724 | 0.03441 | 2 | -0.1145 | 2 | 1600 |
+| 0.1200 | -0.01961 | 0.03922 | 4.03 | 0.1911 | 1.6 | -0.0884 | 2.6 | 1600 |
+| 0.1800 | -0.05375 | 0.1075 | 11 | 0.523 | 0.67 | -0.0592 | 1.8 | 1600 |
+| 0.2400 | -0.08576 | 0.1715 | 17.7 | 0.8334 | 0.4 | -0.0874 | 1.6 | 1600 |
+| 0.3000 | -0.1159 | 0.2319 | 23.9 | 1.125 | 0.03 | -0.1409 | 0.16 | 1600 |
+| 0.3600 | -0.1519 | 0.3039 | 31.4 | 1.472 | 0.055 | -0.1789 | 0.37 | 400 |
+| 0.4200 | -0.1896 | 0.3793 | 39.2 | 1.835 | 5.3e-05 | -0.2174 | 0 | 400 |
+| 0.4800 | -0.2286 | 0.4572 | 47.3 | 2.209 | 4.4e-05 | -0.2566 | 0 | 400 |
+| 0.5400 | -0.2684 | 0.5368 | 55.6 | 2.594 | 3.7e-05 | -0.2964 | 0 | 400 |
+| 0.6000 | -0.3085 | 0.617 | 63.1 | 3.017 | 6.5e-05 | -0.3362 | 0 | 400 |
+| 0.6120 | -0.3164 | 0.6328 | 64.2 | 3.118 | 6.3e-05 | -0.3440 | 0.0001 | 400 |
+| 0.6240 | -0.3242 | 0.6484 | 65 | 3.233 | 6.2e-05 | -0.3517 | 0 | 400 |
+| 0.6360 | -0.3318 | 0.6636 | 65.4 | 3.368 | 6e-05 | -0.3592 | 0.0003 | 400 |
+| 0.6480 | -0.3391 | 0.6782 | 65.1 | 3.536 | 5.9e-05 | -0.3664 | 0 | 400 |
+| 0.6600 | -0.346 | 0.692 | 63.8 | 3.753 | 8.7e-05 | -0.3731 | 0 | 400 |
+| 0.6720 | -0.3523 | 0.7045 | 61.4 | 4.042 | 8.5e-05 | -0.3792 | 0 | 400 |
+| 0.6840 | -0.3577 | 0.7154 | 57.7 | 4.437 | 8.4e-05 | -0.3844 | 0 | 400 |
+| 0.6960 | -0.3621 | 0.7241 | 52.7 | 4.976 | 0.00011 | -0.3885 | 0 | 400 |
+| 0.7080 | -0.3651 | 0.7302 | 46.7 | 5.711 | 0.00011 | -0.3912 | 0 | 400 |
+| 0.7200 | -0.3667 | 0.7334 | 40.2 | 6.692 | 0.00014 | -0.3924 | 0 | 400 |
+| 0.7800 | -0.3525 | 0.705 | 14.8 | 16.95 | 0.00017 | -0.3744 | 0 | 400 |
+| 0.8400 | -0.3074 | 0.6148 | 5.29 | 37.7 | 0.00052 | -0.3182 | 0.0002 | 400 |
+| 0.9000 | -0.232 | 0.464 | 2.28 | 63.77 | 0.0054 | -0.2098 | 0.063 | 400 |
+
+## Points, p-TCD, ss -40 C
+
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well (V) | well drift (mV) | settling cycles |
+|---|---|---|---|---|---|---|---|---|
+| 0.0000 | 0.0007106 | 0.001421 | 0.152 | 0.00695 | 0.39 | 0.1725 | 0.19 | 400 |
+| 0.0633 | 0.004356 | 0.008712 | 0.893 | 0.04255 | 6.9e-05 | 0.1700 | 0.0001 | 1600 |
+| 0.1267 | 0.01774 | 0.03548 | 3.65 | 0.1727 | 0.00017 | 0.1605 | 0 | 1600 |
+| 0.1900 | 0.04512 | 0.09025 | 9.32 | 0.4369 | 0.038 | 0.1421 | 0.069 | 1600 |
+| 0.2533 | 0.07982 | 0.1596 | 16.6 | 0.7693 | 0.012 | 0.1326 | 0.032 | 1600 |
+| 0.3167 | 0.1098 | 0.2197 | 22.9 | 1.055 | 9.1e-05 | 0.1558 | 0.0002 | 1600 |
+| 0.3800 | 0.1397 | 0.2794 | 29.2 | 1.338 | 0.00029 | 0.1872 | 0.0004 | 400 |
+| 0.4433 | 0.171 | 0.342 | 35.8 | 1.634 | 5.8e-05 | 0.2197 | 0.0003 | 400 |
+| 0.5067 | 0.2035 | 0.4071 | 42.7 | 1.94 | 4.9e-05 | 0.2530 | 0.0003 | 400 |
+| 0.5700 | 0.2369 | 0.4738 | 49.7 | 2.258 | 8.4e-05 | 0.2866 | 0.0002 | 400 |
+| 0.6333 | 0.2703 | 0.5406 | 55.9 | 2.616 | 3.7e-05 | 0.3202 | 0.0003 | 400 |
+| 0.6460 | 0.2768 | 0.5537 | 56.7 | 2.704 | 7.2e-05 | 0.3267 | 0.0003 | 400 |
+| 0.6587 | 0.2832 | 0.5664 | 57.2 | 2.804 | 0.00032 | 0.3330 | 0.0017 | 400 |
+| 0.6713 | 0.2893 | 0.5787 | 57.4 | 2.92 | 6.9e-05 | 0.3391 | 0.0004 | 400 |
+| 0.6840 | 0.2952 | 0.5904 | 56.9 | 3.061 | 0.00014 | 0.3448 | 0.0002 | 400 |
+| 0.6967 | 0.3006 | 0.6012 | 55.9 | 3.234 | 6.7e-05 | 0.3502 | 0.0004 | 400 |
+| 0.7094 | 0.3055 | 0.611 | 54.1 | 3.45 | 6.5e-05 | 0.3549 | 0.0003 | 400 |
+| 0.7220 | 0.3097 | 0.6194 | 51.7 | 3.715 | 6.5e-05 | 0.3590 | 0.0004 | 400 |
+| 0.7347 | 0.3132 | 0.6264 | 48.5 | 4.045 | 9.6e-05 | 0.3624 | 0.0004 | 400 |
+| 0.7473 | 0.3158 | 0.6316 | 44.9 | 4.446 | 9.5e-05 | 0.3650 | 0.0005 | 400 |
+| 0.7600 | 0.3176 | 0.6351 | 40.9 | 4.933 | 0.00013 | 0.3668 | 0.0005 | 400 |
+| 0.8233 | 0.3139 | 0.6278 | 22.2 | 8.898 | 0.00022 | 0.3640 | 0.0007 | 400 |
+| 0.8867 | 0.2956 | 0.5911 | 11.1 | 15.88 | 0.00041 | 0.3476 | 0.0011 | 400 |
+| 0.9500 | 0.2697 | 0.5394 | 5.77 | 25.96 | 0.00082 | 0.3237 | 0.0016 | 400 |
+
+## Points, n-TCD, ff +60 C
+
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well (V) | well drift (mV) | settling cycles |
+|---|---|---|---|---|---|---|---|---|
+| 0.0000 | -0.06548 | 0.131 | 13.6 | 0.6298 | 6.1e-05 | -0.1214 | 0.0003 | 400 |
+| 0.0467 | -0.09037 | 0.1807 | 18.8 | 0.8697 | 5.5e-05 | -0.1290 | 0.0002 | 400 |
+| 0.0933 | -0.1158 | 0.2316 | 24.1 | 1.114 | 8.6e-05 | -0.1449 | 0.0001 | 400 |
+| 0.1400 | -0.1418 | 0.2835 | 29.5 | 1.363 | 7.1e-05 | -0.1666 | 0.0001 | 400 |
+| 0.1867 | -0.1684 | 0.3369 | 35.1 | 1.618 | 5.9e-05 | -0.1914 | 0 | 400 |
+| 0.2333 | -0.1958 | 0.3917 | 40.8 | 1.88 | 0.0001 | -0.2179 | 0 | 400 |
+| 0.2800 | -0.224 | 0.448 | 46.6 | 2.153 | 4.5e-05 | -0.2455 | 0 | 400 |
+| 0.3267 | -0.2527 | 0.5054 | 52.3 | 2.442 | 7.9e-05 | -0.2736 | 0 | 400 |
+| 0.3733 | -0.2814 | 0.5629 | 57.2 | 2.771 | 3.6e-05 | -0.3016 | 0 | 400 |
+| 0.3826 | -0.2871 | 0.5742 | 57.9 | 2.846 | 7e-05 | -0.3071 | 0.0001 | 400 |
+| 0.3920 | -0.2928 | 0.5856 | 58.6 | 2.928 | 6.8e-05 | -0.3126 | 0 | 400 |
+| 0.4013 | -0.2983 | 0.5967 | 59.1 | 3.015 | 6.7e-05 | -0.3180 | 0 | 400 |
+| 0.4107 | -0.3039 | 0.6077 | 59.3 | 3.113 | 6.6e-05 | -0.3234 | 0.0001 | 400 |
+| 0.4200 | -0.3092 | 0.6184 | 59.4 | 3.22 | 6.5e-05 | -0.3285 | 0 | 400 |
+| 0.4293 | -0.3144 | 0.6288 | 59.2 | 3.341 | 6.4e-05 | -0.3336 | 0 | 400 |
+| 0.4387 | -0.3195 | 0.639 | 58.7 | 3.48 | 6.3e-05 | -0.3385 | 0 | 400 |
+| 0.4480 | -0.3243 | 0.6486 | 57.8 | 3.64 | 9.3e-05 | -0.3431 | 0.0001 | 400 |
+| 0.4574 | -0.3289 | 0.6578 | 56.5 | 3.828 | 6.1e-05 | -0.3475 | 0.0001 | 400 |
+| 0.4667 | -0.3332 | 0.6663 | 54.9 | 4.047 | 9e-05 | -0.3515 | 0 | 400 |
+| 0.5133 | -0.3478 | 0.6956 | 40.8 | 5.931 | 0.00012 | -0.3647 | 0 | 400 |
+| 0.5600 | -0.3481 | 0.6962 | 23.9 | 10.15 | 0.0002 | -0.3625 | 0.0001 | 400 |
+| 0.6067 | -0.3339 | 0.6678 | 12.4 | 18.14 | 0.00036 | -0.3434 | 0.0001 | 400 |
+| 0.6533 | -0.3077 | 0.6154 | 6.41 | 30.55 | 0.00065 | -0.3085 | 0 | 400 |
+| 0.7000 | -0.2703 | 0.5407 | 3.48 | 46.64 | 0.0011 | -0.2580 | 0.0002 | 400 |
+
+## Points, p-TCD, ff +60 C
+
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well (V) | well drift (mV) | settling cycles |
+|---|---|---|---|---|---|---|---|---|
+| 0.0000 | 0.0676 | 0.1352 | 14.2 | 0.643 | 5.9e-05 | 0.1544 | 0.001 | 400 |
+| 0.0467 | 0.08964 | 0.1793 | 18.8 | 0.8533 | 5.6e-05 | 0.1590 | 0.0008 | 400 |
+| 0.0933 | 0.1122 | 0.2244 | 23.6 | 1.068 | 0 | 0.1691 | 0.0006 | 400 |
+| 0.1400 | 0.135 | 0.2701 | 28.4 | 1.284 | 7.4e-05 | 0.1838 | 0.0004 | 400 |
+| 0.1867 | 0.158 | 0.316 | 33.3 | 1.501 | 6.3e-05 | 0.2018 | 0.0004 | 400 |
+| 0.2333 | 0.1811 | 0.3623 | 38.2 | 1.719 | 5.5e-05 | 0.2221 | 0.0003 | 400 |
+| 0.2800 | 0.2045 | 0.4091 | 43 | 1.944 | 4.9e-05 | 0.2439 | 0.0004 | 400 |
+| 0.3267 | 0.2281 | 0.4561 | 47.7 | 2.182 | 8.8e-05 | 0.2665 | 0.0003 | 400 |
+| 0.3733 | 0.2513 | 0.5025 | 51.5 | 2.454 | 8e-05 | 0.2890 | 0.0003 | 400 |
+| 0.3826 | 0.2558 | 0.5116 | 52 | 2.516 | 0.00027 | 0.2934 | 0.0009 | 400 |
+| 0.3920 | 0.2603 | 0.5206 | 52.5 | 2.584 | 7.7e-05 | 0.2978 | 0.0004 | 400 |
+| 0.4013 | 0.2647 | 0.5294 | 52.8 | 2.655 | 0.00015 | 0.3021 | 0.0002 | 400 |
+| 0.4107 | 0.2691 | 0.5381 | 53 | 2.734 | 7.4e-05 | 0.3064 | 0.0003 | 400 |
+| 0.4200 | 0.2733 | 0.5465 | 53 | 2.819 | 7.3e-05 | 0.3104 | 0.0003 | 400 |
+| 0.4293 | 0.2773 | 0.5546 | 52.8 | 2.912 | 7.2e-05 | 0.3144 | 0.0004 | 400 |
+| 0.4387 | 0.2813 | 0.5626 | 52.5 | 3.017 | 7.1e-05 | 0.3182 | 0.0004 | 400 |
+| 0.4480 | 0.285 | 0.57 | 51.9 | 3.134 | 7e-05 | 0.3218 | 0.0004 | 400 |
+| 0.4574 | 0.2886 | 0.5771 | 51 | 3.266 | 6.9e-05 | 0.3253 | 0.0004 | 400 |
+| 0.4667 | 0.2919 | 0.5837 | 49.9 | 3.413 | 6.9e-05 | 0.3285 | 0.0005 | 400 |
+| 0.5133 | 0.3039 | 0.6078 | 41.2 | 4.484 | 9.9e-05 | 0.3403 | 0.0005 | 400 |
+| 0.5600 | 0.3073 | 0.6147 | 29.8 | 6.358 | 0.00013 | 0.3438 | 0.0006 | 400 |
+| 0.6067 | 0.3025 | 0.605 | 19.7 | 9.324 | 0.00023 | 0.3397 | 0.0008 | 400 |
+| 0.6533 | 0.2917 | 0.5833 | 12.6 | 13.57 | 0.00038 | 0.3297 | 0.001 | 400 |
+| 0.7000 | 0.2768 | 0.5536 | 8.11 | 19.18 | 0.00054 | 0.3157 | 0.0014 | 400 |

@@ -2,28 +2,67 @@
 # Half-wave TCD sweep, SKY130
 
 This sweep gives the gate bias at which one threshold-compensated diode converts power best. Each
-TCD type is simulated as a half-wave rectifier. The main device of the design record, with its bulk
-switches, conducts from the RF input to the output, and an ideal source holds its gate VB above the
-anode (n-TCD) or below the cathode (p-TCD). The table gives the optimum bias, the threshold it is
-compared with and the efficiency reached there.
+TCD type is simulated as a half-wave rectifier with its terminals where the multiplier puts them.
+The p-TCD's anode takes RF, as it does from its flying capacitor, and its cathode is the output. The
+n-TCD's cathode takes RF and its anode is the output, which is negative, as the n-TCD's anode is a
+storage node in the chain. The main device of the design record, with its bulk switches, conducts
+between RF and the output, and an ideal source holds its gate VB above the anode (n-TCD) or below
+the cathode (p-TCD). The table gives the optimum bias, the threshold it is compared with and the
+efficiency reached there.
 
 The wells are those of the drawn cells. The n-TCD's p-well and the p-TCD's n-well keep their
-switches, the n-TCD's deep n-well is tied to the output, the highest DC node of the bench, and every
-well carries its junctions at its drawn size. A well tie from the p-well to the anode and from the
-n-well to the cathode is in place, as the cells draw it. Note that the n-TCD is driven at its anode
-here, so its p-well follows the RF input through its switches, whereas in the multiplier the n-TCD's
-anode is a DC storage node and RF reaches its cathode.
+switches, the n-TCD's deep n-well is tied to VSS, the highest DC node of its bench, and every well
+carries its junctions at its drawn size. A well tie from the p-well to the anode and from the n-well
+to the cathode is in place, as the cells draw it.
 
-The figures come from `olarect sweep --kit sky130 --cores 8 --doc doc` at commit 4f0c8e2, tt, 27 C,
-in 50 ngspice runs. You repeat the sweep with `make sweeps`. No other corner or temperature is
-swept.
+The figures come from `olarect sweep --kit sky130 --cores 8 --doc doc` at commit 0dd7744, in 174
+ngspice runs. The release figures are those at tt, 27 C; the sweep also runs at ss -40 C and ff +60
+C for the design. You repeat the sweep with `make sweeps`.
 
-| device | model | W/L (um) | VT (V) | optimum VB (V) | below VT (mV) | PCE (%) | VCE |
-|---|---|---|---|---|---|---|---|
-| n-TCD | sky130_fd_pr__nfet_g5v0d10v5 | 8/0.5 (2 fingers) | 0.740 | 0.672 | 68 | 25.09 | 0.320 |
-| p-TCD | sky130_fd_pr__pfet_g5v0d10v5 | 8/0.5 (2 fingers) | 0.925 | 0.880 | 45 | 43.89 | 0.458 |
+| device | driven | model | W/L (um) | VT (V) | optimum VB (V) | below VT (mV) | PCE (%) | VCE |
+|---|---|---|---|---|---|---|---|---|
+| n-TCD | cathode | sky130_fd_pr__nfet_g5v0d10v5 | 8/0.5 (2 fingers) | 0.740 | 0.708 | 32 | 49.86 | 0.536 |
+| p-TCD | anode | sky130_fd_pr__pfet_g5v0d10v5 | 8/0.5 (2 fingers) | 0.925 | 0.880 | 45 | 43.89 | 0.458 |
 
 ![PCE and VCE against VB, SKY130](sweep-sky130.png)
+
+## Corners
+
+The same benches at the slow corner at -40 C and the fast corner at +60 C, where VT and the optimum
+move furthest. A curve that fails its shape check gives its point of greatest PCE in place of an
+optimum, marked as such; its miss is listed in signoff/pending.
+
+| device | corner | VT (V) | optimum VB (V) | below VT (mV) | PCE (%) | VCE | shape |
+|---|---|---|---|---|---|---|---|
+| n-TCD | tt 27 C | 0.740 | 0.708 | 32 | 49.86 | 0.536 | passes |
+| n-TCD | ss -40 C | 0.886 | 0.854 | 32 | 55.59 | 0.585 | passes |
+| n-TCD | ff +60 C | 0.642 | 0.608 | 34 | 47.25 | 0.514 | passes |
+| p-TCD | tt 27 C | 0.925 | 0.880 | 45 | 43.89 | 0.458 | passes |
+| p-TCD | ss -40 C | 1.100 | 1.050 | 50 | 47.69 | 0.483 | passes |
+| p-TCD | ff +60 C | 0.811 | 0.760 | 51 | 42.29 | 0.441 | passes |
+
+## The anode-driven n-TCD, for comparison only
+
+The earlier sweeps drove the n-TCD at its anode, with its deep n-well on the output. That form is
+run again at tt, 27 C and printed here beside the cathode-driven one; neither its shape nor its
+optimum is used.
+
+| device | driven | VT (V) | greatest PCE at VB (V) | PCE (%) | VCE | well mean - output (mV) |
+|---|---|---|---|---|---|---|
+| n-TCD | anode | 0.740 | 0.672 | 25.09 | 0.320 | -331 |
+
+## What moved
+
+The sweep before this one (`olarect sweep` at commit 4f0c8e2, tt 27 C, with the wells' junctions and
+ties) drove the n-TCD at its anode and found VB_opt 0.672 V at 25.1 % for it, and 0.880 V at 43.9 %
+for the p-TCD. The n-TCD is now driven at its cathode, as the chain drives it, and peaks at 0.708 V
+with 49.9 % (+36 mV, +24.8 points). The anode-driven form, run again here, gives 0.672 V at 25.1 %,
+the earlier figure again. At its best point its p-well's mean sits 331 mV below the output, the DC
+terminal of that bench: the switches take the well to the lower of the output and the anode, which
+RF moves, and the tie pulls it toward the anode's mean of 0 V. The conducting device's body is then
+reverse-biased against its source and its threshold rises. Driven at the cathode, the p-well sits 15
+mV from the anode, its DC terminal. The p-TCD's bench did not change; it peaks at 0.880 V with 43.9
+% (0 mV, 0.00 points).
 
 ## Shape
 
@@ -34,85 +73,230 @@ to VT, where a fall of 0.32 % is still accepted because each settled mean may be
 / (1 - 1/e). The PCE peak must lie inside the sweep, stand more than 0.01 points above at least one
 neighbour, and sit below VT.
 
-The n-TCD passes both. Its PCE peaks at 25.1 % at VB = 0.672 V, 68 mV below VT, and falls to 6.0 %
-at 0.900 V. VCE reaches 0.415 at 0.840 V. Past VT the diode conducts in both directions and VCE can
-fall, which the table shows but the check does not hold against the rise.
+At tt, 27 C the n-TCD passes both. Its PCE peaks at 49.9 % at VB = 0.708 V, 32 mV below VT, and
+falls to 15.6 % at 0.900 V. VCE reaches 0.608 at 0.840 V. Past VT the diode conducts in both
+directions and VCE can fall, which the table shows but the check does not hold against the rise.
 
-The p-TCD passes both. Its PCE peaks at 43.9 % at VB = 0.880 V, 45 mV below VT, and falls to 14.0 %
-at 1.100 V. VCE reaches 0.503 at 1.027 V. Past VT the diode conducts in both directions and VCE can
-fall, which the table shows but the check does not hold against the rise.
+At tt, 27 C the p-TCD passes both. Its PCE peaks at 43.9 % at VB = 0.880 V, 45 mV below VT, and
+falls to 14.0 % at 1.100 V. VCE reaches 0.503 at 1.027 V. Past VT the diode conducts in both
+directions and VCE can fall, which the table shows but the check does not hold against the rise.
 
 ## Bench
 
 The input is 500 mV at 13.56 MHz from an ideal source, and the load is 50 kOhm, as in the reference
 paper's Section II, with a 20 pF hold capacitor (the paper gives none). The output alone settles
-within RL x C, 13.6 RF cycles. The p-TCD's n-well is held only by its switches, whose gate drive is
-the diode's own terminal voltage, so where they stay below threshold the well floats at a leakage
-balance and settles more slowly. Each point therefore runs 400 cycles, then averages over 100 cycles
-and compares that mean with the 100 cycles before (drift). A point must drift by 0.1 % or less of
-its output, or of 5 mV when the output is smaller, and its switched well's mean must move less than
-2 mV. A point that does not is run once more with 1600 cycles (0 points here), and one that still
-has not settled stops the sweep.
+within RL x C, 13.6 RF cycles. A switched well is held only by its switches, whose gate drive is the
+diode's own terminal voltage, and by its tie where the cell draws one, so it settles more slowly
+than the output. Each point therefore runs 400 cycles, then averages over 100 cycles and compares
+that mean with the 100 cycles before (drift). A point must drift by 0.1 % or less of its output, or
+of 5 mV when the output is smaller, and its switched well's mean must move less than 2 mV. A point
+that does not is run once more with 1600 cycles (0 points here), and one that still has not settled
+fails the shape check of its curve.
 
-PCE is the mean of V(OUT)^2 / RL over the mean power that the RF source delivers, and VCE is VOUT /
-0.5 V. Every device has its junction geometry. VT is the gate voltage of the same device, diode-
-connected with source and bulk at 0 V, at a forced current of 0.1 uA x W/L. The grid runs from 0 to
-VT + 0.15 V in 16 points, then adds 4 points on each side of the coarse peak.
+PCE is the mean of V(OUT)^2 / RL over the mean power that the RF source delivers, and VCE is |VOUT|
+/ 0.5 V. Every device has its junction geometry. VT is the gate voltage of the same device, diode-
+connected with source and bulk at 0 V, at a forced current of 0.1 uA x W/L, at each corner. The grid
+runs from 0 to VT + 0.15 V in 16 points, then adds 4 points on each side of the coarse peak.
 
-## Points, n-TCD
+## Points, n-TCD, tt 27 C
 
-| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well drift (mV) | settling cycles |
-|---|---|---|---|---|---|---|---|
-| 0.0000 | 9.247e-05 | 0.0001849 | 0.00339 | 0.01446 | 0.0028 | 0.00018 | 400 |
-| 0.0600 | 0.0002891 | 0.0005782 | 0.0122 | 0.01639 | 0.0012 | 0.00015 | 400 |
-| 0.1200 | 0.0008457 | 0.001691 | 0.0672 | 0.02179 | 0.00035 | 0.00021 | 400 |
-| 0.1800 | 0.002388 | 0.004775 | 0.312 | 0.03668 | 0.037 | 0.085 | 400 |
-| 0.2400 | 0.006251 | 0.0125 | 1.06 | 0.07397 | 9.6e-05 | 0.00011 | 400 |
-| 0.3000 | 0.01472 | 0.02943 | 2.78 | 0.1559 | 0.002 | 0.00097 | 400 |
-| 0.3600 | 0.02921 | 0.05841 | 5.75 | 0.297 | 0.00014 | 0.00012 | 400 |
-| 0.4200 | 0.04928 | 0.09855 | 9.8 | 0.4959 | 6.1e-05 | 0.00011 | 400 |
-| 0.4800 | 0.07322 | 0.1464 | 14.4 | 0.7422 | 0.02 | 0.14 | 400 |
-| 0.5400 | 0.09965 | 0.1993 | 19.2 | 1.037 | 0.0014 | 0.013 | 400 |
-| 0.6000 | 0.1273 | 0.2545 | 23.1 | 1.403 | 0.0017 | 0.028 | 400 |
-| 0.6120 | 0.1328 | 0.2656 | 23.7 | 1.489 | 0.0009 | 0.0058 | 400 |
-| 0.6240 | 0.1383 | 0.2767 | 24.2 | 1.582 | 0.00072 | 0.0087 | 400 |
-| 0.6360 | 0.1438 | 0.2877 | 24.6 | 1.682 | 7e-05 | 0.0004 | 400 |
-| 0.6480 | 0.1493 | 0.2986 | 24.9 | 1.791 | 6.7e-05 | 0.0004 | 400 |
-| 0.6600 | 0.1547 | 0.3094 | 25.1 | 1.91 | 0.00013 | 0.0004 | 400 |
-| 0.6720 | 0.16 | 0.32 | 25.1 | 2.041 | 0.00013 | 0.0004 | 400 |
-| 0.6840 | 0.1652 | 0.3304 | 25 | 2.188 | 6.1e-05 | 0.0004 | 400 |
-| 0.6960 | 0.1702 | 0.3405 | 24.7 | 2.351 | 0.00012 | 0.0004 | 400 |
-| 0.7080 | 0.1751 | 0.3503 | 24.2 | 2.536 | 0.00011 | 0.0004 | 400 |
-| 0.7200 | 0.1798 | 0.3597 | 23.6 | 2.747 | 0.00011 | 0.0005 | 400 |
-| 0.7800 | 0.199 | 0.3981 | 18.2 | 4.367 | 0.00015 | 0.0006 | 400 |
-| 0.8400 | 0.2073 | 0.4146 | 11.3 | 7.642 | 9.6e-05 | 0.017 | 400 |
-| 0.9000 | 0.2016 | 0.4032 | 6.03 | 13.65 | 9.9e-05 | 0.0031 | 400 |
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well (V) | well drift (mV) | settling cycles |
+|---|---|---|---|---|---|---|---|---|
+| 0.0000 | -0.002104 | 0.004208 | 0.442 | 0.02007 | 4.8e-05 | -0.0523 | 3e-05 | 400 |
+| 0.0600 | -0.004735 | 0.00947 | 0.991 | 0.04525 | 6.3e-05 | -0.0526 | 4e-05 | 400 |
+| 0.1200 | -0.0106 | 0.0212 | 2.22 | 0.1014 | 9.4e-05 | -0.0539 | 6e-05 | 400 |
+| 0.1800 | -0.02183 | 0.04367 | 4.57 | 0.2088 | 4.6e-05 | -0.0577 | 7e-05 | 400 |
+| 0.2400 | -0.03947 | 0.07895 | 8.26 | 0.3773 | 7.6e-05 | -0.0656 | 9e-05 | 400 |
+| 0.3000 | -0.06248 | 0.125 | 13.1 | 0.5968 | 6.4e-05 | -0.0795 | 0.0001 | 400 |
+| 0.3600 | -0.08899 | 0.178 | 18.7 | 0.8492 | 0.0021 | -0.1002 | 0.0095 | 400 |
+| 0.4200 | -0.1178 | 0.2355 | 24.7 | 1.123 | 0.0011 | -0.1266 | 0.0053 | 400 |
+| 0.4800 | -0.1481 | 0.2962 | 31 | 1.414 | 0.0091 | -0.1571 | 0.069 | 400 |
+| 0.5400 | -0.1796 | 0.3592 | 37.5 | 1.722 | 0.00022 | -0.1899 | 0.0012 | 400 |
+| 0.6000 | -0.2118 | 0.4236 | 43.6 | 2.057 | 0.00019 | -0.2239 | 0.0016 | 400 |
+| 0.6600 | -0.2438 | 0.4876 | 48.5 | 2.453 | 0.00041 | -0.2576 | 0.0039 | 400 |
+| 0.6720 | -0.25 | 0.5 | 49.1 | 2.546 | 0.00024 | -0.2641 | 0.0035 | 400 |
+| 0.6840 | -0.2561 | 0.5123 | 49.6 | 2.648 | 7.8e-05 | -0.2705 | 0.0001 | 400 |
+| 0.6960 | -0.2621 | 0.5242 | 49.8 | 2.758 | 7.6e-05 | -0.2767 | 0.0001 | 400 |
+| 0.7080 | -0.2679 | 0.5358 | 49.9 | 2.881 | 7.5e-05 | -0.2827 | 0 | 400 |
+| 0.7200 | -0.2735 | 0.547 | 49.6 | 3.017 | 7.3e-05 | -0.2885 | 0.0001 | 400 |
+| 0.7320 | -0.2789 | 0.5577 | 49.1 | 3.171 | 0.00022 | -0.2939 | 0.002 | 400 |
+| 0.7440 | -0.2839 | 0.5677 | 48.2 | 3.347 | 0.00011 | -0.2991 | 0.0001 | 400 |
+| 0.7560 | -0.2885 | 0.577 | 46.9 | 3.55 | 0.0001 | -0.3039 | 0.0001 | 400 |
+| 0.7680 | -0.2927 | 0.5853 | 45.3 | 3.785 | 0.0001 | -0.3081 | 0.0001 | 400 |
+| 0.7800 | -0.2963 | 0.5926 | 43.3 | 4.06 | 0.0001 | -0.3118 | 0 | 400 |
+| 0.8400 | -0.3041 | 0.6082 | 29.2 | 6.336 | 0.00013 | -0.3195 | 0.0001 | 400 |
+| 0.9000 | -0.2922 | 0.5845 | 15.6 | 10.97 | 0.0001 | -0.3066 | 0.0046 | 400 |
 
-## Points, p-TCD
+## Points, p-TCD, tt 27 C
 
-| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well drift (mV) | settling cycles |
-|---|---|---|---|---|---|---|---|
-| 0.0000 | 0.0001022 | 0.0002043 | 0.0241 | 0.001004 | 0.0016 | 0.00042 | 400 |
-| 0.0733 | 0.0003019 | 0.0006039 | 0.0635 | 0.002926 | 9.9e-05 | 5.3e-05 | 400 |
-| 0.1467 | 0.0009714 | 0.001943 | 0.202 | 0.00935 | 7.2e-05 | 5.7e-05 | 400 |
-| 0.2200 | 0.003074 | 0.006149 | 0.642 | 0.02948 | 6.5e-05 | 6e-05 | 400 |
-| 0.2933 | 0.008837 | 0.01767 | 1.85 | 0.08453 | 6.8e-05 | 7e-05 | 400 |
-| 0.3667 | 0.02107 | 0.04213 | 4.42 | 0.2009 | 0.00062 | 0.0018 | 400 |
-| 0.4400 | 0.04057 | 0.08114 | 8.54 | 0.3855 | 7.4e-05 | 8e-05 | 400 |
-| 0.5133 | 0.06602 | 0.132 | 14 | 0.6248 | 0.00058 | 0.0026 | 400 |
-| 0.5867 | 0.09576 | 0.1915 | 20.3 | 0.9027 | 0.0016 | 0.011 | 400 |
-| 0.6600 | 0.1283 | 0.2567 | 27.3 | 1.207 | 0.00039 | 0.0039 | 400 |
-| 0.7333 | 0.1627 | 0.3254 | 34.5 | 1.534 | 0.00025 | 0.0023 | 400 |
-| 0.8067 | 0.1975 | 0.3949 | 41 | 1.903 | 5.1e-05 | 0.0016 | 400 |
-| 0.8214 | 0.2042 | 0.4085 | 42 | 1.986 | 4.9e-05 | 0 | 400 |
-| 0.8360 | 0.2108 | 0.4217 | 42.8 | 2.076 | 0.00081 | 0.022 | 400 |
-| 0.8507 | 0.2173 | 0.4345 | 43.5 | 2.172 | 0.00055 | 0.0091 | 400 |
-| 0.8653 | 0.2234 | 0.4468 | 43.8 | 2.278 | 0.00018 | 0.0016 | 400 |
-| 0.8800 | 0.2292 | 0.4585 | 43.9 | 2.395 | 4.4e-05 | 0 | 400 |
-| 0.8947 | 0.2346 | 0.4693 | 43.6 | 2.528 | 8.5e-05 | 0.0001 | 400 |
-| 0.9093 | 0.2395 | 0.479 | 42.9 | 2.677 | 4.2e-05 | 0.0068 | 400 |
-| 0.9240 | 0.2438 | 0.4876 | 41.7 | 2.85 | 8.2e-05 | 0.0001 | 400 |
-| 0.9386 | 0.2473 | 0.4946 | 40.2 | 3.045 | 8.1e-05 | 0.0001 | 400 |
-| 0.9533 | 0.2501 | 0.5003 | 38.2 | 3.275 | 8e-05 | 0.0001 | 400 |
-| 1.0267 | 0.2517 | 0.5034 | 25.3 | 5.023 | 0.00016 | 0.0001 | 400 |
-| 1.1000 | 0.236 | 0.472 | 14 | 7.993 | 0.0003 | 0.0001 | 400 |
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well (V) | well drift (mV) | settling cycles |
+|---|---|---|---|---|---|---|---|---|
+| 0.0000 | 0.0001022 | 0.0002043 | 0.0241 | 0.001004 | 0.0016 | 0.0047 | 0.00042 | 400 |
+| 0.0733 | 0.0003019 | 0.0006039 | 0.0635 | 0.002926 | 9.9e-05 | 0.0049 | 5.3e-05 | 400 |
+| 0.1467 | 0.0009714 | 0.001943 | 0.202 | 0.00935 | 7.2e-05 | 0.0054 | 5.7e-05 | 400 |
+| 0.2200 | 0.003074 | 0.006149 | 0.642 | 0.02948 | 6.5e-05 | 0.0073 | 6e-05 | 400 |
+| 0.2933 | 0.008837 | 0.01767 | 1.85 | 0.08453 | 6.8e-05 | 0.0125 | 7e-05 | 400 |
+| 0.3667 | 0.02107 | 0.04213 | 4.42 | 0.2009 | 0.00062 | 0.0238 | 0.0018 | 400 |
+| 0.4400 | 0.04057 | 0.08114 | 8.54 | 0.3855 | 7.4e-05 | 0.0422 | 8e-05 | 400 |
+| 0.5133 | 0.06602 | 0.132 | 14 | 0.6248 | 0.00058 | 0.0670 | 0.0026 | 400 |
+| 0.5867 | 0.09576 | 0.1915 | 20.3 | 0.9027 | 0.0016 | 0.0964 | 0.011 | 400 |
+| 0.6600 | 0.1283 | 0.2567 | 27.3 | 1.207 | 0.00039 | 0.1292 | 0.0039 | 400 |
+| 0.7333 | 0.1627 | 0.3254 | 34.5 | 1.534 | 0.00025 | 0.1641 | 0.0023 | 400 |
+| 0.8067 | 0.1975 | 0.3949 | 41 | 1.903 | 5.1e-05 | 0.1998 | 0.0016 | 400 |
+| 0.8214 | 0.2042 | 0.4085 | 42 | 1.986 | 4.9e-05 | 0.2069 | 0 | 400 |
+| 0.8360 | 0.2108 | 0.4217 | 42.8 | 2.076 | 0.00081 | 0.2137 | 0.022 | 400 |
+| 0.8507 | 0.2173 | 0.4345 | 43.5 | 2.172 | 0.00055 | 0.2205 | 0.0091 | 400 |
+| 0.8653 | 0.2234 | 0.4468 | 43.8 | 2.278 | 0.00018 | 0.2270 | 0.0016 | 400 |
+| 0.8800 | 0.2292 | 0.4585 | 43.9 | 2.395 | 4.4e-05 | 0.2331 | 0 | 400 |
+| 0.8947 | 0.2346 | 0.4693 | 43.6 | 2.528 | 8.5e-05 | 0.2388 | 0.0001 | 400 |
+| 0.9093 | 0.2395 | 0.479 | 42.9 | 2.677 | 4.2e-05 | 0.2438 | 0.0068 | 400 |
+| 0.9240 | 0.2438 | 0.4876 | 41.7 | 2.85 | 8.2e-05 | 0.2483 | 0.0001 | 400 |
+| 0.9386 | 0.2473 | 0.4946 | 40.2 | 3.045 | 8.1e-05 | 0.2525 | 0.0001 | 400 |
+| 0.9533 | 0.2501 | 0.5003 | 38.2 | 3.275 | 8e-05 | 0.2552 | 0.0001 | 400 |
+| 1.0267 | 0.2517 | 0.5034 | 25.3 | 5.023 | 0.00016 | 0.2570 | 0.0001 | 400 |
+| 1.1000 | 0.236 | 0.472 | 14 | 7.993 | 0.0003 | 0.2405 | 0.0001 | 400 |
+
+## Points, n-TCD driven at its anode, tt 27 C
+
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well (V) | well drift (mV) | settling cycles |
+|---|---|---|---|---|---|---|---|---|
+| 0.0000 | 9.247e-05 | 0.0001849 | 0.00339 | 0.01446 | 0.0028 | -0.0479 | 0.00018 | 400 |
+| 0.0600 | 0.0002891 | 0.0005782 | 0.0122 | 0.01639 | 0.0012 | -0.0483 | 0.00015 | 400 |
+| 0.1200 | 0.0008457 | 0.001691 | 0.0672 | 0.02179 | 0.00035 | -0.0486 | 0.00021 | 400 |
+| 0.1800 | 0.002388 | 0.004775 | 0.312 | 0.03668 | 0.037 | -0.0484 | 0.085 | 400 |
+| 0.2400 | 0.006251 | 0.0125 | 1.06 | 0.07397 | 9.6e-05 | -0.0515 | 0.00011 | 400 |
+| 0.3000 | 0.01472 | 0.02943 | 2.78 | 0.1559 | 0.002 | -0.0542 | 0.00097 | 400 |
+| 0.3600 | 0.02921 | 0.05841 | 5.75 | 0.297 | 0.00014 | -0.0621 | 0.00012 | 400 |
+| 0.4200 | 0.04928 | 0.09855 | 9.8 | 0.4959 | 6.1e-05 | -0.0747 | 0.00011 | 400 |
+| 0.4800 | 0.07322 | 0.1464 | 14.4 | 0.7422 | 0.02 | -0.0929 | 0.14 | 400 |
+| 0.5400 | 0.09965 | 0.1993 | 19.2 | 1.037 | 0.0014 | -0.1147 | 0.013 | 400 |
+| 0.6000 | 0.1273 | 0.2545 | 23.1 | 1.403 | 0.0017 | -0.1396 | 0.028 | 400 |
+| 0.6120 | 0.1328 | 0.2656 | 23.7 | 1.489 | 0.0009 | -0.1448 | 0.0058 | 400 |
+| 0.6240 | 0.1383 | 0.2767 | 24.2 | 1.582 | 0.00072 | -0.1500 | 0.0087 | 400 |
+| 0.6360 | 0.1438 | 0.2877 | 24.6 | 1.682 | 7e-05 | -0.1554 | 0.0004 | 400 |
+| 0.6480 | 0.1493 | 0.2986 | 24.9 | 1.791 | 6.7e-05 | -0.1606 | 0.0004 | 400 |
+| 0.6600 | 0.1547 | 0.3094 | 25.1 | 1.91 | 0.00013 | -0.1659 | 0.0004 | 400 |
+| 0.6720 | 0.16 | 0.32 | 25.1 | 2.041 | 0.00013 | -0.1711 | 0.0004 | 400 |
+| 0.6840 | 0.1652 | 0.3304 | 25 | 2.188 | 6.1e-05 | -0.1762 | 0.0004 | 400 |
+| 0.6960 | 0.1702 | 0.3405 | 24.7 | 2.351 | 0.00012 | -0.1812 | 0.0004 | 400 |
+| 0.7080 | 0.1751 | 0.3503 | 24.2 | 2.536 | 0.00011 | -0.1860 | 0.0004 | 400 |
+| 0.7200 | 0.1798 | 0.3597 | 23.6 | 2.747 | 0.00011 | -0.1906 | 0.0005 | 400 |
+| 0.7800 | 0.199 | 0.3981 | 18.2 | 4.367 | 0.00015 | -0.2092 | 0.0006 | 400 |
+| 0.8400 | 0.2073 | 0.4146 | 11.3 | 7.642 | 9.6e-05 | -0.2168 | 0.017 | 400 |
+| 0.9000 | 0.2016 | 0.4032 | 6.03 | 13.65 | 9.9e-05 | -0.2101 | 0.0031 | 400 |
+
+## Points, n-TCD, ss -40 C
+
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well (V) | well drift (mV) | settling cycles |
+|---|---|---|---|---|---|---|---|---|
+| 0.0000 | -0.0001095 | 0.0002189 | 0.0273 | 0.001079 | 0.00064 | -0.0032 | 0.00056 | 400 |
+| 0.0700 | -0.0003754 | 0.0007508 | 0.0788 | 0.003652 | 5.3e-05 | -0.0034 | 6.1e-05 | 400 |
+| 0.1400 | -0.001373 | 0.002745 | 0.284 | 0.01329 | 7.3e-05 | -0.0043 | 7.2e-05 | 400 |
+| 0.2100 | -0.00483 | 0.00966 | 1 | 0.04669 | 8.3e-05 | -0.0074 | 9e-05 | 400 |
+| 0.2800 | -0.01449 | 0.02899 | 3 | 0.14 | 6.9e-05 | -0.0163 | 0.0001 | 400 |
+| 0.3500 | -0.03337 | 0.06674 | 6.92 | 0.3221 | 6e-05 | -0.0343 | 0.00011 | 400 |
+| 0.4200 | -0.06032 | 0.1206 | 12.5 | 0.5815 | 6.6e-05 | -0.0604 | 0.00011 | 400 |
+| 0.4900 | -0.09263 | 0.1853 | 19.3 | 0.8916 | 0.0015 | -0.0924 | 0.0058 | 400 |
+| 0.5600 | -0.1285 | 0.2569 | 26.7 | 1.234 | 0.0016 | -0.1284 | 0.009 | 400 |
+| 0.6300 | -0.1667 | 0.3334 | 34.7 | 1.6 | 0.00048 | -0.1667 | 0.0042 | 400 |
+| 0.7000 | -0.2064 | 0.4128 | 43 | 1.984 | 9.7e-05 | -0.2069 | 0.0001 | 400 |
+| 0.7700 | -0.2467 | 0.4933 | 50.8 | 2.398 | 0 | -0.2481 | 0.0008 | 400 |
+| 0.7840 | -0.2547 | 0.5093 | 52.1 | 2.49 | 3.9e-05 | -0.2563 | 0 | 400 |
+| 0.7980 | -0.2625 | 0.5251 | 53.3 | 2.586 | 3.8e-05 | -0.2647 | 0 | 400 |
+| 0.8120 | -0.2704 | 0.5407 | 54.3 | 2.691 | 7.4e-05 | -0.2728 | 0 | 400 |
+| 0.8260 | -0.278 | 0.556 | 55.1 | 2.805 | 3.6e-05 | -0.2809 | 0.0001 | 400 |
+| 0.8400 | -0.2854 | 0.5709 | 55.6 | 2.933 | 7e-05 | -0.2889 | 0.0001 | 400 |
+| 0.8540 | -0.2926 | 0.5852 | 55.6 | 3.082 | 6.8e-05 | -0.2964 | 0.0003 | 400 |
+| 0.8680 | -0.2994 | 0.5987 | 55.1 | 3.255 | 6.7e-05 | -0.3039 | 0.0001 | 400 |
+| 0.8820 | -0.3057 | 0.6114 | 53.9 | 3.467 | 6.5e-05 | -0.3106 | 0 | 400 |
+| 0.8960 | -0.3114 | 0.6227 | 52.1 | 3.726 | 6.4e-05 | -0.3168 | 0.0001 | 400 |
+| 0.9100 | -0.3163 | 0.6325 | 49.4 | 4.054 | 9.5e-05 | -0.3219 | 0 | 400 |
+| 0.9800 | -0.3219 | 0.6439 | 27.4 | 7.577 | 0.00016 | -0.3281 | 0 | 400 |
+| 1.0500 | -0.2935 | 0.5869 | 10.6 | 16.47 | 0.00037 | -0.2963 | 0 | 400 |
+
+## Points, p-TCD, ss -40 C
+
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well (V) | well drift (mV) | settling cycles |
+|---|---|---|---|---|---|---|---|---|
+| 0.0000 | 3.047e-07 | 6.095e-07 | 0.0929 | 3.4e-05 | 1.1 | -0.0000 | 0.00072 | 400 |
+| 0.0833 | 2.627e-06 | 5.254e-06 | 0.0552 | 5.692e-05 | 0.0029 | -0.0000 | 4e-05 | 400 |
+| 0.1667 | 1.795e-05 | 3.59e-05 | 0.0183 | 0.0002061 | 0.019 | 0.0000 | 0.0006 | 400 |
+| 0.2500 | 0.0001146 | 0.0002292 | 0.0257 | 0.001144 | 0.00017 | 0.0001 | 3.4e-05 | 400 |
+| 0.3333 | 0.0006748 | 0.00135 | 0.139 | 0.006566 | 0.00015 | 0.0007 | 0.0016 | 400 |
+| 0.4167 | 0.003491 | 0.006982 | 0.722 | 0.03376 | 5.7e-05 | 0.0035 | 5.7e-05 | 400 |
+| 0.5000 | 0.0134 | 0.0268 | 2.78 | 0.1291 | 7.5e-05 | 0.0133 | 6e-05 | 400 |
+| 0.5833 | 0.03394 | 0.06789 | 7.08 | 0.3256 | 0.00018 | 0.0339 | 0.0019 | 400 |
+| 0.6667 | 0.06322 | 0.1264 | 13.3 | 0.6033 | 0.0018 | 0.0631 | 0.0062 | 400 |
+| 0.7500 | 0.09811 | 0.1962 | 20.7 | 0.9312 | 0.00029 | 0.0980 | 0.0015 | 400 |
+| 0.8333 | 0.1366 | 0.2732 | 28.9 | 1.29 | 0.00015 | 0.1365 | 0.0002 | 400 |
+| 0.9167 | 0.1774 | 0.3548 | 37.6 | 1.673 | 0.00011 | 0.1773 | 0.0001 | 400 |
+| 1.0000 | 0.2186 | 0.4372 | 45.5 | 2.102 | 4.6e-05 | 0.2183 | 0 | 400 |
+| 1.0167 | 0.2266 | 0.4532 | 46.6 | 2.205 | 4.4e-05 | 0.2260 | 0.0013 | 400 |
+| 1.0333 | 0.2342 | 0.4684 | 47.3 | 2.317 | 0.00013 | 0.2338 | 0.0005 | 400 |
+| 1.0500 | 0.2415 | 0.483 | 47.7 | 2.446 | 8.3e-05 | 0.2407 | 0.0001 | 400 |
+| 1.0666 | 0.2481 | 0.4963 | 47.5 | 2.595 | 8.1e-05 | 0.2475 | 0.0001 | 400 |
+| 1.0833 | 0.2542 | 0.5083 | 46.6 | 2.774 | 7.9e-05 | 0.2531 | 0.0001 | 400 |
+| 1.1000 | 0.2592 | 0.5185 | 45 | 2.99 | 0.00012 | 0.2580 | 0.0001 | 400 |
+| 1.1167 | 0.2632 | 0.5264 | 42.6 | 3.251 | 7.6e-05 | 0.2620 | 0.0001 | 400 |
+| 1.1333 | 0.2659 | 0.5318 | 39.7 | 3.568 | 0.00011 | 0.2645 | 0.0001 | 400 |
+| 1.1500 | 0.2673 | 0.5347 | 36.2 | 3.95 | 0.00011 | 0.2659 | 0.0008 | 400 |
+| 1.1667 | 0.2675 | 0.5349 | 32.5 | 4.403 | 0.00011 | 0.2662 | 0.0001 | 400 |
+| 1.2500 | 0.252 | 0.5041 | 16.2 | 7.876 | 0.00075 | 0.2513 | 0.021 | 400 |
+
+## Points, n-TCD, ff +60 C
+
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well (V) | well drift (mV) | settling cycles |
+|---|---|---|---|---|---|---|---|---|
+| 0.0000 | -0.007011 | 0.01402 | 1.48 | 0.06634 | 0.0011 | -0.1093 | 0.0033 | 400 |
+| 0.0533 | -0.01304 | 0.02607 | 2.75 | 0.1237 | 0.0026 | -0.1079 | 0.0066 | 400 |
+| 0.1067 | -0.02354 | 0.04707 | 4.95 | 0.2237 | 8.5e-05 | -0.1063 | 0.0001 | 400 |
+| 0.1600 | -0.03937 | 0.07875 | 8.28 | 0.3744 | 5.1e-05 | -0.1056 | 0.0001 | 400 |
+| 0.2133 | -0.05998 | 0.12 | 12.6 | 0.5703 | 0.00042 | -0.1084 | 0.0013 | 400 |
+| 0.2667 | -0.08379 | 0.1676 | 17.6 | 0.7965 | 0.00037 | -0.1176 | 0.0019 | 400 |
+| 0.3200 | -0.1094 | 0.2187 | 23 | 1.04 | 0 | -0.1335 | 0.0002 | 400 |
+| 0.3733 | -0.136 | 0.272 | 28.6 | 1.296 | 7.4e-05 | -0.1553 | 0.0064 | 400 |
+| 0.4267 | -0.1635 | 0.327 | 34.2 | 1.565 | 0.00049 | -0.1807 | 0.0033 | 400 |
+| 0.4800 | -0.1915 | 0.383 | 39.6 | 1.854 | 5.2e-05 | -0.2080 | 0.0001 | 400 |
+| 0.5333 | -0.2196 | 0.4392 | 44.2 | 2.182 | 4.6e-05 | -0.2359 | 0.0001 | 400 |
+| 0.5440 | -0.2252 | 0.4504 | 45 | 2.255 | 4.4e-05 | -0.2414 | 0.0001 | 400 |
+| 0.5547 | -0.2307 | 0.4615 | 45.7 | 2.332 | 8.7e-05 | -0.2469 | 0.0001 | 400 |
+| 0.5653 | -0.2362 | 0.4723 | 46.2 | 2.413 | 4.2e-05 | -0.2524 | 0.0001 | 400 |
+| 0.5760 | -0.2416 | 0.4831 | 46.7 | 2.5 | 0.00012 | -0.2577 | 0.0016 | 400 |
+| 0.5867 | -0.2469 | 0.4938 | 47 | 2.592 | 8.1e-05 | -0.2630 | 0.0001 | 400 |
+| 0.5974 | -0.2521 | 0.5042 | 47.2 | 2.692 | 0.00012 | -0.2682 | 0.0009 | 400 |
+| 0.6080 | -0.2571 | 0.5142 | 47.3 | 2.799 | 7.8e-05 | -0.2732 | 0.0001 | 400 |
+| 0.6187 | -0.262 | 0.5241 | 47.1 | 2.918 | 7.6e-05 | -0.2781 | 0.0001 | 400 |
+| 0.6293 | -0.2667 | 0.5335 | 46.7 | 3.047 | 7.5e-05 | -0.2827 | 0.0002 | 400 |
+| 0.6400 | -0.2712 | 0.5425 | 46.1 | 3.191 | 0.00011 | -0.2871 | 0.0001 | 400 |
+| 0.6933 | -0.2892 | 0.5783 | 39.6 | 4.225 | 0.0001 | -0.3047 | 0.0001 | 400 |
+| 0.7467 | -0.2958 | 0.5916 | 28.4 | 6.174 | 0.00014 | -0.3107 | 0.0001 | 400 |
+| 0.8000 | -0.2885 | 0.577 | 17.3 | 9.67 | 0.00024 | -0.3024 | 0.0001 | 400 |
+
+## Points, p-TCD, ff +60 C
+
+| VB (V) | VOUT (V) | VCE | PCE (%) | Pin (uW) | drift (%) | well (V) | well drift (mV) | settling cycles |
+|---|---|---|---|---|---|---|---|---|
+| 0.0000 | 0.0007867 | 0.001573 | 0.166 | 0.007464 | 6.4e-05 | 0.0363 | 9e-05 | 400 |
+| 0.0667 | 0.001835 | 0.003671 | 0.386 | 0.01747 | 0.0031 | 0.0367 | 0.0089 | 400 |
+| 0.1333 | 0.004522 | 0.009045 | 0.95 | 0.04308 | 6.6e-05 | 0.0378 | 0.0001 | 400 |
+| 0.2000 | 0.01069 | 0.02137 | 2.25 | 0.1017 | 0 | 0.0407 | 0.0001 | 400 |
+| 0.2667 | 0.0223 | 0.04461 | 4.7 | 0.2118 | 0.00018 | 0.0472 | 0.00011 | 400 |
+| 0.3333 | 0.03997 | 0.07993 | 8.45 | 0.3783 | 5e-05 | 0.0587 | 0.0001 | 400 |
+| 0.4000 | 0.06271 | 0.1254 | 13.3 | 0.5917 | 6.4e-05 | 0.0762 | 0.0001 | 400 |
+| 0.4667 | 0.08908 | 0.1782 | 18.9 | 0.8379 | 0.00016 | 0.0995 | 0.00013 | 400 |
+| 0.5333 | 0.1178 | 0.2357 | 25.1 | 1.107 | 0.00051 | 0.1276 | 0.0028 | 400 |
+| 0.6000 | 0.1482 | 0.2965 | 31.5 | 1.396 | 0.00074 | 0.1588 | 0.006 | 400 |
+| 0.6667 | 0.1793 | 0.3587 | 37.5 | 1.716 | 0.00072 | 0.1914 | 0.004 | 400 |
+| 0.6800 | 0.1855 | 0.371 | 38.6 | 1.786 | 5.4e-05 | 0.1978 | 0.0026 | 400 |
+| 0.6933 | 0.1916 | 0.3832 | 39.5 | 1.858 | 0.0001 | 0.2044 | 0.0001 | 400 |
+| 0.7067 | 0.1977 | 0.3954 | 40.4 | 1.935 | 0.0002 | 0.2106 | 0.0016 | 400 |
+| 0.7200 | 0.2036 | 0.4073 | 41.1 | 2.016 | 0.00015 | 0.2168 | 0.0015 | 400 |
+| 0.7333 | 0.2094 | 0.4189 | 41.7 | 2.103 | 0.00014 | 0.2229 | 0.0033 | 400 |
+| 0.7466 | 0.215 | 0.4301 | 42.1 | 2.196 | 0.00014 | 0.2288 | 0.0014 | 400 |
+| 0.7600 | 0.2204 | 0.4409 | 42.3 | 2.299 | 9.1e-05 | 0.2345 | 0.0001 | 400 |
+| 0.7733 | 0.2255 | 0.451 | 42.2 | 2.41 | 8.9e-05 | 0.2397 | 0.0001 | 400 |
+| 0.7867 | 0.2303 | 0.4605 | 41.8 | 2.535 | 0.00022 | 0.2446 | 0.0021 | 400 |
+| 0.8000 | 0.2346 | 0.4691 | 41.2 | 2.673 | 8.5e-05 | 0.2492 | 0 | 400 |
+| 0.8667 | 0.2479 | 0.4959 | 33.5 | 3.673 | 0.00012 | 0.2631 | 0.0017 | 400 |
+| 0.9333 | 0.2456 | 0.4912 | 22.2 | 5.438 | 0.00016 | 0.2606 | 0.0001 | 400 |
+| 1.0000 | 0.2307 | 0.4615 | 13.1 | 8.164 | 0.00026 | 0.2451 | 0.0002 | 400 |
