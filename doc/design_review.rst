@@ -336,6 +336,26 @@ covers it in place of its pending keys.
        are tt's. Every deck that ``olarect`` writes carries the junctions at the drawn sizes
        (tests/test_wells.py). Not run yet, because no extracted bench exists:
        ``olarect:study:well_double_count_sky130``, ``olarect:study:well_double_count_sg13g2``.
+   * - V4
+     - The n-TCD half-wave sweep drove the wrong terminal. Driven at its anode, the p-well cannot
+       stay at the DC terminal, PCE is about half of the cathode-driven form's and VB_opt comes
+       out 20 to 35 mV low, against the 30 mV of the release-1 proof.
+     - high
+     - ``olarect sweep`` drives the n-TCD at its cathode, with the negative output at its anode
+       and its deep n-well on VSS, as the chain places it; the p-TCD keeps RF on its anode. The
+       anode-driven form is run at tt 27 C and printed beside it for comparison only. The sweep
+       also runs at ss -40 C and ff +60 C. Release 1 is run again from the new optimum.
+     - ``make sweeps`` at 0dd7744 (doc/sweep-sky130.md, doc/sweep-sg13g2.md). SKY130's n-TCD
+       peaks at 0.708 V and 49.9 % driven at its cathode, against 0.672 V and 25.1 % at its anode,
+       where the p-well's mean sits 331 mV below the output. SG13G2's n-TCD peaks at 0.512 V both
+       ways, at 61.2 % against 37.2 %, with the anode-driven p-well 499 mV below the output.
+       tests/test_sweep.py reads the orientation from each netlist (RF on the cathode, the load on
+       the anode). It holds the committed curves to their shape at each corner and the PCE of the
+       optimum points to a numpy integration of the same run's waveforms, wells' junctions in.
+       Release 1 from the new optimum: doc/release1-sky130.md, doc/release1-sg13g2.md,
+       doc/release1-attempts.md. One curve misses its shape:
+       ``olarect:test:sweep_shape_sg13g2_ss_m40``. The SKY130 chain still holds no ISC state:
+       ``olarect:study:isc_sizing_sky130``.
 
 Severity is judged from the failing case. High means that a signed-off macro could fail on a tag
 or a limit could pass falsely. Medium means that a run or check could be wrong or CI could miss its

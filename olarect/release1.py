@@ -96,11 +96,12 @@ def _moved(kit_name: str, vb_opt: tuple[float, float], now: str) -> list[str]:
     if before is None:
         return []
     (vbn, vbp), figures = before
-    same = abs(vb_opt[0] - vbn) < 5e-4 and abs(vb_opt[1] - vbp) < 5e-4
-    why = ("The cathode-driven n-TCD peaks at the same VB on this kit, so the targets did not change, and "
-           "neither should the figures: the runs are the same but for the commit." if same else
-           "Only VBN_opt and VBP_opt changed between the two runs: the sizes, the wells and the benches are the same, "
-           "and the sweep document says why the cathode-driven n-TCD peaks elsewhere.")
+    changed = [name for name, now, then in (("VBN_opt", vb_opt[0], vbn), ("VBP_opt", vb_opt[1], vbp))
+               if abs(now - then) >= 5e-4]
+    why = ("The cathode-driven n-TCD peaks at the same VB on this kit, so the targets did not change and the "
+           "runs repeat the earlier ones." if not changed else
+           f"Only {' and '.join(changed)} changed between the two runs: the sizes, the wells and the benches are the "
+           "same, and the sweep document says why the cathode-driven n-TCD peaks elsewhere.")
     return ["## What moved", ""] + paragraph(
         f"Before the half-wave sweep drove the n-TCD at its cathode (`olarect size` and `olarect verify` at commit "
         f"{PREVIOUS_COMMIT}, with the wells' junctions, and the well ties where the kit draws them, from the "

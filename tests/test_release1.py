@@ -10,7 +10,7 @@ import pytest
 from olarect import multiplier as chain
 from olarect import presets
 from olarect import size as sizing
-from olarect import spice
+from olarect import spice, wells
 from olarect.design import load_record, record_path
 from olarect.errors import OlarectError
 from olarect.kit import load_kit
@@ -162,10 +162,9 @@ def preset_test(proof: Proof, record: dict, label: str) -> presets.Presets:
     return found
 
 
-def test_well_presets(proof: Proof, request: pytest.FixtureRequest):
+def test_well_presets(proof: Proof):
     """At ss -40 C, wells started 0.25 V off their solved levels either way give the solved VDD within 0.5 %
     after the run's fixed cycle count."""
-    listed_miss(request, f"olarect:test:well_presets_{proof.kit}")
     record = load_record(record_path(proof.kit, ROOT), proof.kit, cells=("tcd_n", "tcd_p"))
     found = preset_test(proof, record, "presets")
     assert found.solved.settling.settled, f"the solve at ss -40 C did not settle: {found.words()}"
@@ -173,11 +172,15 @@ def test_well_presets(proof: Proof, request: pytest.FixtureRequest):
 
 
 @pytest.mark.parametrize("proof", ["sky130"], indirect=True)
-def test_well_presets_without_the_ties(proof: Proof):
-    """What SKY130's well ties buy: the same test with the tie resistors left out of the netlist. It prints its
-    figures for doc/wells.md and gates nothing beyond running."""
+def test_well_presets_without_the_ties(proof: Proof, monkeypatch: pytest.MonkeyPatch):
+    """What SKY130's well ties buy: the same test with the tie resistors left out of the netlist (the wells keep
+    the junctions of the drawn cells, ties included). It prints its figures for doc/wells.md and gates nothing
+    beyond running."""
     record = load_record(record_path(proof.kit, ROOT), proof.kit, cells=("tcd_n", "tcd_p"))
     assert "well_tie" in record
-    del record["well_tie"]
+    monkeypatch.setattr(wells, "tie_lines", lambda *args: [])
+    plan, _ = release1_plan(proof)
+    assert not any(line.startswith("RT") or line.startswith("XRT")
+                   for line in chain.run(load_kit(proof.kit), record, plan).deck.splitlines())
     found = preset_test(proof, record, "presets_untied")
     print(f"without the ties the test {'passes' if found.passes else 'fails'}")

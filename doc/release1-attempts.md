@@ -69,3 +69,21 @@ fingers, and the proof holds again (doc/release1-sg13g2.md).
 |---|---|---|---|---|
 | sg13g2-mb8 | 32/0.5 um in 8 fingers; 8/0.5 um in 2 | 0.512 / 0.523 (`make sweeps`, commit 4f0c8e2) | 2.379 V, 58.0 % | raised: n1 needs 21.5 MOhm, above the largest drawable 20 MOhm |
 | sg13g2 record | 32/0.5 um in 8 fingers; 12/0.5 um in 3 | the same | 2.381 V, 58.0 % | ISC held at 2.253 V, worst TCD -7.9 mV |
+
+## With the cathode-driven sweep
+
+The half-wave sweep now drives the n-TCD at its cathode, as the chain does (design review V4,
+doc/sweep-sky130.md). On SKY130 this moved VBN_opt from 0.672 V to 0.708 V, while VBP_opt stayed at
+0.880 V, and release 1 was run again at the record's sizes: `make release1` at commit 5b71e34, with
+the sweep of `make sweeps` at 0dd7744. The ideal chain rose from 1.990 V to 2.057 V and, with ideal
+sources at the capped targets, from 1.696 V to 1.763 V, but ISC round 1 still fell, to 0.064 V.
+MP_1 and MN_4 stay capped at 0.515 and 0.514 V, 0.37 and 0.19 V short of their optimum, so the
+chain ends fall into the bias-collapse loop as before. Own-stage compensation fell to 0.195 V. On
+SG13G2 the cathode-driven n-TCD peaks at the same 0.512 V, so its release 1 did not change.
+
+| attempt | devices (MN and MP; bias transistors) | optimum VBN / VBP (V) | ideal gate sources: VDD, PCE | ISC, round 1 | ideal sources at the same per-branch targets | own-stage, round 1 | outcome |
+|---|---|---|---|---|---|---|---|
+| sky130 record, cathode-driven sweep | 8/0.5 um in 2 fingers; 4/0.5 um in 1 | 0.708 / 0.880 (`make sweeps`, commit 0dd7744) | 2.057 V, 47.5 % | fell to 0.064 V | 1.763 V | fell to 0.195 V | raised: dead chain |
+
+The three SKY130 rows stay in signoff/pending with these figures. The half-stage bias rails of the
+rect5 issue remain the planned answer.
