@@ -321,6 +321,24 @@ covers it in place of its pending keys.
        and 25.096 %), while twice the capacitor must miss by more (24.465 %). Each card's sidewall
        is written as a bottom wall of its own, because ngspice 45 integrates the sidewall charge
        wrongly in forward bias. doc/wells.md gives the runs.
+   * - V2
+     - SKY130's switched wells have no DC level, and wider switches do not help. At ss -40 C,
+       after 220 cycles, wells started 0.25 V off gave VDD 6.8 % low and 2.9 % high, both passing
+       a VDD-only settle rule.
+     - high
+     - A high-resistance poly tie of about 10 MOhm from every SKY130 switched well to its storage
+       terminal, the switches kept; the settle rule holds every well to 2 mV; the preset test in
+       both directions on both kits, SKY130 also without its ties; SG13G2 ties only where its
+       own test needs them.
+     - The ties are drawn in tcd_n and tcd_p (doc/cells-sky130.md, doc/wells.md). olarect/presets.py
+       and tests/test_release1.py run the preset test in CI on the release-1 multiplier at
+       ss -40 C, 500 cycles from each start (``python -m pytest -s tests/test_release1.py -k presets``
+       at a7d9782, doc/wells.md). SG13G2, ISC with its sized branches and no ties: 2.2065 V, worst
+       start 0.003 % off. SKY130, ideal gate sources at the ISC targets because its ISC chain holds
+       no state: 0.004 % with the ties; without them the solve does not settle in 2,400 cycles and
+       the shifted starts end 9.4 % low and 20.9 % high. tests/test_presets.py holds the
+       comparison to its limit. The loaded start from 1.0 V waits for the coldstart bench:
+       ``olarect:check:loaded_start_sky130``.
    * - V3
      - The junction rule has no route into signoff's extracted runs. Magic extracts no well
        junctions, only 120 aF/um2 of linear well capacitance, diodes in a cell schematic fail LVS,

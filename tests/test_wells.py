@@ -126,12 +126,14 @@ def pw2dn_capacitance_f(area_um2: float, perimeter_um: float, reverse_v: float, 
 
 
 def test_pw2dn_acts_as_its_capacitance_on_a_sweep_point(tmp_path: Path) -> None:
-    """V1: the n-TCD's optimum half-wave point with the p-well junction, and again with a linear capacitor of
-    the junction's value at its mean reverse bias in its place: PCE within 1 %. A capacitor of twice the
-    value must miss by more, or the comparison could not tell a factor of 2."""
+    """V1: the anode-driven n-TCD's best half-wave point with the p-well junction, and again with a linear
+    capacitor of the junction's value at its mean reverse bias in its place: PCE within 1 %. A capacitor of twice
+    the value must miss by more, or the comparison could not tell a factor of 2. The anode-driven form (the
+    sweep's comparison) is the bench for it because there the p-well swings against the deep n-well on the
+    output, so the junction's capacitance sets the PCE; driven at the cathode, both sides of it sit near DC."""
     kit, record = load_kit("sky130"), record_of("sky130")
-    optimum = tomllib.loads((CASES / "sweep_sky130.toml").read_text())["n"]["vb_opt_v"]
-    run = sweep.halfwave_run(kit, record, "n", optimum, stage="junction")
+    optimum = tomllib.loads((CASES / "sweep_sky130.toml").read_text())["n_anode"]["vb_opt_v"]
+    run = sweep.halfwave_run(kit, record, "n_anode", optimum, stage="junction")
     lines = run.deck.splitlines()
     bottom = next(line for line in lines if line.startswith("Dpw2dn_n "))
     side = next(line for line in lines if line.startswith("Dpw2dn_n_sw "))
@@ -299,8 +301,10 @@ def test_sg13g2_decks_carry_the_isolation_box() -> None:
     assert any(line.startswith("Xisolbox_n1 pwn1 vdd 0 isolbox w=21.6u l=7.34u") for line in lines)
     assert any(line.startswith("Xddnwpsub_p1 nwp1 0 ddnwpsub") for line in lines)
     assert not any(line.startswith("XRT") for line in lines), "SG13G2 records draw no well tie"
-    halfwave = sweep.halfwave_run(kit, record, "n", 0.5).deck.splitlines()
-    assert any(line.startswith("Xisolbox_n pw out 0 isolbox") for line in halfwave)
+    cathode_driven = sweep.halfwave_run(kit, record, "n", 0.5).deck.splitlines()
+    assert any(line.startswith("Xisolbox_n pw 0 0 isolbox") for line in cathode_driven)
+    anode_driven = sweep.halfwave_run(kit, record, "n_anode", 0.5).deck.splitlines()
+    assert any(line.startswith("Xisolbox_n pw out 0 isolbox") for line in anode_driven)
 
 
 def test_junctions_of_a_cell_without_wells_fail() -> None:

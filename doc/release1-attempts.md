@@ -74,7 +74,7 @@ fingers, and the proof holds again (doc/release1-sg13g2.md).
 
 The half-wave sweep now drives the n-TCD at its cathode, as the chain does (design review V4,
 doc/sweep-sky130.md). On SKY130 this moved VBN_opt from 0.672 V to 0.708 V, while VBP_opt stayed at
-0.880 V, and release 1 was run again at the record's sizes: `make release1` at commit 5b71e34, with
+0.880 V, and release 1 was run again at the record's sizes: `make release1` at commit a7d9782, with
 the sweep of `make sweeps` at 0dd7744. The ideal chain rose from 1.990 V to 2.057 V and, with ideal
 sources at the capped targets, from 1.696 V to 1.763 V, but ISC round 1 still fell, to 0.064 V.
 MP_1 and MN_4 stay capped at 0.515 and 0.514 V, 0.37 and 0.19 V short of their optimum, so the

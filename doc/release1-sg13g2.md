@@ -23,15 +23,15 @@ sg13g2 --cores 8 --doc doc` (olarect/sweep.py) at commit 0dd7744).
 ## Ideal gate sources
 
 With every TCD's gate held at its optimum by an ideal source (`olarect size --kit sg13g2 --stages 4
---load 500k --sweep tests/cases/sweep_sg13g2.toml` at commit 5b71e34): VDD 2.381 V, PCE 58.0 %.
+--load 500k --sweep tests/cases/sweep_sg13g2.toml` at commit a7d9782): VDD 2.381 V, PCE 58.0 %.
 Solved node voltages (V): V1 0.318, V2 0.598, V3 0.915, V4 1.193, V5 1.511, V6 1.787, V7 2.106.
 
 ## ISC branches
 
 Interstage compensation, RBN_i from VDD and RBP_i to VSS. Sized by `olarect size --kit sg13g2
---stages 4 --load 500k --sweep tests/cases/sweep_sg13g2.toml` at commit 5b71e34. The rounds
+--stages 4 --load 500k --sweep tests/cases/sweep_sg13g2.toml` at commit a7d9782. The rounds
 converged in 3 (node movement per round, mV: 154.1, 16.3, 3.9); the last round held VDD at 2.253 V.
-Measured by `olarect verify --kit sg13g2 --stages 4 --load 500k` at commit 5b71e34, from the
+Measured by `olarect verify --kit sg13g2 --stages 4 --load 500k` at commit a7d9782, from the
 sizing's start state.
 
 | TCD | V_avail (V) | VB_opt (V) | target VB_i (V) | capped | R_i (MOhm) | resistor length (um) | I_B (nA) | measured (V) | difference (mV) |
@@ -48,9 +48,9 @@ sizing's start state.
 ## Own-stage branches
 
 Own-stage compensation, RBN_i from V(2i) and RBP_i to V(2i-2). Sized by `olarect size --kit sg13g2
---stages 4 --load 500k --sweep tests/cases/sweep_sg13g2.toml` at commit 5b71e34. The rounds
+--stages 4 --load 500k --sweep tests/cases/sweep_sg13g2.toml` at commit a7d9782. The rounds
 converged in 4 (node movement per round, mV: 183.6, 58.7, 5.3, 0.1); the last round held VDD at
-2.266 V. Measured by `olarect verify --kit sg13g2 --stages 4 --load 500k` at commit 5b71e34, from
+2.266 V. Measured by `olarect verify --kit sg13g2 --stages 4 --load 500k` at commit a7d9782, from
 the sizing's start state.
 
 | TCD | V_avail (V) | VB_opt (V) | target VB_i (V) | capped | R_i (MOhm) | resistor length (um) | I_B (nA) | measured (V) | difference (mV) |
@@ -71,7 +71,7 @@ the sizing's start state.
 | isc | 2.253 | 48.4 | 0.000 | 0.00 (nwp1) | held | 2.2 |
 | own-stage | 2.266 | 51.6 | 0.000 | 0.01 (pwn4) | held | 1.63 |
 
-Figures from `olarect verify --kit sg13g2 --stages 4 --load 500k` at commit 5b71e34. The paper's 2.2
+Figures from `olarect verify --kit sg13g2 --stages 4 --load 500k` at commit a7d9782. The paper's 2.2
 V with ISC and 1.63 V without come from its own process and sizes (Section III); they are quoted for
 comparison, never as pass marks.
 
@@ -89,8 +89,7 @@ anode-driven sweep): VBN_opt 0.512 V and VBP_opt 0.523 V; ideal gate sources gav
 held 2.253 V at 48.4 % PCE with every bias within 7.9 mV of its target, and own-stage held 2.266 V.
 Now: VBN_opt 0.512 V and VBP_opt 0.523 V; ideal gate sources give VDD 2.381 V; ISC holds 2.253 V at
 48.4 % PCE, worst bias p2 -7.9 mV, and own-stage holds 2.266 V. The cathode-driven n-TCD peaks at
-the same VB on this kit, so the targets did not change, and neither should the figures: the runs are
-the same but for the commit.
+the same VB on this kit, so the targets did not change and the runs repeat the earlier ones.
 
 ## Attempts
 

@@ -24,13 +24,13 @@ sky130 --cores 8 --doc doc` (olarect/sweep.py) at commit 0dd7744).
 ## Ideal gate sources
 
 With every TCD's gate held at its optimum by an ideal source (`olarect size --kit sky130 --stages 4
---load 500k --sweep tests/cases/sweep_sky130.toml` at commit 5b71e34): VDD 2.057 V, PCE 47.5 %.
+--load 500k --sweep tests/cases/sweep_sky130.toml` at commit a7d9782): VDD 2.057 V, PCE 47.5 %.
 Solved node voltages (V): V1 0.280, V2 0.515, V3 0.794, V4 1.029, V5 1.308, V6 1.542, V7 1.822.
 
 ## ISC: no operating state
 
 `olarect size` raised (`olarect size --kit sky130 --stages 4 --load 500k --sweep
-tests/cases/sweep_sky130.toml` at commit 5b71e34): ISC round 1 fell to VDD 0.064 V, below 1 V, so no
+tests/cases/sweep_sky130.toml` at commit a7d9782): ISC round 1 fell to VDD 0.064 V, below 1 V, so no
 resistors are sized for it and `olarect verify` was not run. With ideal gate sources at the same
 per-branch targets, from the same start, the chain settled at 1.763 V (PCE 41.2 %, drift 0.01 %).
 The branches sized from the ideal solution, which the fallen round ran:
@@ -65,8 +65,8 @@ anode-driven sweep): VBN_opt 0.672 V and VBP_opt 0.880 V; ideal gate sources gav
 round 1 fell to 0.067 V, ideal sources at the same capped targets held 1.696 V, and own-stage fell
 to 0.182 V. Now: VBN_opt 0.708 V and VBP_opt 0.880 V; ideal gate sources give VDD 2.057 V; ISC round
 1 falls to 0.064 V, ideal sources at the same targets hold 1.763 V, and own-stage falls to 0.195 V.
-Only VBN_opt and VBP_opt changed between the two runs: the sizes, the wells and the benches are the
-same, and the sweep document says why the cathode-driven n-TCD peaks elsewhere.
+Only VBN_opt changed between the two runs: the sizes, the wells and the benches are the same, and
+the sweep document says why the cathode-driven n-TCD peaks elsewhere.
 
 ## Attempts
 

@@ -122,22 +122,55 @@ were run again (the sweep at 4f0c8e2, release 1 at edd11ea).
 | SKY130 | four stages into 500 kOhm: ideal sources; ISC round 1; own-stage round 1 | 1.751 V; 0.011 V; 0.089 V (9248a7a) | 1.990 V; 0.067 V; 0.182 V |
 | SG13G2 | four stages into 500 kOhm: ideal sources; ISC; own-stage | 2.233 V; 2.137 V, 46.1 %; 0.302 V (14bcdc0) | 2.381 V; 2.253 V, 48.4 %; 2.266 V, 51.6 % |
 
-The n-TCD's half-wave PCE fell by a third on both kits. In this bench the n-TCD is driven at its
-anode, so its p-well follows RF through the switches, and the p-well junction's capacitance to the
-deep n-well, tied to the output, is charged every cycle. The capacitor comparison above shows that
-capacitance setting the PCE. In the multiplier the anode is a DC storage node, which the sweep does
-not model yet (design review V4). The p-TCD gained. On SKY130 its n-well, which floated at a leakage
+The n-TCD's half-wave PCE fell by a third on both kits. In that bench the n-TCD was driven at its
+anode, so its p-well followed RF through the switches, and the p-well junction's capacitance to the
+deep n-well, tied to the output, was charged every cycle. The capacitor comparison above shows that
+capacitance setting the PCE. In the multiplier the anode is a DC storage node. Since commit 0dd7744
+the sweep drives the n-TCD at its cathode, as the chain does (design review V4). There the p-well
+sits within 15 mV (SKY130) and 23 mV (SG13G2) of the anode, and the n-TCD reaches 49.9 % and
+61.2 % (doc/sweep-sky130.md, doc/sweep-sg13g2.md). Driven at the anode, the p-well's mean sits 331
+and 499 mV below the output. The p-TCD gained. On SKY130 its n-well, which floated at a leakage
 balance before, now has its tie to the cathode, and on both kits it has its junction to the
 substrate. In the four-stage chain
 every VDD rose, and SG13G2's own-stage branches now hold their operating state. With the SG13G2 bias transistors at their old
 8/0.5 um, n1's ISC branch needed 21.5 MOhm, so the record now holds 12/0.5 um in three fingers
 (doc/release1-attempts.md). SKY130's ISC chain still falls into the bias-collapse loop.
 
+## Preset test
+
+A switched well on SKY130 has no DC level of its own where its switches stay off, so a run started
+from a wrong well level can look settled (design review V2). olarect/presets.py solves the
+release-1 multiplier at ss -40 C from its solved tt state until VDD and every well have settled,
+then runs it three times side by side for a fixed 500 RF cycles (300, then two windows of 100): from
+the solved well levels, with every p-well 0.25 V lower and every n-well 0.25 V higher, and with the
+opposite shift. The three VDDs, each the mean of the last window, must agree within 0.5 % of the
+solved start's. tests/test_release1.py runs it in CI on both kits, and tests/test_presets.py holds
+the comparison to its limit, to either order of two unequal results and to a run without a well
+measure.
+
+On SG13G2 the multiplier is the ISC chain with its sized bias branches. SKY130's ISC chain holds no
+operating state (doc/release1-sky130.md), so there the test runs the same multiplier with ideal
+gate sources at the ISC branch targets, which `olarect size` runs when the chain falls. It also
+runs on SKY130 with the tie resistors left out of the netlist, the drawn junctions kept, to show
+what the ties buy. Run: `python -m pytest -s tests/test_release1.py -k presets` at commit a7d9782.
+
+| kit, multiplier | ties | solve at ss -40 C | VDD from the solved levels | p-wells low, n-wells high | p-wells high, n-wells low | worst spread |
+|---|---|---|---|---|---|---|
+| SG13G2, ISC with sized branches | none drawn | 2.2065 V, settled | 2.2065 V | 2.2064 V | 2.2065 V | 0.003 %, passes |
+| SKY130, ideal sources at the ISC targets | 10.0 MOhm | 1.2362 V, settled | 1.2362 V | 1.2362 V | 1.2363 V | 0.004 %, passes |
+| SKY130, the same | left out | 1.0832 V, not settled after 2,400 cycles (well nwp1 2.13 mV) | 1.0820 V | 0.9802 V | 1.3076 V | 20.9 %, fails |
+
+The ties buy the DC level: with them the solve settles and the presets agree within 0.004 %;
+without them the solve does not settle in 2,400 cycles, and the two shifted starts end 9.4 % low
+and 20.9 % high after 500 cycles. SG13G2 passes without ties, so it draws none, as the plan
+asks.
+
 ## Not run yet
 
 - One extracted tt 27 C run with and without the junctions, to show how much they add to Magic's
   linear well capacitance: no extracted bench exists yet (`olarect:study:well_double_count_sky130`,
   `olarect:study:well_double_count_sg13g2`).
-- The preset test, which starts the chain from the solved well levels and from levels 0.25 V off
-  (`olarect:test:well_presets_sky130`, `olarect:test:well_presets_sg13g2`).
-- Corners other than tt: the model file takes any of the kit's corners, but every run so far is tt.
+- The preset test on the load bench, which replaces the release-1 multiplier once that bench
+  exists (architecture section 2, Wells).
+- Corners other than tt and ss -40 C in the multiplier: the sweep runs tt 27 C, ss -40 C and ff
+  +60 C, and the preset test ss -40 C; size and verify run tt 27 C only.
