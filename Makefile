@@ -4,6 +4,10 @@ KIT ?= sky130
 CELLS := tcd_n tcd_p rbias
 # Cells that hold isolated NMOS.
 ISOLATED := tcd_n
+# Cells that hold a res_xhigh_po body (the bias resistor and the well ties), whose implant enclosures the
+# project checks on SKY130 (olarect implants); SG13G2's rhigh enclosures are in signoff's deck.
+RESISTORS_sky130 := rbias tcd_n tcd_p
+RESISTORS_sg13g2 :=
 VENV := .venv
 PY := $(VENV)/bin/python
 OLARECT := $(PY) -m olarect.cli
@@ -57,10 +61,12 @@ netlists: $(CELLS:%=$(B)/netlist/%.spice)
 layouts: $(CELLS:%=$(B)/gds/%.gds)
 pictures: $(CELLS:%=$(B)/png/%.png)
 
-# Isolation of every NMOS, and a tied tap in every well and the substrate of every cell.
+# Isolation of every NMOS, a tied tap in every well and the substrate of every cell, and the implants
+# round every SKY130 poly resistor body.
 checks: layouts
 	set -e; for cell in $(ISOLATED); do $(OLARECT) isolation $(B)/gds/$$cell.gds --kit $(KIT) --cell $$cell; done
 	set -e; for cell in $(CELLS); do $(OLARECT) taps $(B)/gds/$$cell.gds --kit $(KIT) --cell $$cell; done
+	set -e; for cell in $(RESISTORS_$(KIT)); do $(OLARECT) implants $(B)/gds/$$cell.gds --kit $(KIT) --cell $$cell; done
 
 # Half-wave TCD sweep of each kit: doc/sweep-K.md with its plot, and the copies whose optimum the tests run again.
 SWEEP_KITS := sky130 sg13g2

@@ -41,6 +41,12 @@ def _check(args: argparse.Namespace) -> int:
     return run(args.command, Path(args.gds), args.cell, load_kit(args.kit, need_pdk=False))
 
 
+def _implants(args: argparse.Namespace) -> int:
+    from .implants import run
+    from .kit import load_kit
+    return run(Path(args.gds), args.cell, load_kit(args.kit, need_pdk=False))
+
+
 def _sweep(args: argparse.Namespace) -> int:
     from .sweep import default_cores
     from .sweep_report import run
@@ -180,6 +186,11 @@ def parser() -> argparse.ArgumentParser:
         check.add_argument("--kit", required=True)
         check.add_argument("--cell", required=True)
         check.set_defaults(run=_check)
+    check = sub.add_parser("implants", help="the urpm, psdm and npc enclosure of every SKY130 res_xhigh_po body")
+    check.add_argument("gds")
+    check.add_argument("--kit", required=True)
+    check.add_argument("--cell", help="cell to check (default: the file's one top cell)")
+    check.set_defaults(run=_implants)
     return top
 
 
