@@ -374,6 +374,23 @@ covers it in place of its pending keys.
        doc/release1-attempts.md. One curve misses its shape:
        ``olarect:test:sweep_shape_sg13g2_ss_m40``. The SKY130 chain still holds no ISC state:
        ``olarect:study:isc_sizing_sky130``.
+   * - V5
+     - The SG13G2 half of the implant check would repeat signoff's checks: its SG13G2 deck
+       already holds Rhi.c (pSD and nSD enclosure 0.18 um), Rhi.d (SalBlock to Cont 0.20 um) and
+       Rhi.e (EXTBlock enclosure 0.18 um). On SKY130 a random draw of layout faults found rbias
+       with urpm's edge moved in by 0.13 um, 0.07 um round the body, passing signoff's drc.
+     - high
+     - The check covers SKY130 only: urpm 0.20 um (urpm.3, the value of rpm.3), psdm 0.11 um
+       (rpm.4) and npc 0.095 um (rpm.5) round every res_xhigh_po body, with cases just past each
+       limit and the draw's survivor; the SG13G2 document says which of signoff's rules cover
+       rhigh.
+     - ``olarect implants`` (olarect/implants.py), run by ``make checks`` on rbias, tcd_n and
+       tcd_p, which pass at 0.200, 0.125 and 0.095 um (``make checks`` at b82f6a9,
+       doc/isolation.md). tests/test_implants.py fails the survivor, rebuilt from the built rbias,
+       with 0.070 um, and fails urpm 0.19, psdm 0.10 and npc 0.09 um while each limit passes.
+       doc/isolation.md holds the SG13G2 note until an SG13G2 cells document exists. signoff's
+       deck gap stays listed with this check standing in:
+       ``olarect:tool:drc_resistor_implants_sky130``.
 
 Severity is judged from the failing case. High means that a signed-off macro could fail on a tag
 or a limit could pass falsely. Medium means that a run or check could be wrong or CI could miss its

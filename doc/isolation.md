@@ -1,22 +1,25 @@
-# Isolation and tap checks
+# Isolation, tap and implant checks
 
 Every NMOS of rect5 stands in an isolated p-well, and every well and the substrate under a cell must
 be tied to its net by a contacted tap. signoff's drc and lvs do not hold either of these in full: a
 missing deep n-well does fail lvs, but a cell whose substrate has no tap passes both when no device
-of its schematic connects to the substrate. Two commands of `olarect` check them on a built layout.
+of its schematic connects to the substrate. Nor does it hold the implants round SKY130's
+res_xhigh_po body (below). Three commands of `olarect` check these on a built layout.
 
     olarect isolation build/sky130/gds/tcd_n.gds --kit sky130 --cell tcd_n
     olarect taps build/sky130/gds/tcd_p.gds --kit sky130 --cell tcd_p
+    olarect implants build/sky130/gds/rbias.gds --kit sky130
 
-`make checks` runs the isolation check on every cell that holds isolated NMOS and the tap check on
-every cell, and `make test` runs `make checks` before pytest. Each command prints one line per device
-or body and a last line with the count.
+`make checks` runs the isolation check on every cell that holds isolated NMOS, the tap check on
+every cell and, on SKY130, the implant check on every cell that holds a res_xhigh_po body (rbias, and
+tcd_n and tcd_p for their well ties); `make test` runs `make checks` before pytest. Each command prints
+one line per device, body or implant and a last line with the count.
 
 | exit status | meaning |
 |---|---|
 | 0 | every line passes |
 | 1 | at least one line fails |
-| 2 | the check could not run: a missing, empty or unreadable GDS, a cell not in the file, an unknown kit, kit data missing, or nothing to check (the isolation check on a cell without NMOS) |
+| 2 | the check could not run: a missing, empty or unreadable GDS, a cell not in the file, an unknown kit, kit data missing, or nothing to check (the isolation check on a cell without NMOS, the implant check on a cell without a resistor body or on SG13G2) |
 
 ## What is checked
 
@@ -49,6 +52,34 @@ reach metal 1; the check does not compare them with the schematic's PW, DNW and 
 The layer names, the contact stack, the label layers and the substrate net come from the `[checks]`
 section of olarect/kits/K.toml, and the distances from its `[rules]`.
 
+## Resistor implants (SKY130)
+
+The implant check finds every res_xhigh_po body of the flattened cell as the kit's layers define it:
+poly (66/20) under the poly-resistor marker (66/13), outside rpm (86/20), which would make it a
+res_high_po. It measures the least enclosure of all the bodies by each implant, prints it with the
+place where it is least, and holds it against the rule. A body that is not wholly inside an implant
+fails with the area that lies outside.
+
+| implant | enclosure of the body | rule |
+|---|---|---|
+| urpm (79/20) | 0.20 um | urpm.3, the value of rpm.3 |
+| psdm (94/20) | 0.11 um | rpm.4 |
+| npc (95/20) | 0.095 um | rpm.5 |
+
+signoff's drc runs the kit's KLayout deck sky130A_mr.drc and Magic. That deck holds only urpm.1a and
+urpm.2 for urpm (its lines 366 and 367) and no enclosure of a poly resistor body by any implant; the
+kit's other KLayout deck, sky130A.lydrc, applies rpm.3, rpm.4 and rpm.5 to rpm only (lines 309 to
+311). The kit documentation's list of error messages gives the 0.2 um enclosure for urpm as urpm.3.
+A random draw of layout faults found rbias with urpm's edge moved in by 0.13 um, 0.07 um round the
+outer body, passing signoff's drc, so the project checks the three enclosures itself. The gap stays
+listed as `olarect:tool:drc_resistor_implants_sky130`, with this check standing in; it repeats no
+rule that signoff's decks apply.
+
+SG13G2 gets no implant check. signoff's SG13G2 deck already holds rhigh's Rhi.c (pSD and nSD
+enclosure 0.18 um), Rhi.d (SalBlock to Cont 0.20 um) and Rhi.e (EXTBlock enclosure 0.18 um), and
+`olarect implants --kit sg13g2` exits 2 saying so (design review V5). This note moves to the SG13G2
+cells document once it exists.
+
 ## Results on the SKY130 cells
 
 `make checks` at commit 4f0c8e2, on the layouts built from the first-estimate design record with
@@ -62,6 +93,17 @@ the deep n-well of tcd_n on its own port and the well ties (doc/cells-sky130.md)
 | rbias | taps | substrate: 47 p-tap contacts on VSS |
 
 Every line passed.
+
+`make checks` at commit b82f6a9 ran the implant check on the same layouts:
+
+| cell | bodies | least urpm enclosure | least psdm enclosure | least npc enclosure |
+|---|---|---|---|---|
+| rbias | 20 | 0.200 um | 0.125 um | 0.095 um |
+| tcd_n (well tie) | 62 | 0.200 um | 0.125 um | 0.095 um |
+| tcd_p (well tie) | 62 | 0.200 um | 0.125 um | 0.095 um |
+
+Every line passed. The primitives draw urpm and npc at their rules. psdm lies 0.125 um out, because one
+psdm box covers the resistor and the substrate tap beside it, and the tap's own enclosure is 0.125 um.
 
 ## Faults and test cases
 
@@ -85,6 +127,15 @@ diffusions at 5 and 12 um in both orders, a substrate tap on another net, and a 
 no metal. Each distance that a case draws is compared with the figure that the check prints. The
 count of unisolated gates is also compared with a plain KLayout boolean (gate AND n-diffusion NOT
 isolation layer) written apart in tests/test_isolation.py.
+
+The implant check has its own generator, tests/cases/implant_cases.py, and tests in
+tests/test_implants.py. The draw's survivor is rebuilt from the built rbias with urpm's left edge
+moved in by 0.13 um: the check fails it with 0.070 um at the cell's left edge, and psdm and npc still
+pass. Each implant exactly at its rule passes, and urpm at 0.19 um, psdm at 0.10 um and npc at
+0.09 um fail, each figure equal to the drawn one. Two bodies with urpm at 0.25 and 0.22 um, and at
+0.15 and 0.18 um, in both orders, report the smaller with its place at that body. A body with no
+urpm fails with its whole area outside. A cell without a body, an empty cell, a garbled, empty or
+missing file, `nokit` and `sg13g2` each exit 2 with one line.
 
 SG13G2 has no drawn cells yet, so its check data is exercised only by these generated cases
 (`olarect:check:isolation_sg13g2`, `olarect:check:taps_sg13g2` and
