@@ -15,7 +15,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .errors import OlarectError
-from .isolation import Finding, Flat
+from .isolation import Finding, Flat, report
 from .kit import Kit
 
 
@@ -112,31 +112,9 @@ def _worse(one: Enclosure, other: Enclosure) -> bool:
     return one.least_um < other.least_um
 
 
-def top_cell(gds: Path) -> str:
-    """The one top cell of a layout file."""
-    if not gds.is_file() or gds.stat().st_size == 0:
-        raise OlarectError(f"layout {gds} is {'empty' if gds.is_file() else 'missing'}")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        first = str(error).strip().splitlines()[0] if str(error).strip() else "unreadable"
-        raise OlarectError(f"layout {gds} cannot be read: {first}") from None
-    tops = [cell.name for cell in layout.top_cells()]
-    if len(tops) != 1:
-        raise OlarectError(f"layout {gds} has {len(tops)} top cells ({', '.join(tops) or 'none'}): name one with --cell")
-    return tops[0]
-
-
 def run(gds: Path, cell: str | None, kit: Kit) -> int:
     """One line per implant with its least enclosure and where, then a count; 0 when all pass, else 1."""
     _section(kit)
-    cell = cell or top_cell(gds)
-    print(f"implants: {gds}, cell {cell}, kit {kit.name}")
-    findings = [enclosure.finding() for enclosure in enclosures(Flat(gds, cell, kit))]
-    for finding in findings:
-        print(finding.line())
-    failed = sum(not finding.passed for finding in findings)
-    print(f"implants: {len(findings)} checked, {len(findings) - failed} pass, {failed} fail: "
-          f"{'PASS' if failed == 0 else 'FAIL'}")
-    return 0 if failed == 0 else 1
+    flat = Flat(gds, cell, kit)
+    print(f"implants: {gds}, cell {flat.cell_name}, kit {kit.name}")
+    return report("implants", [enclosure.finding() for enclosure in enclosures(flat)])

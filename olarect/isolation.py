@@ -27,9 +27,9 @@ class Finding:
 class Flat:
     """One cell of a GDS file, flattened, read on the kit's layers."""
 
-    def __init__(self, gds: Path, cell: str, kit: Kit) -> None:
+    def __init__(self, gds: Path, cell: str | None, kit: Kit) -> None:
+        """cell None takes the file's one top cell."""
         self.kit = kit
-        self.cell_name = cell
         if not gds.is_file():
             raise OlarectError(f"layout {gds} is missing")
         if gds.stat().st_size == 0:
@@ -40,6 +40,13 @@ class Flat:
         except RuntimeError as error:
             first = str(error).strip().splitlines()[0] if str(error).strip() else "unreadable"
             raise OlarectError(f"layout {gds} cannot be read: {first}") from None
+        if cell is None:
+            tops = [top.name for top in self.layout.top_cells()]
+            if len(tops) != 1:
+                raise OlarectError(f"layout {gds} has {len(tops)} top cells ({', '.join(tops) or 'none'}): "
+                                   f"name one with --cell")
+            cell = tops[0]
+        self.cell_name = cell
         self.cell = self.layout.cell(cell)
         if self.cell is None:
             raise OlarectError(f"layout {gds} has no cell '{cell}'")
@@ -282,9 +289,12 @@ CHECKS: dict[str, Callable[[Flat], list[Finding]]] = {"isolation": isolation, "t
 
 
 def run(check: str, gds: Path, cell: str, kit: Kit) -> int:
-    """Print one line per finding and a count; 0 when every finding passes, 1 otherwise."""
     print(f"{check}: {gds}, cell {cell}, kit {kit.name}")
-    findings = CHECKS[check](Flat(gds, cell, kit))
+    return report(check, CHECKS[check](Flat(gds, cell, kit)))
+
+
+def report(check: str, findings: list[Finding]) -> int:
+    """Print one line per finding and a count; 0 when every finding passes, 1 otherwise."""
     for finding in findings:
         print(finding.line())
     failed = sum(not finding.passed for finding in findings)

@@ -120,3 +120,13 @@ def test_a_kit_without_the_check_is_one_line(kit_name: str, words: str, capsys: 
 def test_the_top_cell_is_taken_when_none_is_named(capsys: pytest.CaptureFixture[str]) -> None:
     assert main(["implants", str(built_gds("rbias")), "--kit", "sky130"]) == 0
     assert "cell rbias" in capsys.readouterr().out
+
+
+def test_two_top_cells_need_a_named_cell(kit, tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    first, second = implant_cases.limit_case(kit, "urpm", 0.20), implant_cases.limit_case(kit, "npc", 0.09)
+    second.layout.cell(second.cell.cell_index()).name = "other"
+    first.layout.create_cell("other").copy_shapes(second.cell)
+    path = first.write(tmp_path)
+    assert main(["implants", str(path), "--kit", "sky130"]) == 2
+    one_line_error(capsys, "2 top cells")
+    assert main(["implants", str(path), "--kit", "sky130", "--cell", "other"]) == 1
