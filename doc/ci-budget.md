@@ -35,11 +35,14 @@ The whole sweep is `make sweeps`, outside CI:
 | run | commit | ngspice processes | wall time, 8 cores | core time |
 |---|---|---|---|---|
 | `make sweeps` (`olarect sweep` on sky130, then sg13g2) | 7ccaedb | 55 on SKY130 (5 of them points run again with 1,600 cycles), 50 on SG13G2 | 93 s | 10.6 core-minutes of user time |
+| `olarect sweep --kit sky130 --out /tmp/sw20`, the n-TCD driven at its cathode, tt 27 C, ss -40 C and ff +60 C, with the comparison form (the code of 0dd7744 before its commit) | 06796f0 with local changes | 174 | 191 s | 22.9 core-minutes of user time |
+| `make sweeps`, the same on both kits | 0dd7744 | 174 on SKY130, 185 on SG13G2 (11 points run again with 1,600 cycles) | not timed | not timed |
 
 In that run's own ngspice logs, with 8 runs side by side, a point of 600 RF cycles took 6.2 s on
 average (7.5 s at most) on SKY130 and 6.3 s (8.4 s at most) on SG13G2, model loading included, and a
 SKY130 point run again with 1,800 cycles took 9.4 s. Both sweeps together stay well inside the 45
-core-minutes per kit of the plan.
+core-minutes per kit of the plan. With three corners and the comparison form the SKY130 sweep took
+22.9 core-minutes, still inside it.
 
 ## Release 1: the four-stage proof
 
@@ -69,4 +72,13 @@ opinions. The sweep and runner tests add their 20 short processes (above).
 Two cores do as well as six here because the proof never runs more than two ngspice processes at a
 time (ISC and own-stage side by side) and the kits run one after the other. Both runs ended
 `SIGNOFF OPEN` with every open item listed, and `.ci/run` exited 0, well inside the 60 minutes.
+| `bash .ci/run`, with the cathode-driven sweep tables and the well-preset test | 8 | 0df9c7b | 516 s | pytest 305 tests in 484 s (300 passed, 5 listed misses expected to fail: the three SKY130 release-1 cases, tcd_n's tie time constant and SG13G2's n-TCD shape at ss -40 C); signoff: lock PASS, drc 3 s, lvs 1 s, pex 1 s, faults 2 s |
+| `taskset -c 2-7 bash .ci/run`, with the implant check, beside the next run | 6 | 7903215 | 506 s | the implant check under 1 s a cell; pytest 327 tests in 475 s (322 passed, 5 listed misses); signoff: lock PASS, drc 3 s, lvs 1 s, pex 1 s, faults 2 s |
+| `taskset -c 0,1 bash .ci/run`, beside the run before | 2 | 7903215 | 554 s | pytest 327 tests in 522 s (322 passed, 5 listed misses); signoff: lock PASS, drc 3 s, lvs 2 s, pex 2 s, faults 2 s |
+
+The well-preset test adds, per kit, one solve at ss -40 C of 800 RF cycles (SKY130 without its ties:
+once more with 2,600, as it does not settle) and three preset runs of 500 cycles side by side, 4
+ngspice processes on SG13G2 and 9 on SKY130 with and without the ties. The sweep tests run the
+release curves' optimum points again as before. All three runs ended `SIGNOFF OPEN` with every open
+item listed, and `.ci/run` exited 0, inside the 60 minutes on 8, 6 and 2 cores.
 
