@@ -1,5 +1,7 @@
 # Olarect build
-# Every built file lies under build/KIT/, because both kits use the same cell names.
+# Every built file lies under build/KIT/, because both kits use the same cell names. `make` and `make test`
+# take both kits in turn; KIT=... picks one for the per-kit targets.
+KITS := sky130 sg13g2
 KIT ?= sky130
 CELLS := tcd_n tcd_p rbias
 # Cells that hold isolated NMOS.
@@ -18,10 +20,14 @@ LAYOUT_SOURCES := $(wildcard olarect/layout/*.py) olarect/kits/$(KIT).toml desig
 XSCHEM := xschem --rcfile $(CURDIR)/xschem/$(KIT)/xschemrc --tcl 'set undo_type memory' \
           --tcl 'set lvs_netlist 1; set top_subckt 1' -r -n -s -q -x
 
-.PHONY: all setup models netlists layouts pictures checks sweeps release1 attempts test pytest signoff pending clean
+.PHONY: all kit setup models netlists layouts pictures checks sweeps release1 attempts test pytest signoff pending clean
 .DELETE_ON_ERROR:
 
-all: netlists layouts pictures models
+all: models | $(VENV)/.installed
+	set -e; for kit in $(KITS); do $(MAKE) --no-print-directory kit KIT=$$kit; done
+
+# One kit's netlists, layouts and pictures
+kit: netlists layouts pictures
 
 setup: $(VENV)/.installed
 
@@ -52,11 +58,10 @@ $(B)/png/%.png: $(B)/gds/%.gds | $(VENV)/.installed
 
 # Junction models of the wells, for both kits: the cell netlists leave the junctions out, and every bench
 # and olarect run adds them.
-WELL_KITS := sky130 sg13g2
 build/%/models/wells.spice: olarect/wells.py olarect/kits/%.toml | $(VENV)/.installed
 	$(OLARECT) wells --kit $*
 
-models: $(WELL_KITS:%=build/%/models/wells.spice)
+models: $(KITS:%=build/%/models/wells.spice)
 netlists: $(CELLS:%=$(B)/netlist/%.spice)
 layouts: $(CELLS:%=$(B)/gds/%.gds)
 pictures: $(CELLS:%=$(B)/png/%.png)
@@ -69,9 +74,8 @@ checks: layouts
 	set -e; for cell in $(RESISTORS_$(KIT)); do $(OLARECT) implants $(B)/gds/$$cell.gds --kit $(KIT) --cell $$cell; done
 
 # Half-wave TCD sweep of each kit: doc/sweep-K.md with its plot, and the copies whose optimum the tests run again.
-SWEEP_KITS := sky130 sg13g2
 sweeps: | $(VENV)/.installed
-	set -e; for kit in $(SWEEP_KITS); do \
+	set -e; for kit in $(KITS); do \
 	  $(OLARECT) sweep --kit $$kit --doc doc; \
 	  cp build/olarect/$$kit/sweep.csv tests/cases/sweep_$$kit.csv; \
 	  cp build/olarect/$$kit/summary.toml tests/cases/sweep_$$kit.toml; \
@@ -80,9 +84,8 @@ sweeps: | $(VENV)/.installed
 # Release 1: each kit's four-stage proof into 500 kOhm, sized from the committed sweep summary, and
 # doc/release1-K.md. A kit whose sizing raises or whose biases miss still writes its document; the
 # target fails at the end if any kit did.
-RELEASE1_KITS := sky130 sg13g2
 release1: | $(VENV)/.installed
-	status=0; for kit in $(RELEASE1_KITS); do \
+	status=0; for kit in $(KITS); do \
 	  $(OLARECT) size --kit $$kit --stages 4 --load 500k --sweep tests/cases/sweep_$$kit.toml --doc doc \
 	    && $(OLARECT) verify --kit $$kit --stages 4 --load 500k --doc doc || status=1; \
 	done; exit $$status
@@ -113,8 +116,11 @@ pending:
 	@echo "signoff/pending (what is not met or not built yet):"
 	@cat signoff/pending
 
-test: checks pytest
-	status=0; signoff run signoff/rect5_$(KIT).toml || status=$$?; \
+# Every kit's checks, then pytest, then both sign-off runs; it fails when either run fails.
+test: all
+	set -e; for kit in $(KITS); do $(MAKE) --no-print-directory checks KIT=$$kit; done
+	$(PY) -m pytest -q tests
+	status=0; for kit in $(KITS); do signoff run signoff/rect5_$$kit.toml || status=$$?; done; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

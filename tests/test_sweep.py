@@ -190,8 +190,10 @@ def test_missing_pdk_root_is_one_line(capsys: pytest.CaptureFixture[str], tmp_pa
     one_line_error(capsys, "PDK_ROOT")
 
 
-def test_sweep_needs_only_the_diode_cells_of_the_record() -> None:
-    path = ROOT / "designs" / "sg13g2.toml"
+def test_sweep_needs_only_the_diode_cells_of_the_record(tmp_path: Path) -> None:
+    text = (ROOT / "designs" / "sg13g2.toml").read_text()
+    path = tmp_path / "sg13g2.toml"
+    path.write_text(text[:text.index("[rbias]")] + text[text.index("[stage]"):])
     swept = tomllib.loads((CASES / "sweep_sg13g2.toml").read_text())["n"]["w_um"]
     assert load_record(path, "sg13g2", cells=("tcd_n", "tcd_p"))["tcd_n"]["mn_w_um"] == swept
     with pytest.raises(OlarectError, match=r"no \[rbias\] section"):

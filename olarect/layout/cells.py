@@ -1,5 +1,4 @@
-"""Cell assembly over the primitive interface: tcd_n, tcd_p and rbias. Kit-neutral: every layer and rule comes
-through the kit's primitive module (olarect/layout/K.py) and the kit file."""
+"""Cell assembly over the kit primitives"""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -26,16 +25,16 @@ class Channel:
 
 
 def _riser(d: Drawing, p: ModuleType, pad: Box, x: float, y_track: float) -> None:
-    """Gate pad over to a met1 riser beside the device, down to the gate net's track."""
+    """Gate pad over to a first-metal riser beside the device, down to the gate net's track."""
     w = p.snap_up(d.kit.rule("via1_w") / 2 + d.kit.rule("m1_over_via1"))
-    d.rect("m1", Box(x - w, pad.y1, pad.x2, pad.y2))
-    d.rect("m1", Box(x - w, y_track - w, x + w, pad.y2))
+    d.rect(p.METAL1, Box(x - w, pad.y1, pad.x2, pad.y2))
+    d.rect(p.METAL1, Box(x - w, y_track - w, x + w, pad.y2))
     p.via1(d, x, y_track)
 
 
 def _drop(d: Drawing, p: ModuleType, column: Box, y_track: float) -> None:
-    """Extend a met1 column down to its net's track and drop a via1 there."""
-    d.rect("m1", Box(column.x1, y_track - column.w / 2, column.x2, column.y2))
+    """Extend a first-metal column down to its net's track and drop a via1 there."""
+    d.rect(p.METAL1, Box(column.x1, y_track - column.w / 2, column.x2, column.y2))
     p.via1(d, column.cx, y_track)
 
 
@@ -65,29 +64,17 @@ def _channel(nets: list[str], y_top: float, x1: float, x2: float) -> Channel:
 def _tracks(d: Drawing, p: ModuleType, ch: Channel, labels: dict[str, str]) -> None:
     half = p.snap_up(d.kit.rule("via1_w") / 2 + d.kit.rule("m2_over_via1_end"))
     for net, y in ch.y.items():
-        d.rect("m2", Box(ch.x1, y - half, ch.x2, y + half))
+        d.rect(p.METAL2, Box(ch.x1, y - half, ch.x2, y + half))
         if net in labels:
-            d.label("m2_label", labels[net], ch.x1 + 0.3, y)
+            d.label(p.METAL2_LABEL, labels[net], ch.x1 + 0.3, y)
 
 
 def _capacitor(d: Drawing, p: ModuleType, w_um: float, l_um: float, x0: float, y0: float,
                ch: Channel, top_net: str, bottom_net: str) -> Box:
-    """MIM above the row: bottom plate dropped to its track on the left, top plate on the right."""
+    """MIM above the row: bottom plate dropped to its track on the left, top plate on the right.
+    The kit's primitive module draws the leads, because the plates lie on different metals in each kit."""
     cap = p.mim(d, w_um, l_um, x0, y0)
-    k = d.kit
-    m3w = p.snap_up(max(k.rule("m3_w"), k.rule("via2_w") + 2 * k.rule("m3_over_via2")))
-    # Bottom plate: a met3 strip from the plate's lower left corner down to its track.
-    xb = cap.bottom.x1 + m3w / 2
-    d.rect("m3", Box(cap.bottom.x1, ch.y[bottom_net], cap.bottom.x1 + m3w, cap.bottom.y1 + m3w))
-    p.via2(d, xb, ch.y[bottom_net])
-    # Top plate: met4 out to the right, via3 onto a met3 strip kept clear of the bottom plate (capm.2b_a).
-    clear = k.rule("botplate_m3_space") + 0.05
-    xt = cap.bottom.x2 + clear + m3w / 2
-    d.rect("m4", Box(cap.top.x2 - 0.5, cap.top.cy - 0.25, xt + 0.25, cap.top.cy + 0.25))
-    p.via3(d, xt, cap.top.cy)
-    d.rect("m3", Box(xt - m3w / 2, ch.y[top_net], xt + m3w / 2, cap.top.cy + m3w / 2))
-    p.via2(d, xt, ch.y[top_net])
-    return cap.bottom.union(Box(xt - m3w / 2, cap.bottom.y1, xt + m3w / 2, cap.bottom.y2))
+    return p.mim_leads(d, cap, ch.y[top_net], ch.y[bottom_net])
 
 
 def _wire(d: Drawing, layer: str, points: list[tuple[float, float]], half: float) -> None:
@@ -105,8 +92,8 @@ def _substrate(d: Drawing, p: ModuleType, above: Box) -> None:
     """A substrate p-tap row below everything, labelled VSS."""
     top = _substrate_top(d, p, above.y1)
     t = p.tap_row(d, "p", above.x1, top - SUBSTRATE_ROW_UM, above.w, SUBSTRATE_ROW_UM)
-    d.rect("m1", t.column)
-    d.label("m1_label", "VSS", t.column.cx, t.column.cy)
+    d.rect(p.METAL1, t.column)
+    d.label(p.METAL1_LABEL, "VSS", t.column.cx, t.column.cy)
 
 
 def _well_tie(d: Drawing, p: ModuleType, record: dict[str, Any], ch: Channel, well: str, terminal: str,
@@ -139,27 +126,28 @@ def _well_tie(d: Drawing, p: ModuleType, record: dict[str, Any], ch: Channel, we
 
     # Fill the psdm between row and resistor: their own enclosures (rpm.4, nsd/psd.5a) leave a gap
     # narrower than the psdm spacing
-    d.rect("psdm", Box(res.outline.x1, row_top, res.outline.x2, y0 + urpm))
+    d.rect(p.P_IMPLANT, Box(res.outline.x1, row_top, res.outline.x2, y0 + urpm))
 
     # Run the two tracks down to the heads
     y_well = p.snap_up(res.p.cy - TRACK_PITCH_UM / 2)
     y_terminal = y_well + TRACK_PITCH_UM
     if ch.y[well] >= ch.y[terminal] or y_terminal > ch.y[terminal] + 1e-9:
         raise OlarectError(f"{d.name}: the {well} track must lie below the {terminal} track and above the tie's heads")
-    _wire(d, "m2", [(ch.x2, ch.y[well]), (x_well, ch.y[well]), (x_well, y_well), (res.p.cx, y_well)], half)
-    _wire(d, "m2", [(ch.x2, ch.y[terminal]), (x_terminal, ch.y[terminal]), (x_terminal, y_terminal),
+    _wire(d, p.METAL2, [(ch.x2, ch.y[well]), (x_well, ch.y[well]), (x_well, y_well), (res.p.cx, y_well)], half)
+    _wire(d, p.METAL2, [(ch.x2, ch.y[terminal]), (x_terminal, ch.y[terminal]), (x_terminal, y_terminal),
                     (res.n.cx, y_terminal)], half)
     p.via1(d, res.p.cx, y_well)
     p.via1(d, res.n.cx, y_terminal)
 
     # Bring the resistor's own p-tap down to the substrate row's met1, drawn later along the row's centre line
-    d.rect("m1", Box(x_vss - m1_half, res.sub.y1, res.sub.x1 + m1_half, res.sub.y2))
-    d.rect("m1", Box(x_vss - m1_half, row_top - SUBSTRATE_ROW_UM / 2, x_vss + m1_half, res.sub.y2))
+    d.rect(p.METAL1, Box(x_vss - m1_half, res.sub.y1, res.sub.x1 + m1_half, res.sub.y2))
+    d.rect(p.METAL1, Box(x_vss - m1_half, row_top - SUBSTRATE_ROW_UM / 2, x_vss + m1_half, res.sub.y2))
     return res.outline
 
 
 def tcd_n(kit: Any, p: ModuleType, record: dict[str, Any]) -> Drawing:
-    """n-TCD: MN and its matched bias device MBN, the p-well switches, CBN and the p-well's tie to A.
+    """n-TCD: MN and its matched bias device MBN, the p-well switches, CBN and, where the record has one,
+    the p-well's tie to A.
 
     Every NMOS is isolated, and the deep n-well is the port DNW.
     """
@@ -184,25 +172,29 @@ def tcd_n(kit: Any, p: ModuleType, record: dict[str, Any]) -> Drawing:
     for name, *_size, dnets in nmos:
         _connect(d, p, placed[name], dnets, ch)
     _drop(d, p, pw.column, ch.y["PW"])
-    # Name the p-well on its tap's li, away from the metals that carry the ports
-    d.label("li_label", "PW", pw.column.cx, pw.column.cy)
+    # Name the p-well on its tap, away from the metals that carry the ports
+    d.label(p.WELL_LABEL, "PW", pw.column.cx, pw.column.cy)
 
     # Take the ring's n-tap up to the DNW track
     xn = hole.x1 + 0.3
-    d.rect("m1", Box(xn - 0.145, iso.ntap.column.y1, xn + 0.145, ch.y["DNW"]))
+    d.rect(p.METAL1, Box(xn - 0.145, iso.ntap.column.y1, xn + 0.145, ch.y["DNW"]))
     p.via1(d, xn, ch.y["DNW"])
     _tracks(d, p, ch, {"A": "A", "K": "K", "G": "G", "DNW": "DNW"})
     cap = _capacitor(d, p, r["cb_w_um"], r["cb_l_um"], hole.x1, iso.nwell_outer.y2 + 0.5, ch, "G", "A")
 
     # Tie the p-well to A beside the ring
-    tie = _well_tie(d, p, record, ch, "PW", "A", iso.nwell_outer.x2, _substrate_top(d, p, iso.nwell_outer.y1))
-    _substrate(d, p, Box(min(iso.nwell_outer.x1, cap.x1), iso.nwell_outer.y1, tie.x2, cap.y2))
+    right = max(iso.nwell_outer.x2, cap.x2)
+    if "well_tie" in record:
+        tie = _well_tie(d, p, record, ch, "PW", "A", iso.nwell_outer.x2, _substrate_top(d, p, iso.nwell_outer.y1))
+        right = tie.x2
+    _substrate(d, p, Box(min(iso.nwell_outer.x1, cap.x1), iso.nwell_outer.y1, right, cap.y2))
     p.finish(d)
     return d
 
 
 def tcd_p(kit: Any, p: ModuleType, record: dict[str, Any]) -> Drawing:
-    """p-TCD: MP and its matched bias device MBP, the n-well switches, CBP and the n-well's tie to K."""
+    """p-TCD: MP and its matched bias device MBP, the n-well switches, CBP and, where the record has one,
+    the n-well's tie to K."""
     kit_sections(record, kit.name)
     r = record["tcd_p"]
     d = Drawing(kit, "tcd_p")
@@ -225,15 +217,18 @@ def tcd_p(kit: Any, p: ModuleType, record: dict[str, Any]) -> Drawing:
     for name, *_size, dnets in pmos:
         _connect(d, p, placed[name], dnets, ch)
     _drop(d, p, nt.column, ch.y["NW"])
-    # Name the n-well on its tap's li, away from the metals that carry the ports
-    d.label("li_label", "NW", nt.column.cx, nt.column.cy)
+    # Name the n-well on its tap, away from the metals that carry the ports
+    d.label(p.WELL_LABEL, "NW", nt.column.cx, nt.column.cy)
     _tracks(d, p, ch, {"A": "A", "K": "K", "G": "G"})
     cap = _capacitor(d, p, r["cb_w_um"], r["cb_l_um"], ch.x1, well.y2 + 0.8, ch, "G", "K")
 
     # Tie the n-well to K beside the well
     bottom = min(ch.y.values()) - 0.5
-    tie = _well_tie(d, p, record, ch, "NW", "K", max(ch.x2, well.x2), _substrate_top(d, p, bottom))
-    _substrate(d, p, Box(min(ch.x1, cap.x1), bottom, tie.x2, well.y2))
+    right = max(ch.x2, well.x2, cap.x2)
+    if "well_tie" in record:
+        tie = _well_tie(d, p, record, ch, "NW", "K", max(ch.x2, well.x2), _substrate_top(d, p, bottom))
+        right = tie.x2
+    _substrate(d, p, Box(min(ch.x1, cap.x1), bottom, right, well.y2))
     p.finish(d)
     return d
 
@@ -244,5 +239,5 @@ def rbias(kit: Any, p: ModuleType, record: dict[str, Any]) -> Drawing:
     d = Drawing(kit, "rbias")
     res = p.poly_resistor(d, sizes["r_w_um"], sizes["segment_l_um"], sizes["segments"], 0.0, 0.0)
     for text, m1 in (("P", res.p), ("N", res.n), ("VSS", res.sub)):
-        d.label("m1_label", text, m1.cx, m1.cy)
+        d.label(p.METAL1_LABEL, text, m1.cx, m1.cy)
     return d

@@ -13,6 +13,14 @@ from .draw import Box, Drawing
 
 GRID = 0.005
 
+# Layers the cell assembly wires and labels on
+METAL1 = "m1"
+METAL2 = "m2"
+METAL1_LABEL = "m1_label"
+METAL2_LABEL = "m2_label"
+WELL_LABEL = "li_label"
+P_IMPLANT = "psdm"
+
 
 def snap_up(value_um: float) -> float:
     return math.ceil(round(value_um / GRID, 6)) * GRID
@@ -227,6 +235,25 @@ def mim(d: Drawing, w_um: float, l_um: float, x0: float, y0: float) -> Mim:
             d.rect("via3", Box(x, y, x + vw, y + vw))
     top = d.rect("m4", capm.grown(-snap_up(e - k.rule("m4_over_via3") + 0.005)))
     return Mim(top, bottom, capm)
+
+
+def mim_leads(d: Drawing, cap: Mim, y_top_track: float, y_bottom_track: float) -> Box:
+    """Bottom plate dropped to its met2 track on the left, top plate out to the right and down to its own.
+    Returns the outline of the plates and leads."""
+    k = d.kit
+    m3w = snap_up(max(k.rule("m3_w"), k.rule("via2_w") + 2 * k.rule("m3_over_via2")))
+    # Bottom plate: a met3 strip from the plate's lower left corner down to its track.
+    xb = cap.bottom.x1 + m3w / 2
+    d.rect("m3", Box(cap.bottom.x1, y_bottom_track, cap.bottom.x1 + m3w, cap.bottom.y1 + m3w))
+    via2(d, xb, y_bottom_track)
+    # Top plate: met4 out to the right, via3 onto a met3 strip kept clear of the bottom plate (capm.2b_a).
+    clear = k.rule("botplate_m3_space") + 0.05
+    xt = cap.bottom.x2 + clear + m3w / 2
+    d.rect("m4", Box(cap.top.x2 - 0.5, cap.top.cy - 0.25, xt + 0.25, cap.top.cy + 0.25))
+    via3(d, xt, cap.top.cy)
+    d.rect("m3", Box(xt - m3w / 2, y_top_track, xt + m3w / 2, cap.top.cy + m3w / 2))
+    via2(d, xt, y_top_track)
+    return cap.bottom.union(Box(xt - m3w / 2, cap.bottom.y1, xt + m3w / 2, cap.bottom.y2))
 
 
 def nwell_over(d: Drawing, devices: Box) -> Box:
