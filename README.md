@@ -23,23 +23,22 @@ Threshold CMOS for Energy-Harvesting Applications" (Xu and Ortmanns).
 
 The Python tool `olarect` holds the kit data, the design record `designs/KIT.toml` (the one
 source of every size) and the layout, drawn with our own `klayout.db` primitives. Built so far:
-the SKY130 central cells `tcd_n`, `tcd_p` and `rbias` at first-estimate sizes, each clean in DRC,
-LVS and extraction through `signoff` (doc/cells-sky130.md), with the project's own isolation, tap
+the central cells `tcd_n`, `tcd_p` and `rbias` on both kits, each clean in DRC, LVS and
+extraction through `signoff` (doc/cells-sky130.md; signoff/rect5_sg13g2.toml for SG13G2), with the project's own isolation, tap
 and resistor implant checks on their layouts (doc/isolation.md); the wells' junctions, added to
 every simulated deck from one generated model file, the settle rule on VDD and every well, and the
 well-preset test (doc/wells.md); the half-wave TCD sweep that gives each kit's optimum gate bias
 against VT (doc/sweep-sky130.md, doc/sweep-sg13g2.md); and release 1's bias sizing, `olarect size`
 and `olarect verify`, with the four-stage proof of each kit (doc/release1-sky130.md,
 doc/release1-sg13g2.md, and the recorded attempts in doc/release1-attempts.md). The rect5 macro
-and the SG13G2 (ihp-sg13g2) cells follow; `signoff/pending` lists each of them until it is built,
-and each figure not met yet.
+follows; `signoff/pending` lists every part until it is built, and each figure not met yet.
 
 ## Commands
 
     make         set-up, then the main job: every netlist and layout built from source
-                 into build/sky130/..., and the wells' junction models of both kits
+                 into build/sky130/... and build/sg13g2/..., and the wells' junction models
     make test    set-up, then every test: the build, the isolation, tap and implant checks, pytest,
-                 `signoff run signoff/rect5_sky130.toml` (with its planted faults),
+                 `signoff run` on signoff/rect5_sky130.toml (with its planted faults) and rect5_sg13g2.toml,
                  then prints signoff/pending
 
 The cell schematics and Magic's extraction carry no well junction, so `olarect wells --kit K`

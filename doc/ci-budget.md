@@ -82,3 +82,4 @@ ngspice processes on SG13G2 and 9 on SKY130 with and without the ties. The sweep
 release curves' optimum points again as before. All three runs ended `SIGNOFF OPEN` with every open
 item listed, and `.ci/run` exited 0, inside the 60 minutes on 8, 6 and 2 cores.
 
+With the SG13G2 cells drawn and signoff/rect5_sg13g2.toml in `make test`, `bash .ci/run` on 8 cores at 55d3131 took 607 s and exited 0. Both configurations ended `SIGNOFF OPEN`, and SG13G2's drc, lvs and pex passed. The run on 2 cores has not been measured for this commit.
