@@ -79,7 +79,7 @@ def test_sg13g2_rbias_matches_hand_calculation(tmp_path: Path) -> None:
     total_l_um = sizes["segment_l_um"] * sizes["segments"]
     sim_ohm = simulated_resistance_ohm(SG13G2_NETLIST, tmp_path, "sg13g2")
     hand_ohm = sg13g2_hand_resistance_ohm(total_l_um, sizes["r_w_um"])
-    print(f"SG13G2 rbias, {total_l_um:g} um: ngspice {sim_ohm / 1e6:.4f} MOhm, by hand {hand_ohm / 1e6:.4f} MOhm")
+    print(f"SG13G2 rbias, {total_l_um:g} um: ngspice {sim_ohm / 1e6:.4f} MOhm, closed form {hand_ohm / 1e6:.4f} MOhm")
     assert abs(sim_ohm / hand_ohm - 1) < 0.01, (sim_ohm, hand_ohm)
     assert 9.5e6 < sim_ohm < 10.5e6, sim_ohm
     # The kit data that sizes every bias resistor gives the same value

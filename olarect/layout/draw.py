@@ -1,6 +1,7 @@
 """Kit-neutral drawing: rectangles in um on the kit's layers, snapped to the kit's grid."""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -87,3 +88,64 @@ class Drawing:
         for key, text, x, y in self.labels:
             cell.shapes(layout.layer(*self.kit.layer(key))).insert(db.Text(text, self.nm(x), self.nm(y)))
         return cell
+
+
+# Shared by the primitive modules
+
+GRID_UM = 0.005
+
+
+def snap_up(value_um: float) -> float:
+    return math.ceil(round(value_um / GRID_UM, 6)) * GRID_UM
+
+
+def contacts_in(span_lo: float, span_hi: float, size: float, space: float) -> list[float]:
+    """Lower edges of as many cuts as fit in a span, centred in it."""
+    count = max(1, int((span_hi - span_lo + space) // (size + space)))
+    used = count * size + (count - 1) * space
+    if used > span_hi - span_lo + 1e-9:
+        raise OlarectError(f"no room for a {size} um cut in {span_hi - span_lo:.3f} um")
+    start = snap_up(span_lo + (span_hi - span_lo - used) / 2)
+    return [start + i * (size + space) for i in range(count)]
+
+
+@dataclass
+class Mos:
+    """A drawn transistor: Metal1 columns on each source/drain strip (left to right) and the Metal1 gate pad."""
+    sd: list[Box]
+    gate: Box
+    diff: Box
+    outline: Box
+
+
+@dataclass
+class Tap:
+    column: Box
+    diff: Box
+    outline: Box
+
+
+@dataclass
+class Isolation:
+    """The isolation layer under an n-well ring: the p-well hole inside, the ring's n-tap Metal1 strip."""
+    hole: Box
+    dnwell: Box
+    nwell_outer: Box
+    ntap: Tap
+
+
+@dataclass
+class Mim:
+    top: Box      # top plate lead metal
+    bottom: Box   # bottom plate metal
+    capm: Box     # the MIM plate
+
+
+@dataclass
+class Resistor:
+    """A drawn bias resistor: Metal1 of the two free heads, the p-tap Metal1 (substrate) and the outline."""
+    p: Box
+    n: Box
+    sub: Box
+    outline: Box
+    body_l_um: float

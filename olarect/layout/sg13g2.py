@@ -2,12 +2,9 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
 
 from ..errors import OlarectError
-from .draw import Box, Drawing
-
-GRID = 0.005
+from .draw import Box, Drawing, Isolation, Mim, Mos, Resistor, Tap, contacts_in, snap_up
 
 # Layers the cell assembly wires and labels on
 METAL1 = "metal1"
@@ -16,36 +13,6 @@ METAL1_LABEL = "metal1_label"
 METAL2_LABEL = "metal2_label"
 WELL_LABEL = "activ_label"
 P_IMPLANT = "psd"
-
-
-def snap_up(value_um: float) -> float:
-    return math.ceil(round(value_um / GRID, 6)) * GRID
-
-
-@dataclass
-class Mos:
-    """A drawn transistor: Metal1 columns on each source/drain strip (left to right) and the Metal1 gate pad."""
-    sd: list[Box]
-    gate: Box
-    diff: Box
-    outline: Box
-
-
-@dataclass
-class Tap:
-    column: Box
-    diff: Box
-    outline: Box
-
-
-def _contacts_in(span_lo: float, span_hi: float, size: float, space: float) -> list[float]:
-    """Lower edges of as many cuts as fit in a span, centred in it."""
-    count = max(1, int((span_hi - span_lo + space) // (size + space)))
-    used = count * size + (count - 1) * space
-    if used > span_hi - span_lo + 1e-9:
-        raise OlarectError(f"no room for a {size} um cut in {span_hi - span_lo:.3f} um")
-    start = snap_up(span_lo + (span_hi - span_lo - used) / 2)
-    return [start + i * (size + space) for i in range(count)]
 
 
 def _metal1_half(d: Drawing) -> float:
@@ -70,7 +37,7 @@ def contact_column(d: Drawing, x: float, y1: float, y2: float) -> Box:
     """Cont column on Activ from y1 to y2 centred at x with Metal1 over it; returns the Metal1 box."""
     k = d.kit
     cw, cs = k.rule("cont_w"), k.rule("cont_space")
-    ys = _contacts_in(y1, y2, cw, cs)
+    ys = contacts_in(y1, y2, cw, cs)
     for y in ys:
         d.rect("cont", Box(x - cw / 2, y, x + cw / 2, y + cw))
     half = _metal1_half(d)
@@ -162,7 +129,7 @@ def tap_row(d: Drawing, kind: str, x0: float, y0: float, w_um: float, h_um: floa
     if h_um < cw + 2 * inset - 1e-9:
         raise OlarectError(f"tap row of {h_um} um is below the contacted Activ width {cw + 2 * inset:.2f} um")
     yc = diff.cy
-    xs = _contacts_in(x0 + inset, x0 + w_um - inset, cw, cs)
+    xs = contacts_in(x0 + inset, x0 + w_um - inset, cw, cs)
     for x in xs:
         d.rect("cont", Box(x, yc - cw / 2, x + cw, yc + cw / 2))
     end = k.rule("m1_over_cont_end")
@@ -228,15 +195,6 @@ def stack_m2_m5(d: Drawing, x: float, y: float) -> Box:
     return via4(d, x, y)
 
 
-@dataclass
-class Isolation:
-    """nBuLay under an NWell ring: the p-well hole inside, the ring's n-tap Metal1 strip."""
-    hole: Box
-    dnwell: Box
-    nwell_outer: Box
-    ntap: Tap
-
-
 def isolation(d: Drawing, hole: Box) -> Isolation:
     """nBuLay under a p-well hole, the NWell ring over its edge and an n-tap along the ring's bottom side."""
     k = d.kit
@@ -257,13 +215,6 @@ def isolation(d: Drawing, hole: Box) -> Isolation:
     return Isolation(hole, nbulay, outer, ntap)
 
 
-@dataclass
-class Mim:
-    top: Box      # TopMetal1 over the Vmim array
-    bottom: Box   # Metal5 bottom plate
-    capm: Box     # the MIM plate
-
-
 def mim(d: Drawing, w_um: float, l_um: float, x0: float, y0: float) -> Mim:
     """cap_cmim: MIM plate w x l at (x0, y0), Metal5 bottom plate round it, Vmim array and TopMetal1 over it."""
     k = d.kit
@@ -274,8 +225,8 @@ def mim(d: Drawing, w_um: float, l_um: float, x0: float, y0: float) -> Mim:
     bottom = d.rect("metal5", plate.grown(k.rule("m5_over_mim")))
     e = k.rule("mim_over_vmim")
     vw, vs = k.rule("vmim_w"), k.rule("vmim_space")
-    for x in _contacts_in(plate.x1 + e, plate.x2 - e, vw, vs):
-        for y in _contacts_in(plate.y1 + e, plate.y2 - e, vw, vs):
+    for x in contacts_in(plate.x1 + e, plate.x2 - e, vw, vs):
+        for y in contacts_in(plate.y1 + e, plate.y2 - e, vw, vs):
             d.rect("vmim", Box(x, y, x + vw, y + vw))
     # Cover the Vmim array with TopMetal1 inside the plate
     top = d.rect("topmetal1", plate.grown(-snap_up(e / 2)))
@@ -318,16 +269,6 @@ def finish(d: Drawing) -> None:
     d.rect("thickgateox", d.bbox().grown(max(k.rule("tgo_over_activ"), k.rule("tgo_over_gate"))))
     d.close_gaps("nwell", k.rule("nwell_space"))
     d.close_gaps("psd", k.rule("psd_space"))
-
-
-@dataclass
-class Resistor:
-    """A drawn bias resistor: Metal1 of the two free heads, the p-tap Metal1 (substrate) and the outline."""
-    p: Box
-    n: Box
-    sub: Box
-    outline: Box
-    body_l_um: float
 
 
 def _resistor_head(d: Drawing, x: float, w_um: float, cont_y1: float) -> Box:

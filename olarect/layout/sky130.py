@@ -5,13 +5,8 @@ kit's rule); where a primitive adds margin beyond a rule, the comment says why.
 """
 from __future__ import annotations
 
-import math
-from dataclasses import dataclass
-
 from ..errors import OlarectError
-from .draw import Box, Drawing
-
-GRID = 0.005
+from .draw import Box, Drawing, Isolation, Mim, Mos, Resistor, Tap, contacts_in, snap_up
 
 # Layers the cell assembly wires and labels on
 METAL1 = "m1"
@@ -22,50 +17,20 @@ WELL_LABEL = "li_label"
 P_IMPLANT = "psdm"
 
 
-def snap_up(value_um: float) -> float:
-    return math.ceil(round(value_um / GRID, 6)) * GRID
-
-
-@dataclass
-class Mos:
-    """A drawn transistor: met1 columns on each source/drain strip (left to right) and the met1 gate pad."""
-    sd: list[Box]
-    gate: Box
-    diff: Box
-    outline: Box
-
-
-@dataclass
-class Tap:
-    column: Box
-    diff: Box
-    outline: Box
-
-
-def _contacts_in(span_lo: float, span_hi: float, size: float, space: float) -> list[float]:
-    """Lower edges of as many contacts as fit in a span, centred in it."""
-    count = max(1, int((span_hi - span_lo + space) // (size + space)))
-    used = count * size + (count - 1) * space
-    if used > span_hi - span_lo + 1e-9:
-        raise OlarectError(f"no room for a {size} um contact in {span_hi - span_lo:.3f} um")
-    start = snap_up(span_lo + (span_hi - span_lo - used) / 2)
-    return [start + i * (size + space) for i in range(count)]
-
-
 def contact_column(d: Drawing, x: float, y1: float, y2: float) -> Box:
     """licon column on diff or tap from y1 to y2 centred at x, li over it, mcon over li, met1 over mcon;
     returns the met1 box."""
     k = d.kit
     lw, ls = k.rule("licon_w"), k.rule("licon_space")
     x1 = x - lw / 2
-    for y in _contacts_in(y1, y2, lw, ls):
+    for y in contacts_in(y1, y2, lw, ls):
         d.rect("licon", Box(x1, y, x1 + lw, y + lw))
     li_end = k.rule("li_over_licon_end")
-    top_licon = _contacts_in(y1, y2, lw, ls)[-1] + lw
-    bottom_licon = _contacts_in(y1, y2, lw, ls)[0]
+    top_licon = contacts_in(y1, y2, lw, ls)[-1] + lw
+    bottom_licon = contacts_in(y1, y2, lw, ls)[0]
     li = d.rect("li", Box(x1, bottom_licon - li_end, x1 + lw, top_licon + li_end))
     mw, ms = k.rule("mcon_w"), k.rule("mcon_space")
-    mcons = _contacts_in(li.y1, li.y2, mw, ms)
+    mcons = contacts_in(li.y1, li.y2, mw, ms)
     for y in mcons:
         d.rect("mcon", Box(x - mw / 2, y, x + mw / 2, y + mw))
     # met1 0.29 um wide so that a via1 fits inside it with its enclosure on every side.
@@ -146,13 +111,13 @@ def tap_row(d: Drawing, kind: str, x0: float, y0: float, w_um: float, h_um: floa
     lw, ls = k.rule("licon_w"), k.rule("licon_space")
     yc = diff.cy
     inset = k.rule("diff_over_licon")
-    xs = _contacts_in(x0 + inset, x0 + w_um - inset, lw, ls)
+    xs = contacts_in(x0 + inset, x0 + w_um - inset, lw, ls)
     for x in xs:
         d.rect("licon", Box(x, yc - lw / 2, x + lw, yc + lw / 2))
     li_end = k.rule("li_over_licon_end")
     li = d.rect("li", Box(xs[0] - li_end, yc - lw / 2, xs[-1] + lw + li_end, yc + lw / 2))
     mw, ms = k.rule("mcon_w"), k.rule("mcon_space")
-    mx = _contacts_in(li.x1, li.x2, mw, ms)
+    mx = contacts_in(li.x1, li.x2, mw, ms)
     for x in mx:
         d.rect("mcon", Box(x, yc - mw / 2, x + mw, yc + mw / 2))
     end = k.rule("m1_over_mcon_end")
@@ -189,15 +154,6 @@ def via3(d: Drawing, x: float, y: float) -> Box:
     return _via(d, x, y, "via3", "m3", "m4", k.rule("m3_over_via3_end"), k.rule("m4_over_via3"), k.rule("m4_w"))
 
 
-@dataclass
-class Isolation:
-    """Deep n-well with its n-well ring: the p-well hole inside, the ring's n-tap met1 strip."""
-    hole: Box
-    dnwell: Box
-    nwell_outer: Box
-    ntap: Tap
-
-
 def isolation(d: Drawing, hole: Box) -> Isolation:
     """Deep n-well under a p-well hole, the n-well ring over its edge and an n-tap along the ring's bottom side."""
     k = d.kit
@@ -216,13 +172,6 @@ def isolation(d: Drawing, hole: Box) -> Isolation:
     return Isolation(hole, dnw, outer, ntap)
 
 
-@dataclass
-class Mim:
-    top: Box      # met4 over the capm plate, with via3 onto it
-    bottom: Box   # met3 bottom plate
-    capm: Box
-
-
 def mim(d: Drawing, w_um: float, l_um: float, x0: float, y0: float) -> Mim:
     """cap_mim_m3_1: capm plate w x l at (x0, y0); met3 bottom plate around it; met4 over it with via3 onto capm."""
     k = d.kit
@@ -230,8 +179,8 @@ def mim(d: Drawing, w_um: float, l_um: float, x0: float, y0: float) -> Mim:
     bottom = d.rect("m3", capm.grown(k.rule("m3_over_capm")))
     e = k.rule("capm_over_via3")
     vw, vs = k.rule("via3_w"), k.rule("via3_space")
-    for x in _contacts_in(capm.x1 + e, capm.x2 - e, vw, vs):
-        for y in _contacts_in(capm.y1 + e, capm.y2 - e, vw, vs):
+    for x in contacts_in(capm.x1 + e, capm.x2 - e, vw, vs):
+        for y in contacts_in(capm.y1 + e, capm.y2 - e, vw, vs):
             d.rect("via3", Box(x, y, x + vw, y + vw))
     top = d.rect("m4", capm.grown(-snap_up(e - k.rule("m4_over_via3") + 0.005)))
     return Mim(top, bottom, capm)
@@ -269,16 +218,6 @@ def finish(d: Drawing) -> None:
     d.close_gaps("nwell", k.rule("nwell_mv_space"))
 
 
-@dataclass
-class Resistor:
-    """A drawn bias resistor: met1 of the two free heads, the p-tap met1 (substrate) and the outline."""
-    p: Box
-    n: Box
-    sub: Box
-    outline: Box
-    body_l_um: float
-
-
 def _resistor_head(d: Drawing, x: float, w_um: float, bar_y1: float) -> tuple[Box, Box]:
     """Licon bar from bar_y1 on the segment at x, li over the whole head, mcon column and met1 on it.
 
@@ -291,7 +230,7 @@ def _resistor_head(d: Drawing, x: float, w_um: float, bar_y1: float) -> tuple[Bo
     li_end = d.kit.rule("li_over_licon_end")
     li = d.rect("li", Box(x, bar.y1 - li_end, x + w_um, bar.y2 + li_end))
     mw, ms = d.kit.rule("mcon_w"), d.kit.rule("mcon_space")
-    ys = _contacts_in(bar.y1, bar.y2, mw, ms)
+    ys = contacts_in(bar.y1, bar.y2, mw, ms)
     for y in ys:
         d.rect("mcon", Box(cx - mw / 2, y, cx + mw / 2, y + mw))
     # met1 as wide as a via1 with its enclosure needs, so the ports take a via1 anywhere along the head.
