@@ -150,7 +150,13 @@ class Nets:
         stack = list(flat.setting("stack"))
         self.layers = {key: self.l2n.make_layer(flat.layer_index(key), key) for key in stack}
         tap_key = flat.setting("tap")
-        self.tap = self.l2n.make_layer(flat.layer_index(tap_key), f"{tap_key}_for_nets")
+        tap = self.l2n.make_layer(flat.layer_index(tap_key), f"{tap_key}_drawn")
+
+        # Cut the channels out where taps share their layer with the transistors (SG13G2 Activ), so that
+        # source and drain stay apart
+        gate = self.l2n.make_layer(flat.layer_index(flat.setting("gate")), "gate_for_nets")
+        self.tap = tap - gate
+        self.l2n.register(self.tap, f"{tap_key}_for_nets")
         self.l2n.connect(self.tap)
         self.l2n.connect(self.tap, self.layers[stack[0]])
         for lower, upper in zip(stack, stack[1:]):
@@ -161,7 +167,7 @@ class Nets:
         # Name nets by their port labels
         for conductor, label in flat.setting("labels").items():
             text = self.l2n.make_text_layer(flat.layer_index(label), f"{label}_text")
-            self.l2n.connect(self.layers[conductor], text)
+            self.l2n.connect(self.tap if conductor == tap_key else self.layers[conductor], text)
         self.l2n.extract_netlist()
         self.metal = self.layers[flat.setting("tie_metal")]
 

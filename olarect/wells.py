@@ -194,14 +194,22 @@ def models_path(kit_name: str, root: Path | None = None) -> Path:
 
 # Geometry
 
-def drawn_wells(kit: Kit, record: dict[str, Any], cell: str) -> dict[str, Well]:
+def cell_wells(kit: Kit, record: dict[str, Any], cell: str) -> dict[str, Well]:
     """Each well of a cell as its layout draws it: p-well PW, isolation body DNW, n-well NW."""
     from .layout import draw_cell
+    if cell not in CELLS:
+        raise OlarectError(f"cell {cell} has no well junctions: cells with them are {', '.join(CELLS)}")
+    try:
+        isolation_layer = kit.data["checks"]["isolation"]
+    except KeyError:
+        raise OlarectError(f"kit {kit.name}: [checks] isolation is missing from olarect/kits/{kit.name}.toml") from None
     drawing = draw_cell(kit, cell, record)
     nwell = drawing.region("nwell")
-    dnwell = drawing.region("dnwell")
+    body = drawing.region(isolation_layer)
+
+    # The isolation body is the buried layer and the ring's n-well over it; the p-well is what the ring holds
     if cell == "tcd_n":
-        regions = {"PW": (dnwell - nwell).merged(), "DNW": (dnwell + nwell.interacting(dnwell)).merged()}
+        regions = {"PW": (body - nwell).merged(), "DNW": (body + nwell.interacting(body)).merged()}
     else:
         regions = {"NW": nwell}
     wells = {}
@@ -211,44 +219,6 @@ def drawn_wells(kit: Kit, record: dict[str, Any], cell: str) -> dict[str, Well]:
         box = region.bbox()
         wells[name] = Well(region.area() / 1e6, region.perimeter() / 1e3, box.width() / 1e3, box.height() / 1e3)
     return wells
-
-
-def _row_um(kit: Kit, devices: list[tuple[float, float, int]], gap_um: float, tap_um: float) -> tuple[float, float]:
-    """Length and height of a row of devices (W, L, fingers) and a tap, Activ to Activ."""
-    strip = kit.rule("cont_w") + 2 * kit.rule("cont_gate_space")
-    length = sum(nf * l_um + (nf + 1) * strip for _w, l_um, nf in devices) + len(devices) * gap_um + tap_um
-    return length, max(w_um / nf for w_um, _l, nf in devices)
-
-
-def estimated_wells(kit: Kit, record: dict[str, Any], cell: str) -> dict[str, Well]:
-    """The wells of a cell not yet drawn: its devices in one row as the cell assembly places them, with the
-    kit's enclosures around thick-oxide Activ."""
-    from .layout.cells import DEVICE_GAP_UM, TAP_W_UM
-    sizes = record[cell]
-    if cell == "tcd_n":
-        devices = [(sizes["mn_w_um"], sizes["mn_l_um"], sizes["mn_nf"]), (sizes["mbn_w_um"], sizes["mbn_l_um"], sizes["mbn_nf"])]
-        devices += 2 * [(sizes["swn_w_um"], sizes["swn_l_um"], 1)]
-        length, height = _row_um(kit, devices, DEVICE_GAP_UM, TAP_W_UM)
-        space = 2 * kit.rule("nwell_space_hv_nactiv")
-        ring = 2 * float(section(kit)["isolbox_ring_um"])
-        return {"PW": Well.box(length + space, height + space),
-                "DNW": Well.box(length + space + ring, height + space + ring)}
-    devices = [(sizes["mp_w_um"], sizes["mp_l_um"], sizes["mp_nf"]), (sizes["mbp_w_um"], sizes["mbp_l_um"], sizes["mbp_nf"])]
-    devices += 2 * [(sizes["swp_w_um"], sizes["swp_l_um"], 1)]
-    length, height = _row_um(kit, devices, DEVICE_GAP_UM, TAP_W_UM)
-    enclosure = 2 * kit.rule("nwell_over_hv_pactiv")
-    return {"NW": Well.box(length + enclosure, height + enclosure)}
-
-
-def cell_wells(kit: Kit, record: dict[str, Any], cell: str) -> dict[str, Well]:
-    if cell not in CELLS:
-        raise OlarectError(f"cell {cell} has no well junctions: cells with them are {', '.join(CELLS)}")
-    geometry = section(kit).get("geometry")
-    if geometry == "drawn":
-        return drawn_wells(kit, record, cell)
-    if geometry == "estimated":
-        return estimated_wells(kit, record, cell)
-    raise OlarectError(f"kit {kit.name}: [wells] geometry must be \"drawn\" or \"estimated\", got {geometry!r}")
 
 
 def junctions(kit: Kit, record: dict[str, Any], cell: str) -> list[Junction]:

@@ -7,11 +7,12 @@ import klayout.db as db
 import pytest
 
 from olarect.cli import main
+from olarect.design import load_record
 from olarect.isolation import Flat, isolation
 from olarect.kit import load_kit
 
 from .cases import layout_cases
-from .conftest import built_gds, one_line_error
+from .conftest import ROOT, built_gds, one_line_error
 
 
 def findings(kit_name: str, gds: Path):
@@ -70,10 +71,13 @@ def test_count_against_a_klayout_boolean(cases: tuple[str, Path]) -> None:
     assert len(results) == 5
 
 
-def test_built_tcd_n_passes() -> None:
-    gds = built_gds("tcd_n")
-    results = findings("sky130", gds)
-    assert len(results) == 5
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_built_tcd_n_passes(kit_name: str) -> None:
+    gds = built_gds("tcd_n", kit_name)
+    results = findings(kit_name, gds)
+    print("\n".join(finding.line() for finding in results))
+    sizes = load_record(ROOT / "designs" / f"{kit_name}.toml", kit_name, cells=("tcd_n",))["tcd_n"]
+    assert len(results) == sizes["mn_nf"] + sizes["mbn_nf"] + 2
     assert all(finding.passed for finding in results), [finding.line() for finding in results]
 
 
@@ -116,8 +120,9 @@ def test_unknown_cell_and_kit(cases: tuple[str, Path], capsys: pytest.CaptureFix
     one_line_error(capsys, "unknown kit 'nokit'")
 
 
-def test_cell_without_nmos_is_an_error(capsys: pytest.CaptureFixture[str]) -> None:
-    assert run(["isolation", str(built_gds("tcd_p")), "--kit", "sky130", "--cell", "tcd_p"]) == 2
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_cell_without_nmos_is_an_error(kit_name: str, capsys: pytest.CaptureFixture[str]) -> None:
+    assert run(["isolation", str(built_gds("tcd_p", kit_name)), "--kit", kit_name, "--cell", "tcd_p"]) == 2
     one_line_error(capsys, "has no NMOS gate")
 
 

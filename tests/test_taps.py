@@ -27,15 +27,18 @@ def nm(um: float) -> int:
     return round(um * 1000)
 
 
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 @pytest.mark.parametrize("cell", ["tcd_n", "tcd_p", "rbias"])
-def test_built_cells_pass(cell: str) -> None:
-    results = findings("sky130", built_gds(cell), cell)
+def test_built_cells_pass(kit_name: str, cell: str) -> None:
+    results = findings(kit_name, built_gds(cell, kit_name), cell)
+    print("\n".join(finding.line() for finding in results))
     assert all(finding.passed for finding in results), [finding.line() for finding in results]
     assert only(results, "substrate").passed
 
 
-def test_tcd_n_holds_three_bodies() -> None:
-    results = findings("sky130", built_gds("tcd_n"), "tcd_n")
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_tcd_n_holds_three_bodies(kit_name: str) -> None:
+    results = findings(kit_name, built_gds("tcd_n", kit_name), "tcd_n")
     assert sorted(finding.what for finding in results) == ["isolated p-well", "n-well", "substrate"]
 
 
@@ -44,22 +47,25 @@ def test_tcd_n_holds_three_bodies() -> None:
     ("tcd_n", "n-well", "DNW"),
     ("tcd_p", "n-well", "NW"),
 ])
-def test_well_taps_carry_the_well_names(cell: str, body: str, net: str) -> None:
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_well_taps_carry_the_well_names(kit_name: str, cell: str, body: str, net: str) -> None:
     """Each well's taps lie on a net labelled with the well's name, so that extraction keeps it."""
-    flat = Flat(built_gds(cell), cell, load_kit("sky130", need_pdk=False))
+    flat = Flat(built_gds(cell, kit_name), cell, load_kit(kit_name, need_pdk=False))
     nets = Nets(flat)
     [well] = [found for found in bodies(flat) if found.what == body]
     contacts = flat.region(flat.setting("stack")[0]) & well.taps
     names = {nets.tie(db.Region(polygon))[1] for polygon in contacts.each()}
-    print(f"{cell} {body}: {contacts.count()} tap contacts on {sorted(names)}")
+    print(f"{kit_name} {cell} {body}: {contacts.count()} tap contacts on {sorted(names)}")
     assert names == {net}
 
 
-def test_tcd_p_without_its_substrate_tap_fails(tmp_path: Path) -> None:
-    """The random layout-fault draw's survivor: drc and lvs pass it, the tap check must not."""
-    kit = load_kit("sky130", need_pdk=False)
-    gds = layout_cases.without_substrate_tap(built_gds("tcd_p"), "tcd_p", kit, tmp_path)
-    results = findings("sky130", gds, "tcd_p")
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_tcd_p_without_its_substrate_tap_fails(kit_name: str, tmp_path: Path) -> None:
+    """The random layout-fault draw's survivor on SKY130: drc and lvs pass it, the tap check must not."""
+    kit = load_kit(kit_name, need_pdk=False)
+    gds = layout_cases.without_substrate_tap(built_gds("tcd_p", kit_name), "tcd_p", kit, tmp_path)
+    results = findings(kit_name, gds, "tcd_p")
+    print("\n".join(finding.line() for finding in results))
     substrate = only(results, "substrate")
     assert not substrate.passed
     assert "no contacted p-tap" in substrate.detail

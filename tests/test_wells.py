@@ -29,7 +29,7 @@ def record_of(kit_name: str) -> dict:
 
 # The model file
 
-@pytest.mark.parametrize("kit_name, words", [("sky130", ".model olarect_pw2dn d"), ("sg13g2", ".subckt isolbox")])
+@pytest.mark.parametrize("kit_name, words", [("sky130", ".model olarect_pw2dn d"), ("sg13g2", ".subckt dpwdnw")])
 def test_make_writes_the_model_file_of_each_kit(kit_name: str, words: str) -> None:
     path = ROOT / "build" / kit_name / "models" / "wells.spice"
     if not path.is_file():
@@ -215,7 +215,7 @@ def test_kit_without_its_junction_cards_fails(tmp_path: Path, change, words: str
     assert "\n" not in str(error.value) and not out.exists()
 
 
-def test_sg13g2_library_without_isolbox_fails(tmp_path: Path) -> None:
+def test_sg13g2_library_without_a_named_subcircuit_fails(tmp_path: Path) -> None:
     kit = load_kit("sg13g2")
     with pytest.raises(OlarectError, match="no subcircuit nosuchbox"):
         wells.model_text(kit_with(kit, lambda data: data["wells"]["subckts"]["names"].append("nosuchbox")), "tt")
@@ -231,43 +231,49 @@ def test_unknown_corner_and_kit_fail(tmp_path: Path, capsys: pytest.CaptureFixtu
 
 # Sizes from the drawn wells
 
-def gds_wells(cell: str) -> dict[str, tuple[float, float]]:
+def gds_wells(kit_name: str, cell: str) -> dict[str, tuple[float, float]]:
     """Area (um2) and perimeter (um) of each well of a built GDS, read with KLayout booleans."""
     layout = db.Layout()
-    layout.read(str(built_gds(cell)))
+    layout.read(str(built_gds(cell, kit_name)))
     top = layout.top_cell()
 
     def region(layer: int, datatype: int) -> db.Region:
         return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype))).merged()
 
-    nwell, dnwell = region(64, 20), region(64, 18)
+    # Read n-well and the isolation layer (SKY130 dnwell 64/18, SG13G2 nBuLay 32/0)
+    nwell, body = {"sky130": (region(64, 20), region(64, 18)), "sg13g2": (region(31, 0), region(32, 0))}[kit_name]
     if cell == "tcd_n":
-        found = {"PW": dnwell - nwell, "DNW": (dnwell + nwell).merged()}
+        found = {"PW": body - nwell, "DNW": (body + nwell).merged()}
     else:
         found = {"NW": nwell}
     return {name: (shape.area() * layout.dbu ** 2, shape.perimeter() * layout.dbu) for name, shape in found.items()}
 
 
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
 @pytest.mark.parametrize("cell", ["tcd_n", "tcd_p"])
-def test_junction_sizes_match_the_gds(cell: str) -> None:
-    drawn = wells.cell_wells(load_kit("sky130"), record_of("sky130"), cell)
-    for name, (area_um2, perimeter_um) in gds_wells(cell).items():
-        print(f"{cell} {name}: {drawn[name].area_um2:.2f} um2 / {drawn[name].perimeter_um:.2f} um drawn, "
+def test_junction_sizes_match_the_gds(kit_name: str, cell: str) -> None:
+    drawn = wells.cell_wells(load_kit(kit_name), record_of(kit_name), cell)
+    in_gds = gds_wells(kit_name, cell)
+    assert set(in_gds) == set(drawn)
+    for name, (area_um2, perimeter_um) in in_gds.items():
+        print(f"{kit_name} {cell} {name}: {drawn[name].area_um2:.2f} um2 / {drawn[name].perimeter_um:.2f} um drawn, "
               f"{area_um2:.2f} um2 / {perimeter_um:.2f} um in the GDS")
         assert drawn[name].area_um2 == pytest.approx(area_um2, rel=0.01)
         assert drawn[name].perimeter_um == pytest.approx(perimeter_um, rel=0.01)
 
 
-def test_sg13g2_wells_are_estimated_from_the_enclosure_rules() -> None:
-    """The record's tcd_n worked out from the rules: MN 8 x 0.5 + 9 strips of 0.38 um (Cnt.a 0.16 + 2 Cnt.f 0.11), MBN
-    3 x 0.5 + 4 strips, two switches 0.45 + 2 strips, four 1.2 um gaps and a 0.6 um tap: 18.26 um, 4 um
-    high; NW.d1 0.62 um on each side, then the isolbox ring of 1.05 um."""
-    record = record_of("sg13g2")
-    assert (record["tcd_n"]["mn_nf"], record["tcd_n"]["mbn_nf"], record["tcd_n"]["swn_l_um"]) == (8, 3, 0.45)
-    found = wells.cell_wells(load_kit("sg13g2"), record, "tcd_n")
-    print(f"SG13G2 tcd_n: {found}")
-    assert (found["PW"].w_um, found["PW"].l_um) == pytest.approx((19.50, 5.24))
-    assert (found["DNW"].w_um, found["DNW"].l_um) == pytest.approx((21.60, 7.34))
+def test_sg13g2_junctions_take_the_drawn_p_well() -> None:
+    """The p-well's area reaches dpwdnw as aw, in place of the library's (w - 2.1 um) (l - 2.1 um), which
+    assumes a 1.05 um ring where the drawn one is wider."""
+    kit, record = load_kit("sg13g2"), record_of("sg13g2")
+    found = wells.cell_wells(kit, record, "tcd_n")
+    pw, dnw = found["PW"], found["DNW"]
+    print(f"SG13G2 tcd_n: PW {pw}, DNW {dnw}")
+    ring_um = (dnw.w_um - pw.w_um) / 2
+    assert ring_um > 1.05
+    assert pw.area_um2 < (dnw.w_um - 2.1) * (dnw.l_um - 2.1)
+    [line] = wells.instance_lines(kit, "dpwdnw", "dpwdnw_n", {"p": "pw", "n": "dnw"}, pw)
+    assert f"aw={pw.area_um2:.6g}p pw={pw.perimeter_um:.6g}u" in line
 
 
 # Decks
@@ -294,17 +300,18 @@ def test_multiplier_deck_carries_the_junctions_and_ties() -> None:
     assert "pwn1_early_v" in chain.run(kit, record, plan).figures
 
 
-def test_sg13g2_decks_carry_the_isolation_box() -> None:
+def test_sg13g2_decks_carry_the_well_junctions() -> None:
     kit, record = load_kit("sg13g2"), record_of("sg13g2")
     plan = chain.Plan("deck", 1, 500e3, "isc", {"n1": 0.5, "p1": 0.5}, 10)
     lines = chain.run(kit, record, plan).deck.splitlines()
-    assert any(line.startswith("Xisolbox_n1 pwn1 vdd 0 isolbox w=21.6u l=7.34u") for line in lines)
+    assert any(line.startswith("Xdpwdnw_n1 pwn1 vdd dpwdnw w=") for line in lines)
+    assert any(line.startswith("Xddnwpsub_n1 vdd 0 ddnwpsub w=") for line in lines)
     assert any(line.startswith("Xddnwpsub_p1 nwp1 0 ddnwpsub") for line in lines)
     assert not any(line.startswith("XRT") for line in lines), "SG13G2 records draw no well tie"
     cathode_driven = sweep.halfwave_run(kit, record, "n", 0.5).deck.splitlines()
-    assert any(line.startswith("Xisolbox_n pw 0 0 isolbox") for line in cathode_driven)
+    assert any(line.startswith("Xdpwdnw_n pw 0 dpwdnw") for line in cathode_driven)
     anode_driven = sweep.halfwave_run(kit, record, "n_anode", 0.5).deck.splitlines()
-    assert any(line.startswith("Xisolbox_n pw out 0 isolbox") for line in anode_driven)
+    assert any(line.startswith("Xdpwdnw_n pw out dpwdnw") for line in anode_driven)
 
 
 def test_junctions_of_a_cell_without_wells_fail() -> None:

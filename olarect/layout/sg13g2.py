@@ -113,8 +113,11 @@ def _tap_implant(d: Drawing, kind: str, diff: Box) -> None:
 def tap(d: Drawing, kind: str, x0: float, y0: float, w_um: float, h_um: float) -> Tap:
     """A contacted tap strip (kind 'p' for a p-well or the substrate, 'n' for an n-well), one Cont column wide."""
     k = d.kit
-    diff = d.rect("activ", Box(x0, y0, x0 + w_um, y0 + h_um))
     inset = k.rule("activ_over_cont")
+    least = k.rule("cont_w") + 2 * inset
+    if w_um < least - 1e-9:
+        raise OlarectError(f"tap of {w_um} um is below the contacted Activ width {least:.2f} um")
+    diff = d.rect("activ", Box(x0, y0, x0 + w_um, y0 + h_um))
     column = contact_column(d, diff.cx, y0 + inset, y0 + h_um - inset)
     _tap_implant(d, kind, diff)
     return Tap(column, diff, diff)
