@@ -98,8 +98,9 @@ def _moved(kit_name: str, vb_opt: tuple[float, float], now: str) -> list[str]:
     (vbn, vbp), figures = before
     changed = [name for name, now, then in (("VBN_opt", vb_opt[0], vbn), ("VBP_opt", vb_opt[1], vbp))
                if abs(now - then) >= 5e-4]
-    why = ("The cathode-driven n-TCD peaks at the same VB on this kit, so the targets did not change and the "
-           "runs repeat the earlier ones." if not changed else
+    why = ("The cathode-driven n-TCD peaks at the same VB on this kit, so the targets did not change. The rest of "
+           "the difference comes from the wells' junctions and the resistor data as they stand now (doc/wells.md, "
+           "the kit file's [bias_resistor])." if not changed else
            f"Only {' and '.join(changed)} changed between the two runs: the sizes, the wells and the benches are the "
            "same, and the sweep document says why the cathode-driven n-TCD peaks elsewhere.")
     return ["## What moved", ""] + paragraph(

@@ -75,10 +75,8 @@ outer body, passing signoff's drc, so the project checks the three enclosures it
 listed as `olarect:tool:drc_resistor_implants_sky130`, with this check standing in; it repeats no
 rule that signoff's decks apply.
 
-SG13G2 gets no implant check. signoff's SG13G2 deck already holds rhigh's Rhi.c (pSD and nSD
-enclosure 0.18 um), Rhi.d (SalBlock to Cont 0.20 um) and Rhi.e (EXTBlock enclosure 0.18 um), and
-`olarect implants --kit sg13g2` exits 2 saying so (design review V5). This note moves to the SG13G2
-cells document once it exists.
+SG13G2 gets no implant check, because signoff's SG13G2 deck holds rhigh's enclosures itself
+(doc/cells-sg13g2.md, design review V5).
 
 ## Results on the SKY130 cells
 
@@ -93,6 +91,18 @@ the deep n-well of tcd_n on its own port and the well ties (doc/cells-sky130.md)
 | rbias | taps | substrate: 47 p-tap contacts on VSS |
 
 Every line passed.
+
+`make checks KIT=sg13g2` at commit 2499b72, on the SG13G2 cells (doc/cells-sg13g2.md):
+
+| cell | check | result |
+|---|---|---|
+| tcd_n | isolation | 13 NMOS gates (MSN1, MSN2, the eight fingers of MN, the three of MBN), inside nBuLay by 1.875 to 5.170 um |
+| tcd_n | taps | n-well ring over nBuLay: 72 n-tap contacts, no p-diffusion; isolated p-well: 3 p-tap contacts, farthest n-diffusion 19.930 um (LU.b 20 um); substrate: 76 p-tap contacts on VSS |
+| tcd_p | taps | n-well: 3 n-tap contacts, farthest p-diffusion 19.830 um (LU.a 20 um); substrate: 67 p-tap contacts on VSS |
+| rbias | taps | substrate: 79 p-tap contacts on VSS |
+
+Every line passed. On SG13G2 the taps and the transistors share Activ, so the check cuts the gates out
+of Activ before it traces a tap's net, and it reads the well labels PW and NW on Activ.
 
 `make checks` at commit b82f6a9 ran the implant check on the same layouts:
 
@@ -137,6 +147,8 @@ pass. Each implant exactly at its rule passes, and urpm at 0.19 um, psdm at 0.10
 urpm fails with its whole area outside. A cell without a body, an empty cell, a garbled, empty or
 missing file, `nokit` and `sg13g2` each exit 2 with one line.
 
-SG13G2 has no drawn cells yet, so its check data is exercised only by these generated cases
-(`olarect:check:isolation_sg13g2`, `olarect:check:taps_sg13g2` and
-`olarect:fault:missing_isolation_sg13g2` stay in signoff/pending).
+On SG13G2 the fault missing_isolation_sg13g2 stops the primitives from drawing nBuLay. Its two
+entries in signoff/rect5_sg13g2.toml were both caught by `signoff run signoff/rect5_sg13g2.toml -v`
+at commit 2499b72: the isolation check prints "outside nbulay" and exits 1, and lvs on tcd_n fails
+with the p-well merged into VSS. The generated cases run on both kits, and the built SG13G2 tcd_p
+with its substrate tap deleted fails the tap check as the SKY130 one does.
