@@ -333,8 +333,8 @@ covers it in place of its pending keys.
      - The ties are drawn in tcd_n and tcd_p (doc/cells-sky130.md, doc/wells.md). olarect/presets.py
        and tests/test_release1.py run the preset test in CI on the release-1 multiplier at
        ss -40 C, 500 cycles from each start (``python -m pytest -s tests/test_release1.py -k presets``
-       at a7d9782, doc/wells.md). SG13G2, ISC with its sized branches and no ties: 2.2065 V, worst
-       start 0.003 % off. SKY130, ideal gate sources at the ISC targets because its ISC chain holds
+       at a7d9782, doc/wells.md). SG13G2, ISC with its sized branches and no ties, with the drawn
+       wells (the same test at 4e8f06c): 2.2539 V, worst start 0.002 % off. SKY130, ideal gate sources at the ISC targets because its ISC chain holds
        no state: 0.004 % with the ties; without them the solve does not settle in 2,400 cycles and
        the shifted starts end 9.4 % low and 20.9 % high. tests/test_presets.py holds the
        comparison to its limit. The loaded start from 1.0 V waits for the coldstart bench:
@@ -348,10 +348,12 @@ covers it in place of its pending keys.
        benches add the diodes on those nets from one generated model file that the signoff
        configuration names under ``[spice] include``, at tt, which the file says. One extracted
        tt run with and without the diodes shows the double count with Magic's capacitance.
-     - xschem/sky130/tcd_n.sch and tcd_p.sch hold no junction. The layouts label PW, DNW and NW
-       (doc/cells-sky130.md). ``make`` writes build/K/models/wells.spice for both kits, and
-       signoff/rect5_sky130.toml includes the SKY130 file; its header says that the multipliers
-       are tt's. Every deck that ``olarect`` writes carries the junctions at the drawn sizes
+     - The tcd_n and tcd_p schematics of both kits hold no junction. The layouts label PW, DNW and
+       NW (doc/cells-sky130.md, doc/cells-sg13g2.md). ``make`` writes build/K/models/wells.spice
+       for both kits, and each signoff configuration includes its kit's file; the SKY130 header
+       says that the multipliers are tt's. On SG13G2 the p-well and the isolation body are placed
+       as dpwdnw and ddnwpsub at the drawn sizes rather than as isolbox, whose built-in 1.05 um
+       ring overstates the drawn p-well by 18 % (doc/wells.md). Every deck that ``olarect`` writes carries the junctions at the drawn sizes
        (tests/test_wells.py). Not run yet, because no extracted bench exists:
        ``olarect:study:well_double_count_sky130``, ``olarect:study:well_double_count_sg13g2``.
    * - V4

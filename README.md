@@ -24,7 +24,7 @@ Threshold CMOS for Energy-Harvesting Applications" (Xu and Ortmanns).
 The Python tool `olarect` holds the kit data, the design record `designs/KIT.toml` (the one
 source of every size) and the layout, drawn with our own `klayout.db` primitives. Built so far:
 the central cells `tcd_n`, `tcd_p` and `rbias` on both kits, each clean in DRC, LVS and
-extraction through `signoff` (doc/cells-sky130.md; signoff/rect5_sg13g2.toml for SG13G2), with the project's own isolation, tap
+extraction through `signoff` (doc/cells-sky130.md, doc/cells-sg13g2.md), with the project's own isolation, tap
 and resistor implant checks on their layouts (doc/isolation.md); the wells' junctions, added to
 every simulated deck from one generated model file, the settle rule on VDD and every well, and the
 well-preset test (doc/wells.md); the half-wave TCD sweep that gives each kit's optimum gate bias

@@ -17,28 +17,35 @@ adds them on the well nets, at the sizes of the drawn wells, from one generated 
 
 | cell | well net | junction | SKY130 model | SG13G2 model |
 |---|---|---|---|---|
-| tcd_n | PW | p-well to deep n-well | olarect_pw2dn | isolbox (PW, DNW, VSS) |
-| tcd_n | DNW | deep n-well and its ring to the substrate | olarect_ps2dn | the same isolbox |
+| tcd_n | PW | p-well to deep n-well | olarect_pw2dn | dpwdnw (PW, DNW) |
+| tcd_n | DNW | deep n-well and its ring to the substrate | olarect_ps2dn | ddnwpsub (DNW, VSS) |
 | tcd_p | NW | n-well to the substrate | olarect_ps2nw | ddnwpsub (NW, VSS) |
 
-The SKY130 sizes are those of the drawn wells: PW is the deep n-well less the ring's n-well, DNW is
-the deep n-well and the ring together (its whole footprint faces the substrate), and NW is tcd_p's
-n-well. One function, `wells.cell_wells`, reads them from the same drawing that `olarect layout`
-writes, and tests/test_wells.py compares them with KLayout's area and perimeter of the built GDS
-within 1 %. No SG13G2 cell is drawn yet, so its wells are estimated from the device row as the cell
-assembly places it (contact strips of Cnt.a + 2 x Cnt.f between gates, 1.2 um between devices, a
-0.6 um tap), grown by NW.d1 (PW) or NW.c1 (NW), with the isolation box's own 1.05 um ring around PW.
-The figures below come from `.venv/bin/python -m pytest -q -s tests/test_wells.py` at commit
-82b0842, on the record's sizes.
+The sizes are those of the drawn wells on both kits. PW is the isolation layer (SKY130 deep n-well,
+SG13G2 nBuLay) less the ring's n-well, DNW is the isolation layer and the ring together (its whole
+footprint faces the substrate), and NW is tcd_p's n-well. One function, `wells.cell_wells`, reads
+them from the same drawing that `olarect layout` writes, and tests/test_wells.py compares them with
+KLayout's area and perimeter of the built GDS within 1 %.
 
-| kit | cell | well | area (um2) | perimeter (um) | box (um) | source |
-|---|---|---|---|---|---|---|
-| SKY130 | tcd_n | PW | 141.94 | 48.65 | 14.61 x 9.72 | drawn |
-| SKY130 | tcd_n | DNW | 261.74 | 65.45 | 18.81 x 13.92 | drawn |
-| SKY130 | tcd_p | NW | 71.85 | 38.15 | 13.91 x 5.17 | drawn |
-| SG13G2 | tcd_n | PW | 102.18 | 49.48 | 19.50 x 5.24 | estimated |
-| SG13G2 | tcd_n | DNW (isolbox w, l) | 158.54 | 57.88 | 21.60 x 7.34 | estimated |
-| SG13G2 | tcd_p | NW (ddnwpsub w, l) | 101.66 | 49.28 | 19.40 x 5.24 | estimated |
+The kit's isolbox subcircuit joins dpwdnw and ddnwpsub, but it takes only the outer box and works
+the p-well out as (w - 2.1 um) x (l - 2.1 um), a ring of 1.05 um. The drawn ring is 1.64 um wide, so
+isolbox would give PW 255.7 um2 where 216.4 um2 is drawn. Each half is therefore placed alone, with
+the drawn area and perimeter passed as dpwdnw's aw and pw and ddnwpsub's ab and pb. The figures
+below come from `.venv/bin/python -m pytest -q -s tests/test_wells.py` at commit 2499b72, on the
+record's sizes.
+
+| kit | cell | well | area (um2) | perimeter (um) | box (um) |
+|---|---|---|---|---|---|
+| SKY130 | tcd_n | PW | 141.94 | 48.65 | 14.61 x 9.72 |
+| SKY130 | tcd_n | DNW | 261.74 | 65.45 | 18.81 x 13.92 |
+| SKY130 | tcd_p | NW | 71.85 | 38.15 | 13.91 x 5.17 |
+| SG13G2 | tcd_n | PW | 216.40 | 64.27 | 22.53 x 9.61 |
+| SG13G2 | tcd_n | DNW | 332.56 | 77.39 | 25.81 x 12.89 |
+| SG13G2 | tcd_p | NW | 124.60 | 55.73 | 22.27 x 5.60 |
+
+Until commit 2499b72 the SG13G2 wells were estimated from the device row and the enclosure rules,
+with isolbox on the estimated box (PW 102.2 um2, DNW 21.60 x 7.34 um, NW 101.7 um2), because no
+SG13G2 cell was drawn.
 
 ## The model file
 
@@ -53,7 +60,7 @@ On SKY130 the three cards come from libs.tech/ngspice/parasitics: pw2dn in its r
 perimeter multipliers of corners/C/nonfet.spice written in as numbers. The combined library's pw2dn
 and ps2dn give 0 A at 0.4 V forward in ngspice 45 (design review V1), and the combined library holds
 subcircuits under the kit's names, so the generated models are named olarect_pw2dn, olarect_ps2dn
-and olarect_ps2nw. On SG13G2 the file holds the kit's isolbox, dpwdnw and ddnwpsub subcircuits from
+and olarect_ps2nw. On SG13G2 the file holds the kit's dpwdnw and ddnwpsub subcircuits from
 libs.tech/ngspice/models/diodes.lib as they are. The kit gives them no corners.
 
 Each SKY130 card is split in two: NAME for the bottom wall, sized by area, and NAME_sw for the
@@ -136,6 +143,20 @@ every VDD rose, and SG13G2's own-stage branches now hold their operating state. 
 8/0.5 um, n1's ISC branch needed 21.5 MOhm, so the record now holds 12/0.5 um in three fingers
 (doc/release1-attempts.md). SKY130's ISC chain still falls into the bias-collapse loop.
 
+Since commit 2499b72 the SG13G2 wells are those of the drawn cells, and since 55d3131 rhigh's
+effective width is the model's 0.42 um instead of 0.46 um. `make sweeps KITS=sg13g2` at 2499b72 and
+`make release1 KITS=sg13g2` at 4e8f06c were run again on them.
+
+| figure | estimated wells, rhigh at 0.46 um (commits 0dd7744, a7d9782) | drawn wells, rhigh at 0.42 um |
+|---|---|---|
+| n-TCD optimum VB, PCE, cathode-driven | 0.512 V, 61.2 % | 0.512 V, 61.9 % |
+| p-TCD optimum VB, PCE | 0.523 V, 54.2 % | 0.523 V, 54.5 % |
+| four stages into 500 kOhm: ideal sources; ISC; own-stage | 2.381 V; 2.253 V, 48.4 %; 2.266 V | 2.404 V; 2.281 V, 48.1 %; 2.297 V |
+| n1's ISC resistor | 13.08 MOhm, 4424.4 um | 12.28 MOhm, 3791.3 um |
+
+The optimum points did not move, and the chain's VDD rose by 23 to 31 mV. The runs do not separate
+the two changes. The bias resistors are now drawn at their sized values (doc/release1-sg13g2.md).
+
 ## Preset test
 
 A switched well on SKY130 has no DC level of its own where its switches stay off, so a run started
@@ -152,15 +173,17 @@ On SG13G2 the multiplier is the ISC chain with its sized bias branches. SKY130's
 operating state (doc/release1-sky130.md), so there the test runs the same multiplier with ideal
 gate sources at the ISC branch targets, which `olarect size` runs when the chain falls. It also
 runs on SKY130 with the tie resistors left out of the netlist, the drawn junctions kept, to show
-what the ties buy. Run: `python -m pytest -s tests/test_release1.py -k presets` at commit a7d9782.
+what the ties buy. Runs: `python -m pytest -s tests/test_release1.py -k presets` at commit a7d9782
+for SKY130, and the same with `-k "presets and sg13g2"` at commit 4e8f06c for SG13G2, with its wells
+sized from the drawn cells and rhigh at its corrected width.
 
 | kit, multiplier | ties | solve at ss -40 C | VDD from the solved levels | p-wells low, n-wells high | p-wells high, n-wells low | worst spread |
 |---|---|---|---|---|---|---|
-| SG13G2, ISC with sized branches | none drawn | 2.2065 V, settled | 2.2065 V | 2.2064 V | 2.2065 V | 0.003 %, passes |
+| SG13G2, ISC with sized branches | none drawn | 2.2539 V, settled | 2.2539 V | 2.2538 V | 2.2539 V | 0.002 %, passes |
 | SKY130, ideal sources at the ISC targets | 10.0 MOhm | 1.2362 V, settled | 1.2362 V | 1.2362 V | 1.2363 V | 0.004 %, passes |
 | SKY130, the same | left out | 1.0832 V, not settled after 2,400 cycles (well nwp1 2.13 mV) | 1.0820 V | 0.9802 V | 1.3076 V | 20.9 %, fails |
 
-The ties buy the DC level: with them the solve settles and the presets agree within 0.004 %;
+The ties buy the DC level. With them the solve settles and the presets agree within 0.004 %,
 without them the solve does not settle in 2,400 cycles, and the two shifted starts end 9.4 % low
 and 20.9 % high after 500 cycles. SG13G2 passes without ties, so it draws none, as the plan
 asks.
