@@ -5,7 +5,7 @@ import csv
 import math
 import os
 import subprocess
-from dataclasses import asdict, dataclass, fields
+from dataclasses import asdict, dataclass, fields, replace
 from pathlib import Path
 from typing import Any
 
@@ -496,6 +496,16 @@ def write_csv(diodes: list[Diode], path: Path, header: str) -> None:
             for point in diode.points:
                 writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
                                  for key, value in asdict(point).items()})
+
+
+def as_written(diodes: list[Diode]) -> list[Diode]:
+    """The curves with every figure rounded as write_csv writes it, so that the summary and the document
+    say what the committed table says."""
+    def rounded(point: Point) -> Point:
+        return replace(point, **{key: float(f"{value:.6g}") for key, value in asdict(point).items()
+                                 if isinstance(value, float)})
+
+    return [replace(diode, points=tuple(rounded(point) for point in diode.points)) for diode in diodes]
 
 
 def read_csv(path: Path) -> list[Point]:

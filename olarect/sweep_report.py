@@ -36,6 +36,7 @@ def run(kit_name: str, cores: int, out_root: Path, doc_dir: Path | None, command
     # Write the table first, so that a failed shape check leaves its numbers behind
     bench.write_csv(diodes, out / "sweep.csv", header)
     print(f"wrote {out / 'sweep.csv'}")
+    diodes = bench.as_written(diodes)
     # The release figures must pass their shape check; a miss at another corner is reported and written into
     # the summary and the document, and the comparison form gates nothing.
     release = [diode.shape_error for diode in diodes if bench.is_release(diode) and not diode.bench.comparison]

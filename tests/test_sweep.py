@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import re
 import tomllib
-from dataclasses import astuple
+from dataclasses import astuple, replace
 from pathlib import Path
 
 import pytest
@@ -414,3 +414,14 @@ def test_max_gm_extraction_of_a_drawn_curve() -> None:
         sweep.extrapolated_vt(vgs, vgs ** 2, 0.05)
     with pytest.raises(OlarectError, match="at least 5"):
         sweep.extrapolated_vt(vgs[:3], ids[:3], 0.05)
+
+
+def test_the_summary_reads_the_figures_as_the_table_writes_them() -> None:
+    """A figure on a rounding edge must reach the document as the CSV holds it, in either direction."""
+    _, diodes = committed("sg13g2")
+    first = diodes[0]
+    edge = replace(first.points[0], vout_v=-0.349249996, pce_pct=52.600000049)
+    [written] = sweep.as_written([replace(first, points=(edge,) + first.points[1:])])
+    print(f"vout {edge.vout_v} -> {written.points[0].vout_v}, pce {edge.pce_pct} -> {written.points[0].pce_pct}")
+    assert written.points[0].vout_v == -0.34925 and written.points[0].pce_pct == 52.6
+    assert written.points[1:] == first.points[1:]
