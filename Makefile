@@ -17,8 +17,13 @@ B := build/$(KIT)
 HOME ?= $(CURDIR)/build/home
 
 LAYOUT_SOURCES := $(wildcard olarect/layout/*.py) olarect/kits/$(KIT).toml designs/$(KIT).toml olarect/design.py olarect/kit.py
-XSCHEM := xschem --rcfile $(CURDIR)/xschem/$(KIT)/xschemrc --tcl 'set undo_type memory' \
-          --tcl 'set lvs_netlist 1; set top_subckt 1' -r -n -s -q -x
+XSCHEM_RUN := xschem --rcfile $(CURDIR)/xschem/$(KIT)/xschemrc --tcl 'set undo_type memory'
+# LVS netlists leave out the junction geometry; the simulation netlists (build/K/sim/) carry it.
+XSCHEM := $(XSCHEM_RUN) --tcl 'set lvs_netlist 1; set top_subckt 1' -r -n -s -q -x
+XSCHEM_SIM := $(XSCHEM_RUN) --tcl 'set lvs_netlist 0; set top_subckt 1' -r -n -s -q -x
+# The sized schematics that `olarect schematic` writes from the design record, and what they instantiate.
+MACRO := stage rect5
+LEAVES := $(CELLS:%=xschem/$(KIT)/%.sch) $(CELLS:%=xschem/$(KIT)/%.sym)
 
 .PHONY: all kit setup models netlists layouts pictures checks sweeps release1 attempts test pytest signoff pending clean
 .DELETE_ON_ERROR:
@@ -40,7 +45,8 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 $(HOME)/.xschem:
 	mkdir -p $@
 
-$(B)/xschem/sizes.tcl: designs/$(KIT).toml olarect/schematic.py | $(VENV)/.installed
+$(B)/xschem/sizes.tcl: designs/$(KIT).toml olarect/schematic.py olarect/macro.py olarect/wells.py \
+		olarect/kits/$(KIT).toml | $(VENV)/.installed
 	$(OLARECT) sizes --kit $(KIT)
 
 # xschem writes the netlist only on success; a missing size stops it in the rc file.
@@ -49,6 +55,30 @@ $(B)/netlist/%.spice: xschem/$(KIT)/%.sch $(B)/xschem/sizes.tcl xschem/$(KIT)/xs
 	$(XSCHEM) -o $(B)/netlist $<
 	test -s $@
 	! grep -q '=?' $@
+
+# The generated schematics are committed; a changed record or kit file writes them again.
+xschem/$(KIT)/stage.sch xschem/$(KIT)/stage.sym xschem/$(KIT)/rect5.sch xschem/$(KIT)/rect5.sym &: \
+		designs/$(KIT).toml olarect/macro.py olarect/kits/$(KIT).toml $(LEAVES) | $(VENV)/.installed
+	$(OLARECT) schematic --kit $(KIT)
+
+$(B)/netlist/stage.spice $(B)/sim/stage.spice: $(LEAVES)
+$(B)/netlist/rect5.spice $(B)/sim/rect5.spice: $(LEAVES) xschem/$(KIT)/stage.sch xschem/$(KIT)/stage.sym
+
+$(B)/sim/%.spice: xschem/$(KIT)/%.sch $(B)/xschem/sizes.tcl xschem/$(KIT)/xschemrc | $(HOME)/.xschem
+	mkdir -p $(B)/sim
+	$(XSCHEM_SIM) -o $(B)/sim $<
+	test -s $@
+	# Outside LVS mode xschem comments out the top cell's own .subckt and .ends; take them back in
+	sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends$$/.ends/' $@
+	grep -q '^\.subckt $* ' $@
+	! grep -q '=?' $@
+
+# Testbench decks: the kit-neutral testbench netlisted with the kit's solved state, committed under benches/K/.
+benches/$(KIT)/%.spice: xschem/tb/tb_%.sch xschem/tb/rect5_dut.sym $(B)/xschem/sizes.tcl xschem/$(KIT)/xschemrc \
+		olarect/bench.py | $(HOME)/.xschem
+	mkdir -p $(B)/tb
+	$(XSCHEM_RUN) --tcl 'set lvs_netlist 0; set top_subckt 0' -r -n -s -q -x -o $(B)/tb $<
+	$(OLARECT) deck --kit $(KIT) --bench $* --netlist $(B)/tb/tb_$*.spice --out $@
 
 $(B)/gds/%.gds: $(LAYOUT_SOURCES) | $(VENV)/.installed
 	$(OLARECT) layout --kit $(KIT) --cell $*
@@ -62,7 +92,9 @@ build/%/models/wells.spice: olarect/wells.py olarect/kits/%.toml | $(VENV)/.inst
 	$(OLARECT) wells --kit $*
 
 models: $(KITS:%=build/%/models/wells.spice)
-netlists: $(CELLS:%=$(B)/netlist/%.spice)
+BENCHES := load
+netlists: $(CELLS:%=$(B)/netlist/%.spice) $(MACRO:%=$(B)/netlist/%.spice) $(B)/sim/rect5.spice \
+	$(BENCHES:%=benches/$(KIT)/%.spice)
 layouts: $(CELLS:%=$(B)/gds/%.gds)
 pictures: $(CELLS:%=$(B)/png/%.png)
 

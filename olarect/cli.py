@@ -16,6 +16,30 @@ def _layout(args: argparse.Namespace) -> None:
         print(f"wrote {write_gds(layout, Path(args.out) / args.kit / 'gds' / f'{cell}.gds')}")
 
 
+def _schematic(args: argparse.Namespace) -> None:
+    from .macro import write
+    for path in write(args.kit, Path(args.out) if args.out else None):
+        print(f"wrote {path}")
+
+
+def _bench(args: argparse.Namespace) -> int:
+    from . import bench
+    result = bench.run(args.kit, args.bench, args.corner, Path(args.out))
+    bench.print_load(args.kit, args.corner, result)
+    return 0 if result.settled else 1
+
+
+def _deck(args: argparse.Namespace) -> None:
+    from .bench import finished_deck
+    text = finished_deck(args.kit, args.bench, Path(args.netlist))
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_name(f".{out.name}.partial")
+    partial.write_text(text)
+    partial.replace(out)
+    print(f"wrote {out}")
+
+
 def _sizes(args: argparse.Namespace) -> None:
     from .design import record_path
     from .kit import load_kit
@@ -156,6 +180,22 @@ def parser() -> argparse.ArgumentParser:
     sizes.add_argument("--kit", required=True)
     sizes.add_argument("--out", default="build")
     sizes.set_defaults(run=_sizes)
+    schematic = sub.add_parser("schematic", help="write the stage and rect5 schematics and symbols into xschem/K/")
+    schematic.add_argument("--kit", required=True)
+    schematic.add_argument("--out", help="folder for the files (default: xschem/KIT); it must hold the leaf symbols")
+    schematic.set_defaults(run=_schematic)
+    bench = sub.add_parser("bench", help="run a testbench deck on the rect5 schematic at one locked corner")
+    bench.add_argument("bench", help="load")
+    bench.add_argument("--kit", required=True)
+    bench.add_argument("--corner", required=True, help="a corner of the kit's specification table, such as tt")
+    bench.add_argument("--out", default="build")
+    bench.set_defaults(run=_bench)
+    deck = sub.add_parser("deck", help="write xschem's testbench netlist as a plain deck under benches/K/")
+    deck.add_argument("--kit", required=True)
+    deck.add_argument("--bench", required=True)
+    deck.add_argument("--netlist", required=True)
+    deck.add_argument("--out", required=True)
+    deck.set_defaults(run=_deck)
     wells = sub.add_parser("wells", help="write build/K/models/wells.spice, the junction models of the wells")
     wells.add_argument("--kit", required=True)
     wells.add_argument("--corner", default="tt", help="process corner of the junction multipliers (default tt)")

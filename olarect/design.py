@@ -19,6 +19,9 @@ REQUIRED: dict[str, tuple[str, ...]] = {
 # Sections that only some kits use, checked like the others wherever a record holds them.
 OPTIONAL: dict[str, tuple[str, ...]] = {
     "well_tie": ("r_w_um", "segment_l_um", "segments"),
+    "stage": ("cf_w_um", "cf_l_um", "cs_w_um", "cs_l_um"),
+    "rect5": ("stages",),
+    "rbank": ("r_w_um",) + tuple(f"rb{kind}{index}_l_um" for kind in "np" for index in range(1, 6)),
 }
 
 # The optional sections that a kit's drawn cells and schematics read.
@@ -40,7 +43,7 @@ def _check_section(path: Path, record: dict[str, Any], name: str, keys: tuple[st
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
             raise OlarectError(f"design record {path}: [{name}] {key} must be a positive number, got {value!r}")
     for key in keys:
-        if key.endswith("nf") or key == "segments":
+        if key.endswith("nf") or key in ("segments", "stages"):
             if not isinstance(section[key], int):
                 raise OlarectError(f"design record {path}: [{name}] {key} must be a whole number")
 

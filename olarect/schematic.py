@@ -53,6 +53,11 @@ def write_sizes_tcl(kit: str, record_path: Path, out: Path) -> None:
     record = load_record(record_path, kit)
     kit_sections(record, kit, record_path)
     text = sizes_tcl(record)
+    if "rect5" in record:
+        from .kit import load_kit
+        from .macro import bench_lines
+        text += "# The benches' start: junctions on the well nets and the solved state.\n"
+        text += "".join(f"set ::{name} {{{value}}}\n" for name, value in bench_lines(load_kit(kit), record).items())
     out.parent.mkdir(parents=True, exist_ok=True)
     # Written beside the target and renamed, so xschem never reads a half-written file.
     fd, tmp = tempfile.mkstemp(prefix=f".{out.name}.", dir=out.parent)

@@ -79,17 +79,55 @@ def _models(kit: Kit) -> dict[str, Any]:
     return models
 
 
-def model_lines(kit: Kit, corner: str) -> list[str]:
-    """The .lib lines that load the kit's models at one process corner."""
+def model_lines(kit: Kit, corner: str, res: str = "typ", cap: str = "typ") -> list[str]:
+    """The lines that load the kit's models at one process corner and one passive corner."""
     models = _models(kit)
     if corner not in models["corners"]:
         raise OlarectError(f"kit {kit.name} has no corner '{corner}': it has {', '.join(models['corners'])}")
+    passives = models.get("passives", {})
+    for part, value in (("res", res), ("cap", cap)):
+        if value not in passives.get("corners", ["typ"]):
+            raise OlarectError(f"kit {kit.name} has no {part} corner '{value}': it has "
+                               f"{', '.join(passives.get('corners', ['typ']))}")
     lines = []
     for library in models["libraries"]:
         path = kit.pdk_dir / library["file"]
         if not path.is_file():
             raise OlarectError(f"kit {kit.name}: model library {path} does not exist")
-        lines.append(f".lib {path} {library['section'].format(corner=corner)}")
+        section = library["section"].format(corner=corner, res=res, cap=cap)
+        if (res, cap) != ("typ", "typ") and passives.get("swaps"):
+            lines += _expanded(path, section, {old: new.format(res=res, cap=cap)
+                                               for old, new in passives["swaps"].items()})
+        else:
+            lines.append(f".lib {path} {section}")
+    return lines
+
+
+def _expanded(path: Path, section: str, swaps: dict[str, str]) -> list[str]:
+    """A library section written out, its includes made whole, with each passive parameter file swapped.
+
+    The kit pairs its passive corners only with typical transistors, so the other pairs are built here."""
+    match = re.search(rf"^\.lib {re.escape(section)}[ \t]*$(.*?)^\.endl", path.read_text(errors="replace"), re.S | re.M)
+    if not match:
+        raise OlarectError(f"model library {path} has no section {section}")
+    lines, swapped = [], set()
+    for line in match[1].splitlines():
+        words = line.split()
+        if not words or not line.startswith("."):
+            continue
+        if words[0].lower() == ".include":
+            target = words[1].strip("\"'")
+            for old, new in swaps.items():
+                if old in target:
+                    target = target.replace(old, new)
+                    swapped.add(old)
+            lines.append(f".include {path.parent / target}")
+        elif words[0].lower() == ".lib":
+            lines.append(f".lib {path.parent / words[1].strip(chr(34) + chr(39))} {words[2]}")
+        else:
+            lines.append(line)
+    if swapped != set(swaps):
+        raise OlarectError(f"model library {path}, section {section}: no include of {', '.join(sorted(set(swaps) - swapped))}")
     return lines
 
 

@@ -15,6 +15,8 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq {}} {
 set env(PDK) ihp-sg13g2
 source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 append XSCHEM_LIBRARY_PATH :$olarect_dir
+# The kit-neutral testbenches and their rect5 symbol
+append XSCHEM_LIBRARY_PATH :[file normalize $olarect_dir/../tb]
 # A batch netlister needs no waveform-viewer server, and parallel runs would contend for its port.
 set bespice_listen_port {}
 

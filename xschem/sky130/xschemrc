@@ -10,6 +10,8 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq {}} {
 }
 source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 append XSCHEM_LIBRARY_PATH :$olarect_dir
+# The kit-neutral testbenches and their rect5 symbol
+append XSCHEM_LIBRARY_PATH :[file normalize $olarect_dir/../tb]
 # A batch netlister needs no waveform-viewer server, and parallel runs would contend for its port.
 set bespice_listen_port {}
 
