@@ -92,7 +92,7 @@ build/%/models/wells.spice: olarect/wells.py olarect/kits/%.toml | $(VENV)/.inst
 	$(OLARECT) wells --kit $*
 
 models: $(KITS:%=build/%/models/wells.spice)
-BENCHES := load
+BENCHES := load vmin
 netlists: $(CELLS:%=$(B)/netlist/%.spice) $(MACRO:%=$(B)/netlist/%.spice) $(B)/sim/rect5.spice \
 	$(BENCHES:%=benches/$(KIT)/%.spice)
 layouts: $(CELLS:%=$(B)/gds/%.gds)

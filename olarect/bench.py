@@ -11,9 +11,14 @@ from . import settle, spice, wells
 from .errors import OlarectError
 from .kit import Kit, load_kit
 
-BENCHES = ("load",)
+BENCHES = ("load", "vmin")
+VMIN_TEMPS_C = (-40, 27, 60)
+VMIN_FIRST_MV = 400.0
+VMIN_TRIALS = 4
+REACHED_V = 1.0
 LOAD_TEMPS_C = (-40, 27, 60)
 LOAD_FIGURES = ("vout_w1", "vout_w2", "vout", "pce_pct", "drift_pct", "well_drift_mv")
+WINDOW_CYCLES = 100
 # A chain whose fit heads below this is taken for the dead state rather than a slow settle.
 DEAD_V = 0.2
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
@@ -27,6 +32,15 @@ HEADERS = {
         "* mean of v(RF) i(RF) in that window), drift_pct (vout against the window before), the two earlier window\n"
         "* means vout_w1 and vout_w2, and well_drift_mv (the largest move of a well's window mean); then\n"
         "* tempdev_pct once, the larger |vout(T) - vout(27 C)| / vout(27 C) over -40 and +60 C.\n"),
+    "vmin": (
+        "* Loads VDD of rect5 (instance xdut) with 500 kOhm. Each of four trials starts from the design record's\n"
+        "* solved state (.ic) at {vdd} V and 13.56 MHz, steps the amplitude to the trial's after 200 RF cycles and\n"
+        "* runs 500 more at 100 steps a cycle. A trial reaches 1.0 V only when the mean of its last 100 cycles\n"
+        "* does and moved 0.5 % or less against the 100 before; any other trial counts as collapsed. The first\n"
+        "* trial is 400 mV, and each next one bisects the bracket of the last trial that reached 1.0 V (500 mV\n"
+        "* at first) and the last that did not (200 mV at first), so no amplitude is interpolated.\n"
+        "* Prints per trial: trial_mv, trial_start_v (cycles 100 to 200), trial_vout, trial_drift_pct; then\n"
+        "* vin_mv, the least trial amplitude that reached 1.0 V, with that trial's own drift_pct, or no vin_mv.\n"),
 }
 
 
@@ -66,7 +80,7 @@ def deck_body(path: Path) -> list[str]:
     return lines[1:]
 
 
-def deck(kit: Kit, bench: str, corner: Corner, root: Path) -> str:
+def deck(kit: Kit, bench: str, corner: Corner, root: Path, temp_c: float | None = None) -> str:
     body = deck_body(root / "benches" / kit.name / f"{bench}.spice")
     netlist = root / "build" / kit.name / "sim" / "rect5.spice"
     if not netlist.is_file():
@@ -74,7 +88,8 @@ def deck(kit: Kit, bench: str, corner: Corner, root: Path) -> str:
     lines = [f"rect5 {bench} bench, {kit.name}, corner {corner.name}, on the schematic netlist",
              *spice.model_lines(kit, corner.process, corner.res, corner.cap),
              *wells.model_lines(kit, corner.process if corner.process in wells.section(kit).get("corners", []) else "tt"),
-             f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".include {netlist}", *body]
+             f".temp {corner.temp if temp_c is None else temp_c:g}", f".param vdd={corner.vdd:g}",
+             f".include {netlist}", *body]
     return "\n".join(lines) + "\n"
 
 
@@ -104,7 +119,20 @@ class Window:
         if limit is None:
             return text + ": NOT SETTLED, and its windows do not decay towards a level"
         state = "heading for the dead state" if limit < DEAD_V else "settling slowly"
-        return text + f": NOT SETTLED, {state} (the windows fit an exponential towards {limit:.3f} V)"
+        tau = time_constant_cycles(*(self.figures[name] for name in ("vout_w1", "vout_w2", "vout")))
+        return (text + f": NOT SETTLED, {state} (the windows fit an exponential towards {limit:.3f} V with a time "
+                f"constant of {tau:.0f} cycles)")
+
+
+def time_constant_cycles(first: float, second: float, third: float, window_cycles: int = WINDOW_CYCLES) -> float | None:
+    """The time constant of three equal windows fitted as one exponential, in RF cycles; None where they do not
+    decay."""
+    if second == first or third == second:
+        return None
+    ratio = (third - second) / (second - first)
+    if not 0 < ratio < 1:
+        return None
+    return -window_cycles / math.log(ratio)
 
 
 def exponential_limit(first: float, second: float, third: float) -> float | None:
@@ -169,17 +197,105 @@ def _window(temp: float | None, figures: dict[str, float], run: str) -> Window:
     return Window(float(temp), dict(figures))
 
 
-def run(kit_name: str, bench: str, corner_name: str, out: Path, root: Path | None = None) -> LoadResult:
+@dataclass(frozen=True)
+class Trial:
+    mv: float
+    start_v: float
+    vout_v: float
+    drift_pct: float
+
+    @property
+    def reached(self) -> bool:
+        return self.vout_v >= REACHED_V and self.drift_pct <= settle.VDD_DRIFT_LIMIT_PCT
+
+
+@dataclass(frozen=True)
+class VminResult:
+    temp_c: float
+    trials: tuple[Trial, ...]
+    vin_mv: float | None
+    drift_pct: float | None
+
+    def words(self) -> str:
+        trials = "; ".join(f"{trial.mv:g} mV: {trial.vout_v:.3f} V, drift {trial.drift_pct:.3f} %"
+                           + ("" if trial.reached else " (collapsed or not settled)") for trial in self.trials)
+        found = (f"vin_mv {self.vin_mv:g} (drift {self.drift_pct:.3f} %)" if self.vin_mv is not None
+                 else "no trial reached 1.0 V")
+        return f"{self.temp_c:g} C: {found}; trials {trials}"
+
+
+def read_vmin(log: str, run: str, temp_c: float) -> VminResult:
+    """The trials and the figure of one vmin run, checked against the search rule apart from the deck."""
+    printed: list[tuple[str, float]] = []
+    for line in log.splitlines():
+        match = PRINTED.match(line.strip())
+        if match and match[1] in ("trial_mv", "trial_start_v", "trial_vout", "trial_drift_pct", "vin_mv", "drift_pct"):
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise OlarectError(f"run {run}: {match[1]} = {match[2]} is not a number") from None
+            if not math.isfinite(value):
+                raise OlarectError(f"run {run}: {match[1]} = {match[2]} is not finite")
+            printed.append((match[1], value))
+    names = [name for name, _ in printed]
+    trial_names = ["trial_mv", "trial_start_v", "trial_vout", "trial_drift_pct"]
+    count = names.count("trial_mv")
+    if not 1 <= count <= VMIN_TRIALS or names[:4 * count] != trial_names * count:
+        raise OlarectError(f"run {run}: the trials were not printed whole ({len(names)} figures)")
+    values = [value for _, value in printed]
+    trials = tuple(Trial(*values[4 * index:4 * index + 4]) for index in range(count))
+    rest = printed[4 * count:]
+    if trials[0].mv != VMIN_FIRST_MV:
+        raise OlarectError(f"run {run}: the first trial was {trials[0].mv:g} mV, not {VMIN_FIRST_MV:g} mV")
+    reached = [trial for trial in trials if trial.reached]
+    if not rest:
+        if reached:
+            raise OlarectError(f"run {run}: trial {reached[0].mv:g} mV reached 1.0 V, but no vin_mv was printed")
+        return VminResult(temp_c, trials, None, None)
+    if [name for name, _ in rest] != ["vin_mv", "drift_pct"]:
+        raise OlarectError(f"run {run}: expected vin_mv and drift_pct after the trials, got {[name for name, _ in rest]}")
+    vin_mv, drift = rest[0][1], rest[1][1]
+    least = min(reached, key=lambda trial: trial.mv) if reached else None
+    if least is None or least.mv != vin_mv or abs(least.drift_pct - drift) > 1e-6 * max(1.0, drift):
+        raise OlarectError(f"run {run}: vin_mv {vin_mv:g} with drift {drift:g} % is not the least trial that reached "
+                           f"1.0 V and settled")
+    return VminResult(temp_c, trials, vin_mv, drift)
+
+
+def run_vmin(kit_name: str, corner_name: str, out: Path, root: Path | None = None) -> list[VminResult]:
     root = root or Path.cwd()
+    kit = load_kit(kit_name)
+    corner = _corner(kit_name, corner_name, root)
+    folder = out / "bench" / kit_name
+    runs = [spice.Run(f"vmin_{corner_name}_{temp:+d}C", deck(kit, "vmin", corner, root, temp), ())
+            for temp in VMIN_TEMPS_C]
+    results = spice.run_all(kit, runs, folder, len(runs))
+    return [read_vmin((result.folder / "deck.log").read_text(errors="replace"), result.name, temp)
+            for result, temp in zip(results, VMIN_TEMPS_C, strict=True)]
+
+
+def known(bench: str) -> None:
     if bench not in BENCHES:
         raise OlarectError(f"unknown bench '{bench}': benches are {', '.join(BENCHES)}")
-    kit = load_kit(kit_name)
+
+
+def _corner(kit_name: str, corner_name: str, root: Path) -> Corner:
     found = corners(kit_name, root)
     if corner_name not in found:
         raise OlarectError(f"no corner '{corner_name}' in the {kit_name} table: it has {', '.join(found)}")
+    return found[corner_name]
+
+
+def run(kit_name: str, bench: str, corner_name: str, out: Path, root: Path | None = None) -> LoadResult:
+    root = root or Path.cwd()
+    known(bench)
+    if bench != "load":
+        raise OlarectError(f"bench '{bench}' is not a load run")
+    kit = load_kit(kit_name)
+    corner = _corner(kit_name, corner_name, root)
     name = f"{bench}_{corner_name}"
     folder = out / "bench" / kit_name
-    result = spice.run_one(kit, spice.Run(name, deck(kit, bench, found[corner_name], root), ()), folder)
+    result = spice.run_one(kit, spice.Run(name, deck(kit, bench, corner, root), ()), folder)
     log = (result.folder / "deck.log").read_text(errors="replace")
     return read_load(log, name)
 

@@ -24,6 +24,12 @@ def _schematic(args: argparse.Namespace) -> None:
 
 def _bench(args: argparse.Namespace) -> int:
     from . import bench
+    bench.known(args.bench)
+    if args.bench == "vmin":
+        found = bench.run_vmin(args.kit, args.corner, Path(args.out))
+        for result in found:
+            print(f"vmin {args.kit} {args.corner} {result.words()}")
+        return 0 if all(result.vin_mv is not None for result in found) else 1
     result = bench.run(args.kit, args.bench, args.corner, Path(args.out))
     bench.print_load(args.kit, args.corner, result)
     return 0 if result.settled else 1
@@ -185,7 +191,7 @@ def parser() -> argparse.ArgumentParser:
     schematic.add_argument("--out", help="folder for the files (default: xschem/KIT); it must hold the leaf symbols")
     schematic.set_defaults(run=_schematic)
     bench = sub.add_parser("bench", help="run a testbench deck on the rect5 schematic at one locked corner")
-    bench.add_argument("bench", help="load")
+    bench.add_argument("bench", help="load or vmin")
     bench.add_argument("--kit", required=True)
     bench.add_argument("--corner", required=True, help="a corner of the kit's specification table, such as tt")
     bench.add_argument("--out", default="build")
