@@ -184,6 +184,9 @@ def render(template: str, **values: Any) -> str:
 
 def parse_figures(log: str, names: tuple[str, ...], run: str) -> dict[str, float]:
     """Each named figure exactly once as `name = number`, finite; anything else raises."""
+    stopped = re.search(r"^.*Timestep too small.*$", log, re.M)
+    if stopped:
+        raise SimulationError(f"run {run}: {stopped[0].strip()}")
     failed = FAILED_MEASURE.search(log)
     if failed:
         raise SimulationError(f"run {run}: {failed[0].strip()}")

@@ -151,3 +151,10 @@ def test_garbled_waveforms_fail(tmp_path: Path) -> None:
         spice.read_waves(raw, ("time", "v(out)"))
     with pytest.raises(SimulationError, match="could not be read"):
         spice.read_waves(tmp_path / "absent.raw", ("time",))
+
+
+def test_a_stopped_transient_is_named_before_the_errors_it_causes() -> None:
+    log = ('doAnalyses: TRAN:  Timestep too small; time = 3.9284e-06, timestep = 9.21829e-22: trouble with node "gp1"\n'
+           "tran simulation(s) aborted\nError: argument out of range for divide\nvdd_v = 0.000000e+00\n")
+    with pytest.raises(spice.SimulationError, match='Timestep too small.*trouble with node "gp1"'):
+        spice.parse_figures(log, ("vdd_v",), "case")

@@ -82,4 +82,14 @@ ngspice processes on SG13G2 and 9 on SKY130 with and without the ties. The sweep
 release curves' optimum points again as before. All three runs ended `SIGNOFF OPEN` with every open
 item listed, and `.ci/run` exited 0, inside the 60 minutes on 8, 6 and 2 cores.
 
-With the SG13G2 cells drawn and signoff/rect5_sg13g2.toml in `make test`, `bash .ci/run` on 8 cores at 55d3131 took 607 s and exited 0. Both configurations ended `SIGNOFF OPEN`, and SG13G2's drc, lvs and pex passed. The run on 2 cores has not been measured for this commit.
+With the SG13G2 cells drawn and signoff/rect5_sg13g2.toml in `make test`, `bash .ci/run` on 8 cores at
+55d3131 took 607 s and exited 0. Both configurations ended `SIGNOFF OPEN`, and SG13G2's drc, lvs and pex
+passed. With the SG13G2 missing_isolation fault, the drawn SG13G2 wells and the SG13G2 primitive, tap and
+isolation tests, both were measured on a clean clone with an empty HOME:
+
+| run | cores | commit | wall time | parts |
+|---|---|---|---|---|
+| `bash .ci/run`, with two `olarect size` runs and four `olarect bench` runs on cores 4 to 7 for part of the time | 8 | ae90d89 | 676 s, exit status 0 | pytest 374 tests in 620 s (369 passed, 5 listed misses); signoff SKY130: drc 4 s, lvs 1 s, pex 1 s, faults 3 s; SG13G2: drc 6 s, lvs 0 s, pex 0 s, faults 3 s |
+| `taskset -c 0,1 bash .ci/run`, with `olarect bench` runs on cores 2 to 7 | 2 | ae90d89 | 821 s, exit status 0 | pytest 374 tests in 752 s; signoff SKY130: drc 5 s, lvs 3 s, pex 3 s, faults 3 s; SG13G2: drc 10 s, lvs 4 s, pex 4 s, faults 3 s |
+
+Both ended `SIGNOFF OPEN` on both configurations with every open item listed, inside the 60 minutes.
