@@ -18,7 +18,7 @@ VMIN_TRIALS = 4
 REACHED_V = 1.0
 LOAD_TEMPS_C = (-40, 27, 60)
 LOAD_FIGURES = ("vout_w1", "vout_w2", "vout", "pce_pct", "drift_pct", "well_drift_mv")
-WINDOW_CYCLES = 100
+WINDOW_CYCLES = 150
 # A chain whose fit heads below this is taken for the dead state rather than a slow settle.
 DEAD_V = 0.2
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
@@ -27,20 +27,23 @@ HEADERS = {
     "load": (
         "* Drives RF with {vdd} V at 13.56 MHz from an ideal source into rect5 (instance xdut) and loads VDD with\n"
         "* 180 kOhm and nothing else. Runs -40, 27 and +60 C in turn, each from the design record's solved state\n"
-        "* (.ic) for 600 RF cycles at 100 steps a cycle, with the wells' junctions on their hierarchical nets.\n"
-        "* Prints per temperature: temp_c, vout (V, mean of cycles 500 to 600), pce_pct (mean of v(VDD)^2/R over\n"
+        "* (.ic) for 750 RF cycles at 100 steps a cycle, with the wells' junctions on their hierarchical nets.\n"
+        "* Each window is 150 cycles, longer than the slowest settling time constant measured so far (131 cycles,\n"
+        "* SG13G2 at tt and -40 C).\n"
+        "* Prints per temperature: temp_c, vout (V, mean of cycles 600 to 750), pce_pct (mean of v(VDD)^2/R over\n"
         "* mean of v(RF) i(RF) in that window), drift_pct (vout against the window before), the two earlier window\n"
         "* means vout_w1 and vout_w2, and well_drift_mv (the largest move of a well's window mean); then\n"
         "* tempdev_pct once, the larger |vout(T) - vout(27 C)| / vout(27 C) over -40 and +60 C.\n"),
     "vmin": (
         "* Loads VDD of rect5 (instance xdut) with 500 kOhm. Each of four trials starts from the design record's\n"
-        "* solved state (.ic) at {vdd} V and 13.56 MHz, steps the amplitude to the trial's after 200 RF cycles and\n"
-        "* runs 500 more at 100 steps a cycle. A trial reaches 1.0 V only when the mean of its last 100 cycles\n"
-        "* does and moved 0.5 % or less against the 100 before; any other trial counts as collapsed. The first\n"
-        "* trial is 400 mV, and each next one bisects the bracket of the last trial that reached 1.0 V (500 mV\n"
-        "* at first) and the last that did not (200 mV at first), so no amplitude is interpolated.\n"
-        "* Prints per trial: trial_mv, trial_start_v (cycles 100 to 200), trial_vout, trial_drift_pct; then\n"
-        "* vin_mv, the least trial amplitude that reached 1.0 V, with that trial's own drift_pct, or no vin_mv.\n"),
+        "* state settled at 0.5 V into 500 kOhm (.ic) and runs at the trial's amplitude, 13.56 MHz, for 900 RF\n"
+        "* cycles and then two windows of 150, at 100 steps a cycle. A trial reaches 1.0 V only when the mean of\n"
+        "* its last window does and moved 0.5 % or less against the window before; any other trial counts as\n"
+        "* collapsed. The first trial is 400 mV, and each next one bisects the bracket of the last trial that\n"
+        "* reached 1.0 V (500 mV at first) and the last that did not (200 mV at first), so no amplitude is\n"
+        "* interpolated. The 900 cycles hold the step response measured at tt, 27 C, from 500 to 425 mV.\n"
+        "* Prints per trial: trial_mv, trial_vout, trial_drift_pct; then vin_mv, the least trial amplitude that\n"
+        "* reached 1.0 V, with that trial's own drift_pct, or no vin_mv.\n"),
 }
 
 
@@ -200,7 +203,6 @@ def _window(temp: float | None, figures: dict[str, float], run: str) -> Window:
 @dataclass(frozen=True)
 class Trial:
     mv: float
-    start_v: float
     vout_v: float
     drift_pct: float
 
@@ -229,7 +231,7 @@ def read_vmin(log: str, run: str, temp_c: float) -> VminResult:
     printed: list[tuple[str, float]] = []
     for line in log.splitlines():
         match = PRINTED.match(line.strip())
-        if match and match[1] in ("trial_mv", "trial_start_v", "trial_vout", "trial_drift_pct", "vin_mv", "drift_pct"):
+        if match and match[1] in ("trial_mv", "trial_vout", "trial_drift_pct", "vin_mv", "drift_pct"):
             try:
                 value = float(match[2])
             except ValueError:
@@ -238,13 +240,14 @@ def read_vmin(log: str, run: str, temp_c: float) -> VminResult:
                 raise OlarectError(f"run {run}: {match[1]} = {match[2]} is not finite")
             printed.append((match[1], value))
     names = [name for name, _ in printed]
-    trial_names = ["trial_mv", "trial_start_v", "trial_vout", "trial_drift_pct"]
+    trial_names = ["trial_mv", "trial_vout", "trial_drift_pct"]
+    size = len(trial_names)
     count = names.count("trial_mv")
-    if not 1 <= count <= VMIN_TRIALS or names[:4 * count] != trial_names * count:
+    if not 1 <= count <= VMIN_TRIALS or names[:size * count] != trial_names * count:
         raise OlarectError(f"run {run}: the trials were not printed whole ({len(names)} figures)")
     values = [value for _, value in printed]
-    trials = tuple(Trial(*values[4 * index:4 * index + 4]) for index in range(count))
-    rest = printed[4 * count:]
+    trials = tuple(Trial(*values[size * index:size * (index + 1)]) for index in range(count))
+    rest = printed[size * count:]
     if trials[0].mv != VMIN_FIRST_MV:
         raise OlarectError(f"run {run}: the first trial was {trials[0].mv:g} mV, not {VMIN_FIRST_MV:g} mV")
     reached = [trial for trial in trials if trial.reached]
@@ -320,3 +323,52 @@ def print_load(kit_name: str, corner: str, result: LoadResult) -> None:
         print(f"load {kit_name} {corner} {window.words()}")
     print(f"load {kit_name} {corner}: tempdev_pct {result.tempdev_pct:.2f} %"
           + ("" if result.settled else " (from runs that did not all settle)"))
+
+
+# Solved states
+
+SOLVE_CYCLES = 1500
+
+
+def solve_deck(kit: Kit, record: dict, load_ohm: float, root: Path, cycles: int = SOLVE_CYCLES) -> str:
+    from .macro import ic_line, junction_lines, state_nodes
+    netlist = root / "build" / kit.name / "sim" / "rect5.spice"
+    if not netlist.is_file():
+        raise OlarectError(f"simulation netlist {netlist} is missing: run `make` first")
+    cycle = 1 / 13.56e6
+    late, early = (cycles - WINDOW_CYCLES) * cycle, (cycles - 2 * WINDOW_CYCLES) * cycle
+    stop, step = cycles * cycle, cycle / 100
+    lines = [f"rect5 solved state into {load_ohm:g} Ohm, {kit.name}, tt 27 C",
+             "* Drives RF with 0.5 V at 13.56 MHz into rect5 loaded with the given resistor, from the record's [state],",
+             f"* for {cycles} RF cycles; prints every state node's mean over the last {WINDOW_CYCLES} cycles and the "
+             f"{WINDOW_CYCLES} before.",
+             *spice.model_lines(kit, "tt"), *wells.model_lines(kit, "tt"), ".temp 27", f".include {netlist}",
+             "xdut rf vdd 0 rect5", "VRF rf 0 sin(0 0.5 13.56meg)", f"RL vdd 0 {load_ohm:g}",
+             *junction_lines(kit, record), ic_line(record, "state"), ".control", "set num_threads=1",
+             f"tran {step:.7g} {stop:.7g} 0 {step:.7g}"]
+    for key, net in state_nodes(int(record["rect5"]["stages"])).items():
+        lines += [f"meas tran {key} avg v({net}) from={late:.7g} to={stop:.7g}",
+                  f"meas tran early_{key} avg v({net}) from={early:.7g} to={late:.7g}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def solve(kit_name: str, load_ohm: float, out: Path, root: Path | None = None) -> tuple[dict[str, float], settle.Settling]:
+    """The record's rect5 settled into another load at tt 27 C; raises when it did not settle."""
+    from .design import load_record, record_path
+    from .macro import rect5_network, state_nodes
+    root = root or Path.cwd()
+    kit = load_kit(kit_name)
+    record = load_record(record_path(kit_name, root), kit_name)
+    rect5_network(record)
+    keys = tuple(state_nodes(int(record["rect5"]["stages"])))
+    name = f"solve_{load_ohm:g}"
+    result = spice.run_one(kit, spice.Run(name, solve_deck(kit, record, load_ohm, root), keys + tuple(f"early_{key}" for key in keys)),
+                           out / "bench" / kit_name)
+    figures = result.figures
+    vdd_drift = 100 * abs(figures["vdd_v"] - figures["early_vdd_v"]) / abs(figures["vdd_v"])
+    wells_moved = {key: abs(figures[key] - figures[f"early_{key}"]) for key in keys if key.startswith(("pwn", "nwp"))}
+    settling = settle.Settling(vdd_drift, 0.1, wells_moved)
+    if not settling.settled:
+        raise OlarectError(f"run {name} did not settle in {SOLVE_CYCLES} cycles: {settling.words()}")
+    return {key: figures[key] for key in keys}, settling

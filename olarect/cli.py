@@ -35,6 +35,19 @@ def _bench(args: argparse.Namespace) -> int:
     return 0 if result.settled else 1
 
 
+def _state(args: argparse.Namespace) -> None:
+    from .bench import SOLVE_CYCLES, solve
+    from .size import parse_ohm
+    from .sweep import run_commit
+    load_ohm = parse_ohm(args.load)
+    state, settling = solve(args.kit, load_ohm, Path(args.out))
+    print(f"# From `olarect state --kit {args.kit} --load {args.load}` at commit {run_commit(Path.cwd())}: 0.5 V, tt 27 C, "
+          f"{SOLVE_CYCLES} cycles from [state], {settling.words()}.")
+    print(f"[state_{args.load}]")
+    for key, value in state.items():
+        print(f"{key} = {value:.4f}")
+
+
 def _deck(args: argparse.Namespace) -> None:
     from .bench import finished_deck
     text = finished_deck(args.kit, args.bench, Path(args.netlist))
@@ -196,6 +209,11 @@ def parser() -> argparse.ArgumentParser:
     bench.add_argument("--corner", required=True, help="a corner of the kit's specification table, such as tt")
     bench.add_argument("--out", default="build")
     bench.set_defaults(run=_bench)
+    state = sub.add_parser("state", help="settle the record's rect5 into another load and print the state as TOML")
+    state.add_argument("--kit", required=True)
+    state.add_argument("--load", required=True, help="load resistance, such as 500k")
+    state.add_argument("--out", default="build")
+    state.set_defaults(run=_state)
     deck = sub.add_parser("deck", help="write xschem's testbench netlist as a plain deck under benches/K/")
     deck.add_argument("--kit", required=True)
     deck.add_argument("--bench", required=True)

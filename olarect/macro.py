@@ -245,28 +245,48 @@ def _write(path: Path, text: str) -> Path:
 
 # The benches' start
 
-def bench_lines(kit: Kit, record: dict[str, Any], dut: str = "xdut") -> dict[str, str]:
-    """The wells' junctions of every TCD on the hierarchical well nets, and the .ic of the solved state."""
-    from . import wells
-    rect5_network(record)
-    state = record.get("state")
-    if not isinstance(state, dict):
-        raise OlarectError("design record has no [state] section, the solved state that the benches start from")
-    stages = int(record["rect5"]["stages"])
-    junctions = []
-    for index in range(1, stages + 1):
-        junctions += wells.junction_lines(kit, record, "tcd_n", f"s{index}n",
-                                          {"PW": f"{dut}.xs{index}.xn.pw", "DNW": "vdd", "VSS": "0"})
-        junctions += wells.junction_lines(kit, record, "tcd_p", f"s{index}p", {"NW": f"{dut}.xs{index}.xp.nw", "VSS": "0"})
+def state_nodes(stages: int, dut: str = "xdut") -> dict[str, str]:
+    """Each figure of a solved state and the bench net that it sets: chain nodes, TCD gates, switched wells."""
     nodes = {"vdd_v": "vdd"}
     nodes |= {f"v{index}_v": f"{dut}.v{index}" for index in range(1, 2 * stages)}
     for index in range(1, stages + 1):
         nodes |= {f"gn{index}_v": f"{dut}.gn{index}", f"gp{index}_v": f"{dut}.gp{index}",
                   f"pwn{index}_v": f"{dut}.xs{index}.xn.pw", f"nwp{index}_v": f"{dut}.xs{index}.xp.nw"}
+    return nodes
+
+
+def junction_lines(kit: Kit, record: dict[str, Any], dut: str = "xdut") -> list[str]:
+    """The wells' junctions of every TCD on the hierarchical well nets."""
+    from . import wells
+    lines = []
+    for index in range(1, int(record["rect5"]["stages"]) + 1):
+        lines += wells.junction_lines(kit, record, "tcd_n", f"s{index}n",
+                                      {"PW": f"{dut}.xs{index}.xn.pw", "DNW": "vdd", "VSS": "0"})
+        lines += wells.junction_lines(kit, record, "tcd_p", f"s{index}p", {"NW": f"{dut}.xs{index}.xp.nw", "VSS": "0"})
+    return lines
+
+
+def ic_line(record: dict[str, Any], section: str, dut: str = "xdut") -> str:
+    state = record.get(section)
+    if not isinstance(state, dict):
+        raise OlarectError(f"design record has no [{section}] section, a solved state that the benches start from")
     values = []
-    for key, net in nodes.items():
+    for key, net in state_nodes(int(record["rect5"]["stages"]), dut).items():
         value = state.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise OlarectError(f"design record: [state] {key} is missing or not a number")
+            raise OlarectError(f"design record: [{section}] {key} is missing or not a number")
         values.append(f"v({net})={value:.4f}")
-    return {"rect5_junctions": "\n".join(junctions), "rect5_ic": ".ic " + " ".join(values)}
+    return ".ic " + " ".join(values)
+
+
+# Solved states of the record and the load each was solved into
+STATES = {"state": "rect5_ic", "state_500k": "rect5_ic_500k"}
+
+
+def bench_lines(kit: Kit, record: dict[str, Any], dut: str = "xdut") -> dict[str, str]:
+    """The wells' junctions on the hierarchical well nets, and an .ic of each solved state the record holds."""
+    rect5_network(record)
+    lines = {"rect5_junctions": "\n".join(junction_lines(kit, record, dut)), "rect5_ic": ic_line(record, "state", dut)}
+    if "state_500k" in record:
+        lines["rect5_ic_500k"] = ic_line(record, "state_500k", dut)
+    return lines

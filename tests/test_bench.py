@@ -135,7 +135,8 @@ def test_finished_deck_refuses_a_netlist_without_the_dut(tmp_path: Path) -> None
                                           ((0.0, 0.9, 0.99), 43.43)])
 def test_time_constant_in_both_directions(windows: tuple[float, float, float], tau: float) -> None:
     """Halving steps over 100-cycle windows give 100 / ln 2 cycles; a tenth gives 100 / ln 10."""
-    assert bench.time_constant_cycles(*windows) == pytest.approx(tau, rel=1e-4)
+    assert bench.time_constant_cycles(0.0, 0.9, 0.99) == pytest.approx(1.5 * 43.43, rel=1e-3)
+    assert bench.time_constant_cycles(*windows, window_cycles=100) == pytest.approx(tau, rel=1e-4)
     assert bench.time_constant_cycles(1.0, 1.5, 2.5) is None
 
 
@@ -143,7 +144,7 @@ def test_time_constant_in_both_directions(windows: tuple[float, float, float], t
 
 def standin_deck(threshold_mv: float, unsettled_mv: tuple[float, float] = (0.0, 0.0)) -> str:
     """The committed vmin deck with rect5 replaced by a source: 1.5 V at or above the threshold, 0.3 V below it,
-    and inside the unsettled band a 1.5 V output that still falls by about 1 % a window."""
+    and inside the unsettled band a 1.5 V output that still falls by about 1.5 % a window."""
     lines = [line for line in (ROOT / "benches" / "sky130" / "vmin.spice").read_text().splitlines()[1:]
              if not line.startswith(("D", "X", ".ic"))]
     low, high = unsettled_mv
@@ -187,7 +188,7 @@ def test_the_search_bisects_and_prints_only_a_settled_trial(tmp_path: Path, thre
 
 
 def trial_lines(*trials: tuple[float, float, float]) -> str:
-    return "".join(f"trial_mv = {mv:g}\ntrial_start_v = 2.0\ntrial_vout = {vout:g}\ntrial_drift_pct = {drift:g}\n"
+    return "".join(f"trial_mv = {mv:g}\ntrial_vout = {vout:g}\ntrial_drift_pct = {drift:g}\n"
                    for mv, vout, drift in trials)
 
 

@@ -6,8 +6,9 @@ S {}
 E {}
 T {Load bench: rect5 at 500 mV, 13.56 MHz, into 180 kOhm, at -40, 27 and +60 C in turn, each from the
 design record's solved state. The state (.ic) and the wells' junctions come from the kit's sizes.tcl.
-Each temperature runs 600 RF cycles at 100 steps a cycle; vout is the mean of the last 100, drift_pct
-its change against the 100 before, and vout_w1 and vout_w2 the two windows before it.} -400 -500 0 0 0.3 0.3 {}
+Each temperature runs 750 RF cycles at 100 steps a cycle; vout is the mean of the last 150, drift_pct
+its change against the 150 before, and vout_w1 and vout_w2 the two windows before it. A window of 150
+cycles is longer than the slowest time constant measured so far, 131 cycles (SG13G2, tt, -40 C).} -400 -500 0 0 0.3 0.3 {}
 C {rect5_dut.sym} 0 0 0 0 {name=xdut}
 C {devices/lab_pin.sym} -100 0 0 0 {name=l1 sig_type=std_logic lab=rf}
 C {devices/lab_pin.sym} 100 -20 0 1 {name=l2 sig_type=std_logic lab=vdd}
@@ -22,23 +23,23 @@ C {devices/code_shown.sym} -400 200 0 0 {name=STATE only_toplevel=false value="t
 $::rect5_ic)"}
 C {devices/code_shown.sym} 200 200 0 0 {name=CONTROL only_toplevel=false value=".control
 set num_threads=1
-* -40 C: 300 cycles, then three windows of 100
+* -40 C: 300 cycles, then three windows of 150
 option temp=-40
-tran 7.374631e-10 4.424779e-05 0 7.374631e-10
-meas tran vout_w1 avg v(vdd) from=2.212389e-05 to=2.949853e-05
-meas tran vout_w2 avg v(vdd) from=2.949853e-05 to=3.687316e-05
-meas tran vout_w3 avg v(vdd) from=3.687316e-05 to=4.424779e-05
+tran 7.374631e-10 5.530973e-05 0 7.374631e-10
+meas tran vout_w1 avg v(vdd) from=2.212389e-05 to=3.318584e-05
+meas tran vout_w2 avg v(vdd) from=3.318584e-05 to=4.424779e-05
+meas tran vout_w3 avg v(vdd) from=4.424779e-05 to=5.530973e-05
 let p_in = -v(rf)*i(vrf)
 let p_out = v(vdd)*v(vdd)/180e3
-meas tran pin_w avg p_in from=3.687316e-05 to=4.424779e-05
-meas tran pout_w avg p_out from=3.687316e-05 to=4.424779e-05
+meas tran pin_w avg p_in from=4.424779e-05 to=5.530973e-05
+meas tran pout_w avg p_out from=4.424779e-05 to=5.530973e-05
 let vout = vout_w3
 let pce_pct = 100*pout_w/pin_w
 let drift_pct = 100*abs(vout_w3 - vout_w2)/abs(vout_w3)
 let well_drift_mv = 0
 foreach well xdut.xs1.xn.pw xdut.xs1.xp.nw xdut.xs2.xn.pw xdut.xs2.xp.nw xdut.xs3.xn.pw xdut.xs3.xp.nw xdut.xs4.xn.pw xdut.xs4.xp.nw xdut.xs5.xn.pw xdut.xs5.xp.nw
-  meas tran well_late avg v($well) from=3.687316e-05 to=4.424779e-05
-  meas tran well_early avg v($well) from=2.949853e-05 to=3.687316e-05
+  meas tran well_late avg v($well) from=4.424779e-05 to=5.530973e-05
+  meas tran well_early avg v($well) from=3.318584e-05 to=4.424779e-05
   let well_move = 1e3*abs(well_late - well_early)
   if well_move > well_drift_mv
     let well_drift_mv = well_move
@@ -52,23 +53,23 @@ print pce_pct
 print drift_pct
 print well_drift_mv
 set vout_cold = $&vout
-* 27 C: 300 cycles, then three windows of 100
+* 27 C: 300 cycles, then three windows of 150
 option temp=27
-tran 7.374631e-10 4.424779e-05 0 7.374631e-10
-meas tran vout_w1 avg v(vdd) from=2.212389e-05 to=2.949853e-05
-meas tran vout_w2 avg v(vdd) from=2.949853e-05 to=3.687316e-05
-meas tran vout_w3 avg v(vdd) from=3.687316e-05 to=4.424779e-05
+tran 7.374631e-10 5.530973e-05 0 7.374631e-10
+meas tran vout_w1 avg v(vdd) from=2.212389e-05 to=3.318584e-05
+meas tran vout_w2 avg v(vdd) from=3.318584e-05 to=4.424779e-05
+meas tran vout_w3 avg v(vdd) from=4.424779e-05 to=5.530973e-05
 let p_in = -v(rf)*i(vrf)
 let p_out = v(vdd)*v(vdd)/180e3
-meas tran pin_w avg p_in from=3.687316e-05 to=4.424779e-05
-meas tran pout_w avg p_out from=3.687316e-05 to=4.424779e-05
+meas tran pin_w avg p_in from=4.424779e-05 to=5.530973e-05
+meas tran pout_w avg p_out from=4.424779e-05 to=5.530973e-05
 let vout = vout_w3
 let pce_pct = 100*pout_w/pin_w
 let drift_pct = 100*abs(vout_w3 - vout_w2)/abs(vout_w3)
 let well_drift_mv = 0
 foreach well xdut.xs1.xn.pw xdut.xs1.xp.nw xdut.xs2.xn.pw xdut.xs2.xp.nw xdut.xs3.xn.pw xdut.xs3.xp.nw xdut.xs4.xn.pw xdut.xs4.xp.nw xdut.xs5.xn.pw xdut.xs5.xp.nw
-  meas tran well_late avg v($well) from=3.687316e-05 to=4.424779e-05
-  meas tran well_early avg v($well) from=2.949853e-05 to=3.687316e-05
+  meas tran well_late avg v($well) from=4.424779e-05 to=5.530973e-05
+  meas tran well_early avg v($well) from=3.318584e-05 to=4.424779e-05
   let well_move = 1e3*abs(well_late - well_early)
   if well_move > well_drift_mv
     let well_drift_mv = well_move
@@ -82,23 +83,23 @@ print pce_pct
 print drift_pct
 print well_drift_mv
 set vout_room = $&vout
-* 60 C: 300 cycles, then three windows of 100
+* 60 C: 300 cycles, then three windows of 150
 option temp=60
-tran 7.374631e-10 4.424779e-05 0 7.374631e-10
-meas tran vout_w1 avg v(vdd) from=2.212389e-05 to=2.949853e-05
-meas tran vout_w2 avg v(vdd) from=2.949853e-05 to=3.687316e-05
-meas tran vout_w3 avg v(vdd) from=3.687316e-05 to=4.424779e-05
+tran 7.374631e-10 5.530973e-05 0 7.374631e-10
+meas tran vout_w1 avg v(vdd) from=2.212389e-05 to=3.318584e-05
+meas tran vout_w2 avg v(vdd) from=3.318584e-05 to=4.424779e-05
+meas tran vout_w3 avg v(vdd) from=4.424779e-05 to=5.530973e-05
 let p_in = -v(rf)*i(vrf)
 let p_out = v(vdd)*v(vdd)/180e3
-meas tran pin_w avg p_in from=3.687316e-05 to=4.424779e-05
-meas tran pout_w avg p_out from=3.687316e-05 to=4.424779e-05
+meas tran pin_w avg p_in from=4.424779e-05 to=5.530973e-05
+meas tran pout_w avg p_out from=4.424779e-05 to=5.530973e-05
 let vout = vout_w3
 let pce_pct = 100*pout_w/pin_w
 let drift_pct = 100*abs(vout_w3 - vout_w2)/abs(vout_w3)
 let well_drift_mv = 0
 foreach well xdut.xs1.xn.pw xdut.xs1.xp.nw xdut.xs2.xn.pw xdut.xs2.xp.nw xdut.xs3.xn.pw xdut.xs3.xp.nw xdut.xs4.xn.pw xdut.xs4.xp.nw xdut.xs5.xn.pw xdut.xs5.xp.nw
-  meas tran well_late avg v($well) from=3.687316e-05 to=4.424779e-05
-  meas tran well_early avg v($well) from=2.949853e-05 to=3.687316e-05
+  meas tran well_late avg v($well) from=4.424779e-05 to=5.530973e-05
+  meas tran well_early avg v($well) from=3.318584e-05 to=4.424779e-05
   let well_move = 1e3*abs(well_late - well_early)
   if well_move > well_drift_mv
     let well_drift_mv = well_move
