@@ -26,8 +26,8 @@ covers it in place of its pending keys.
        tests/test_bad_input.py::test_good_record_builds checks that ``olarect layout`` writes
        exactly build/sky130/gds/tcd_n.gds and nothing else.
 
-       SG13G2 is not built yet: ``olarect:cell:tcd_n_sg13g2``, ``olarect:cell:tcd_p_sg13g2``,
-       ``olarect:cell:rbias_sg13g2``.
+       SG13G2 the same: signoff/rect5_sg13g2.toml reads build/sg13g2 only (doc/cells-sg13g2.md), and
+       the benches' decks and simulation netlists lie under benches/KIT and build/KIT/sim.
    * - R2
      - At the chain ends one stage steps only about 0.36 V into 180 kOhm, so MP_1, MN_5 and every
        own-stage branch cannot reach the SKY130 optimum bias. The sizing formula then gives
@@ -71,13 +71,15 @@ covers it in place of its pending keys.
      - Every measuring window is at least the slowest time constant measured at the worst corner,
        stated in the bench header. The drift rows settled_500k (vmin) and mc_settled (every mc
        sample) join settled_180k in the locked table.
-     - The three drift rows stand in signoff/rect5_sky130.limits.toml. Not built yet:
-       ``rect5_sky130:spec:settled_180k``, ``rect5_sky130:spec:settled_500k``,
-       ``rect5_sky130:spec:mc_settled``, ``rect5_sg13g2:spec:settled_180k``,
-       ``rect5_sg13g2:spec:settled_500k``, ``rect5_sg13g2:spec:mc_settled``,
-       ``olarect:bench:load_sky130``, ``olarect:bench:load_sg13g2``,
-       ``olarect:bench:vmin_sky130``, ``olarect:bench:vmin_sg13g2``,
-       ``olarect:bench:mc_sky130``, ``olarect:bench:mc_sg13g2``.
+     - The three drift rows stand in signoff/rect5_sky130.limits.toml. The load bench starts each
+       temperature from the record's solved state and prints drift_pct and the largest well move
+       over 150-cycle windows, and ``olarect bench`` fits its three windows to tell a slow settle
+       from the dead state (``olarect bench load`` at a6dbfee, doc/benches-sky130.md,
+       doc/benches-sg13g2.md). The slowest decay measured, 157 cycles at SG13G2 tt -40 C, is still
+       longer than the window (``olarect:test:load_window_sg13g2``); a 3,000-cycle run of that case
+       settled within 0.3 % of the fit. The benches are not in signoff until rect5 has a layout
+       (``rect5_sky130:spec:settled_180k`` and the other drift rows stay listed), and mc is not
+       built (``olarect:bench:mc_sky130``, ``olarect:bench:mc_sg13g2``).
 
        The release-1 half-wave sweep settles for 400 RF cycles and compares two windows of 100.
        A 1,000-cycle probe of the SKY130 p-TCD at VB = 0.66 V, run outside the tool before
@@ -93,8 +95,11 @@ covers it in place of its pending keys.
        cold start as a datasheet gives both. The search proves its bracket first (500 mV reaches
        1.0 V and a low trial does not), uses at most 4 trials and prints drift_pct. Without a proved
        bracket it prints no vin_mv. S3 and T2 tighten the same search.
-     - The locked vmin header states the operating branch and the bracket rule. Not built yet:
-       ``olarect:bench:vmin_sky130``, ``olarect:bench:vmin_sg13g2``,
+     - The vmin deck starts every trial from the record's state settled at 500 mV into 500 kOhm
+       and prints no vin_mv unless a trial settled at 1.0 V or more; its bracket starts at 500 mV
+       (the operating state) and 200 mV. ``olarect bench vmin`` checks the printed search against
+       the rule apart from the deck. At SG13G2 tt and 27 C, 400 mV fell to 0.78 V and 412.5 mV
+       held 1.17 V (doc/benches-sg13g2.md). Not in signoff until rect5 has a layout:
        ``rect5_sky130:spec:vin_1v_500k``, ``rect5_sg13g2:spec:vin_1v_500k``.
    * - R6
      - The planted fault stage1_bias_tenth may not fail spec:pce_180k. RBN_1 at a tenth raises
@@ -183,9 +188,11 @@ covers it in place of its pending keys.
      - vin_mv comes only from a trial that itself settled at 1.0 V or more, with that trial's own
        drift. 400 mV is always a trial. The search bisects when the lower trial has collapsed and
        never interpolates.
-     - Not built yet: ``olarect:bench:vmin_sky130`` (its pending reason carries the rule),
-       ``olarect:bench:vmin_sg13g2``, ``rect5_sky130:spec:vin_1v_500k``,
-       ``rect5_sg13g2:spec:vin_1v_500k``.
+     - The vmin decks (benches/K/vmin.spice): 400 mV first, bisection between the last pass and
+       the last miss, no interpolation, vin_mv and drift_pct from one trial. tests/test_bench.py
+       runs the committed control block in ngspice on a scripted stand-in for rect5: a collapsed
+       lower trial makes it bisect, a trial at 1.5 V that still falls counts as collapsed, and a
+       search that never reaches 1.0 V prints no vin_mv.
    * - S4
      - The Verilog-A model is compared only at a point it was fitted to (VDD at 180 kOhm, tt,
        27 C, within 5 %). A fixed 1.8 V source passes that comparison and hides the zero state, so
@@ -216,8 +223,12 @@ covers it in place of its pending keys.
      - Each trial runs the step response measured at the worst corner plus two windows. A trial
        counts as reaching 1.0 V only when its own drift is 0.5 % or less, and an unsettled trial
        counts as collapsed when the search bisects.
-     - Not built yet: ``olarect:bench:vmin_sky130``, ``olarect:bench:vmin_sg13g2``,
-       ``rect5_sky130:spec:settled_500k``, ``rect5_sg13g2:spec:settled_500k``.
+     - Each trial runs 900 cycles at its amplitude and then two windows of 150, from the measured
+       step response at SG13G2 tt and 27 C (500 to 425 mV: 0.23 % a window after 600 cycles, time
+       constant 102 cycles, doc/benches-sg13g2.md). A trial reaches 1.0 V only with its own drift at
+       0.5 % or less (tests/test_bench.py). The worst corner's step response is not measured yet
+       (``olarect:test:vmin_step_response``), and signoff does not run the bench yet
+       (``rect5_sky130:spec:settled_500k``, ``rect5_sg13g2:spec:settled_500k``).
    * - T3
      - A start-up aid on thin-oxide devices has its drain on VDD after hand-over: 2.86 V at 500 mV
        into 10 MOhm, and 3.96 V at 1.0 V amplitude on SG13G2, beyond ratings of 1.2 V or 1.8 V.
@@ -435,6 +446,6 @@ Running load, vmin and mc from the zero state
    On SKY130 the zero state does not start at 500 mV (R3), and from zero every run would take
    milliseconds of simulated time. The locked table defines the steady-state rows as figures of the
    operating branch: each run starts from a seeded operating state and proves by its drift row that
-   it settled (R4). Cold start is judged by its own row, cold_start. The benches are not built yet
-   (``olarect:bench:load_sky130``, ``olarect:bench:vmin_sky130``, ``olarect:bench:mc_sky130``,
-   ``olarect:bench:load_sg13g2``, ``olarect:bench:vmin_sg13g2``, ``olarect:bench:mc_sg13g2``).
+   it settled (R4). Cold start is judged by its own row, cold_start. The load and vmin benches start
+   from the record's solved states (doc/benches-sky130.md, doc/benches-sg13g2.md); mc is not built
+   yet (``olarect:bench:mc_sky130``, ``olarect:bench:mc_sg13g2``).

@@ -30,8 +30,10 @@ every simulated deck from one generated model file, the settle rule on VDD and e
 well-preset test (doc/wells.md); the half-wave TCD sweep that gives each kit's optimum gate bias
 against VT (doc/sweep-sky130.md, doc/sweep-sg13g2.md); and release 1's bias sizing, `olarect size`
 and `olarect verify`, with the four-stage proof of each kit (doc/release1-sky130.md,
-doc/release1-sg13g2.md, and the recorded attempts in doc/release1-attempts.md). The rect5 macro
-follows; `signoff/pending` lists every part until it is built, and each figure not met yet.
+doc/release1-sg13g2.md, and the recorded attempts in doc/release1-attempts.md); and the rect5
+macro at schematic level with its load and vmin testbenches (doc/benches-sky130.md,
+doc/benches-sg13g2.md). rect5 has no layout yet; `signoff/pending` lists every part until it is
+built, and each figure not met yet.
 
 ## Commands
 
@@ -45,6 +47,15 @@ The cell schematics and Magic's extraction carry no well junction, so `olarect w
 writes them from the kit's own model files into build/K/models/wells.spice, which the signoff
 configuration includes (at tt) and whose models every `olarect` deck carries at its own corner,
 sized from the drawn wells (doc/wells.md).
+
+`make` also writes the stage and rect5 schematics from the design record (`olarect schematic --kit
+K`, committed under xschem/K/), netlists them for LVS into build/K/netlist/ and for simulation, with
+every transistor's junction geometry, into build/K/sim/, and netlists the kit-neutral testbenches
+xschem/tb/tb_NAME.sch with the record's solved state into the committed decks benches/K/NAME.spice.
+`olarect bench load|vmin --kit K --corner C` runs a deck on the simulation netlist at one corner of
+the locked table and says plainly when a run did not settle, and whether its windows head for the
+dead state or settle slowly. `olarect state --kit K --load 500k` settles the record's rect5 into
+another load and prints the state for the record.
 
 `make sweeps` runs `olarect sweep` on both kits (doc/ci-budget.md gives its runs and time)
 and rewrites doc/sweep-K.md, its plot and the copies in tests/cases, whose optimum points the

@@ -1,0 +1,90 @@
+# rect5 benches on SG13G2
+
+rect5 is drawn at schematic level from the design record designs/sg13g2.toml by `olarect schematic
+--kit sg13g2` (xschem/sg13g2/stage.sch and rect5.sch): five stages of tcd_n, tcd_p, Cf and Cs, and
+ten rhigh bias resistors in plain ISC, RBN_i from VDD and RBP_i to VSS. Every n-TCD's isolation is
+tied to VDD. The devices are the record's: MN and MP 32/0.5 um in eight fingers, MBN and MBP
+12/0.5 um in three, CB 14 x 14 um, Cf and Cs 82 x 82 um. The branch lengths and the solved state come
+from the last ISC round of `olarect size --kit sg13g2 --stages 5 --load 180k` at commit ae90d89
+(VDD 2.038 V, PCE 40.8 % at tt, 27 C). The half-stage rails are not drawn yet.
+
+You run a bench with `olarect bench load|vmin --kit sg13g2 --corner C`. It runs the committed deck
+benches/sg13g2/NAME.spice, netlisted by `make` from the kit-neutral testbench xschem/tb/tb_NAME.sch,
+on the simulation netlist build/sg13g2/sim/rect5.spice (one ngspice thread, one run folder), with
+the corner's transistor and passive models. The deck adds the wells' junctions on the hierarchical
+well nets and starts from the record's state (.ic on the schematic net names).
+
+## Load: 500 mV into 180 kOhm
+
+Runs: `olarect bench load --kit sg13g2 --corner C` for each locked corner at commit a6dbfee, 750
+cycles a temperature, windows of 150 cycles. vout is in V, PCE and drift in %.
+
+| corner | -40 C vout, PCE, drift | 27 C vout, PCE, drift | +60 C vout, PCE, drift | tempdev_pct | state |
+|---|---|---|---|---|---|
+| tt | 1.050, 21.0, 6.885 | 2.012, 40.3, 0.000 | 1.990, 39.4, 0.000 | 47.8 | -40 C not settled |
+| ss_wcs | stopped | - | - | - | ngspice stopped at 3.93 us at -40 C |
+| ss_bcs | stopped | - | - | - | ngspice stopped at 6.51 us at -40 C |
+| ff_wcs | 2.326, 47.5, 0.001 | 2.217, 44.0, 0.000 | 2.148, 41.6, 0.000 | 4.92 | settled |
+| ff_bcs | 2.294, 45.7, 0.000 | 2.201, 42.3, 0.000 | 2.138, 39.9, 0.000 | 4.23 | settled |
+
+At tt and -40 C the chain falls from the 27 C state and is still falling 6.9 % a window when the
+run ends. The bench fits its three windows with one exponential and calls it a slow settle towards
+1.004 V with a time constant of 157 cycles. A 3,000-cycle run of the same -40 C block (the tt deck
+of the run above with the 27 and +60 C blocks cut out and the run lengthened, a one-off whose folder
+was not kept) settled at 1.0006 V after about 1,500 cycles, within 0.3 % of the fit. So at -40 C
+plain ISC holds an operating state, but at 1.0 V, below the 1.5 V of vout_180k.
+
+At ss the -40 C block stops with "Timestep too small" at node xdut.gp1 while VDD falls through
+0.86 V, and the run is void. The same block without the kit's dpwdnw junctions (p-well to
+isolation) runs and collapses to 17 mV, and without the ddnwpsub junctions it still stops. So the
+chain collapses at ss and -40 C, and ngspice cannot follow the collapse through the kit's dpwdnw
+subcircuits (`olarect:study:dpwdnw_timestep_sg13g2`).
+
+## vmin: least amplitude for 1.0 V into 500 kOhm
+
+Run: `olarect bench vmin --kit sg13g2 --corner tt` at commit 3fcbed0. Each trial starts from the
+record's state settled at 500 mV into 500 kOhm (`olarect state --kit sg13g2 --load 500k` at commit
+a6dbfee, VDD 2.801 V), and runs 900 cycles and two windows of 150.
+
+| temperature | trials (mV: VDD in V, drift in %) | vin_mv, drift_pct |
+|---|---|---|
+| -40 C | 400: stopped; 450: 2.335, 0.000; 425: 1.099, 0.016; 412.5: stopped | 425, 0.016 (run void) |
+| 27 C | 400: 0.780, 0.017; 450: 2.309, 0.000; 425: 1.994, 0.002; 412.5: 1.168, 0.017 | 412.5, 0.017 |
+| +60 C | 400: 1.087, 0.019; 300: stopped; 350: stopped; 375: stopped | 400, 0.019 (run void) |
+
+The search worked as written: 400 mV first, bisection, and vin_mv from a trial that settled at
+1.0 V or more with its own drift. At 27 C, 400 mV falls to 0.78 V and 412.5 mV holds 1.17 V, so the
+operating branch ends between them. Every trial that collapsed at -40 and +60 C stopped with the same
+"Timestep too small" at xdut.gp1, which voids those two runs, so `olarect bench` exits 2 on them. The
+figures of the table are read from their logs. The row vin_1v_500k (at most 400 mV) is missed at
+27 C by 12.5 mV.
+
+## Time constants and run cost
+
+The slowest decay of a window mean is 157 cycles (tt, -40 C, load). The load windows were 100
+cycles at first and are now 150 cycles, which still does not cover it; a window of 200 cycles is the
+next step. The step response of the vmin trials was measured once at tt and 27 C, from the 500 mV
+state to 425 mV: the window mean moved 0.6 % between cycles 500 and 600 after the step and 0.23 %
+between 600 and 700, with a time constant of 102 cycles, so a trial runs 900 cycles before its two
+windows. It was not measured at the other corners.
+
+A load run of 2,250 cycles took 167 s at tt on one core with five other runs beside it, about
+74 ms a cycle at 100 steps a cycle. A vmin run at one temperature is 4 x 1,200 cycles.
+
+## Second opinions
+
+- The load deck's pce_pct against a numpy integration of the same run's v(RF) i(RF) and v(VDD)^2 /
+  180 kOhm over its last window: 40.256 % and 40.253 %, vout 2.0120 V both ways
+  (tests/test_bench_pce.py, run in `make test`).
+- The settled vout against the exponential fit of a shorter run's windows: 1.0006 V against
+  1.004 V (above).
+- The vmin search on a scripted stand-in for rect5 (a source at 1.5 V above a threshold and 0.3 V
+  below, or still falling), run by ngspice with the committed control block: a collapsed lower trial
+  makes it bisect, an unsettled trial counts as collapsed, and the printed amplitude is a settled
+  trial's (tests/test_bench.py).
+
+## Not run yet
+
+- The load and vmin benches in signoff: rect5 has no layout, so signoff has no extracted netlist to
+  run them on, and its spec rows stay listed.
+- vmin at the ss and ff corners, and the half-stage rail network (`olarect:study:rails_network_sg13g2`).

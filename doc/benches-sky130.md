@@ -1,0 +1,52 @@
+# rect5 benches on SKY130
+
+rect5 is drawn at schematic level from the design record designs/sky130.toml by `olarect schematic
+--kit sky130` (xschem/sky130/stage.sch and rect5.sch): five stages of tcd_n, tcd_p, Cf and Cs, and
+ten res_xhigh_po_0p35 bias resistors in plain ISC, RBN_i from VDD and RBP_i to VSS. Every n-TCD's deep
+n-well is tied to VDD, and each switched well keeps its 10 MOhm tie. The devices are the record's
+first estimate: MN and MP 8/0.5 um in two fingers, MBN and MBP 4/0.5 um, CB 12 x 12 um, Cf and Cs
+70 x 70 um. The branch lengths are round 1 of `olarect size --kit sky130 --stages 5 --load 180k` at
+commit ae90d89, after which that chain fell to 0.017 V. The state that the benches start from is the
+same run's solve with ideal gate sources at VBN 0.708 V and VBP 0.880 V (VDD 1.778 V), because plain
+ISC holds no state on this kit. The half-stage rails are not drawn yet, and the record's devices are
+not yet at the 32/0.5 um of the probe runs in the plan.
+
+You run a bench with `olarect bench load|vmin --kit sky130 --corner C`, as on SG13G2
+(doc/benches-sg13g2.md): the committed deck benches/sky130/NAME.spice on the simulation netlist
+build/sky130/sim/rect5.spice, which gives every transistor its junction geometry, with the wells'
+junctions on the hierarchical well nets. The passive corners swap the kit's res and cap parameter
+files into the transistor corner's library section.
+
+## Load: 500 mV into 180 kOhm
+
+Runs: `olarect bench load --kit sky130 --corner C` for each locked corner at commit a6dbfee, 750
+cycles a temperature, windows of 150 cycles.
+
+| corner | -40 C vout (V), drift (%) | 27 C vout (V), drift (%) | +60 C vout (V), drift (%) | PCE at 27 C (%) |
+|---|---|---|---|---|
+| tt | 0.0166, 4.6 | 0.0162, 8.8 | 0.0166, 13.1 | 0.29 |
+| ss_low | 0.0201, 5.9 | 0.0195, 5.1 | 0.0197, 5.6 | 0.53 |
+| ss_high | 0.0175, 18.1 | 0.0174, 23.0 | 0.0185, 27.6 | 0.34 |
+| ff_low | 0.0182, 2.4 | 0.0179, 2.0 | 0.0187, 1.5 | 0.34 |
+| ff_high | 0.0143, 3.6 | 0.0142, 17.0 | 0.0156, 24.7 | 0.19 |
+
+Every run left the seeded state at once and ended in the dead state, about 16 to 20 mV, still
+drifting, with the window fits heading for 10 to 20 mV. No run settled, so no figure of this table
+meets a row. This is the collapse that the plan's probe runs found for plain ISC on this kit: MP_1
+and MN_5 cannot be compensated from VSS and VDD, and the chain falls.
+
+## vmin: least amplitude for 1.0 V into 500 kOhm
+
+Not run yet at the time of writing; see the section below once it is filled.
+
+## Run cost
+
+A load run of 2,250 cycles took 253 s at tt on one core with five other runs beside it, about
+112 ms a cycle at 100 steps a cycle.
+
+## Not run yet
+
+- The load and vmin benches in signoff: rect5 has no layout, so signoff has no extracted netlist to
+  run them on, and its spec rows stay listed.
+- The half-stage rail network, which the plan gives as this kit's answer to the collapse
+  (`olarect:study:rails_network_sky130`), and the record at MN and MP 32/0.5 um.
