@@ -42,7 +42,7 @@ subcircuits (`olarect:study:dpwdnw_timestep_sg13g2`).
 
 ## vmin: least amplitude for 1.0 V into 500 kOhm
 
-Run: `olarect bench vmin --kit sg13g2 --corner tt` at commit 3fcbed0. Each trial starts from the
+Runs: `olarect bench vmin --kit sg13g2 --corner C` at commit 3fcbed0 for tt and ff_wcs. Each trial starts from the
 record's state settled at 500 mV into 500 kOhm (`olarect state --kit sg13g2 --load 500k` at commit
 a6dbfee, VDD 2.801 V), and runs 900 cycles and two windows of 150.
 
@@ -51,7 +51,11 @@ a6dbfee, VDD 2.801 V), and runs 900 cycles and two windows of 150.
 | -40 C | 400: stopped; 450: 2.335, 0.000; 425: 1.099, 0.016; 412.5: stopped | 425, 0.016 (run void) |
 | 27 C | 400: 0.780, 0.017; 450: 2.309, 0.000; 425: 1.994, 0.002; 412.5: 1.168, 0.017 | 412.5, 0.017 |
 | +60 C | 400: 1.087, 0.019; 300: stopped; 350: stopped; 375: stopped | 400, 0.019 (run void) |
+| ff_wcs, -40 C | 400: 1.914, 0.179; 300: stopped; 350: stopped; 375: stopped | 400, 0.179 (run void) |
+| ff_wcs, 27 C | 400: 1.921, 0.005; 300: stopped; 350: stopped; 375: 1.068, 0.081 | 375, 0.081 (run void) |
+| ff_wcs, +60 C | 400: 1.912, 0.002; 300: stopped; 350: 0.691, 0.231; 375: 1.615, 0.020 | 375, 0.020 (run void) |
 
+The first three rows are tt.
 The search worked as written: 400 mV first, bisection, and vin_mv from a trial that settled at
 1.0 V or more with its own drift. At 27 C, 400 mV falls to 0.78 V and 412.5 mV holds 1.17 V, so the
 operating branch ends between them. Every trial that collapsed at -40 and +60 C stopped with the same
@@ -87,4 +91,5 @@ A load run of 2,250 cycles took 167 s at tt on one core with five other runs bes
 
 - The load and vmin benches in signoff: rect5 has no layout, so signoff has no extracted netlist to
   run them on, and its spec rows stay listed.
-- vmin at the ss and ff corners, and the half-stage rail network (`olarect:study:rails_network_sg13g2`).
+- vmin at the ss corners and at ff_bcs, and the half-stage rail network
+  (`olarect:study:rails_network_sg13g2`).

@@ -37,7 +37,18 @@ and MN_5 cannot be compensated from VSS and VDD, and the chain falls.
 
 ## vmin: least amplitude for 1.0 V into 500 kOhm
 
-Not run yet at the time of writing; see the section below once it is filled.
+Run: `olarect bench vmin --kit sky130 --corner tt` at commit 3fcbed0. Each trial starts from the
+record's [state_500k], the ideal-source solve at 500 kOhm (VDD 2.440 V), since plain ISC holds no
+state here.
+
+| temperature | trials (mV: VDD in V, drift in %) | vin_mv |
+|---|---|---|
+| -40 C | 400: 0.048, 12.3; 450: 0.043, 4.8; 475: 0.044, 2.7; 487.5: 0.045, 2.4 | none printed |
+| 27 C | 400: 0.046, 12.2; 450: 0.043, 3.5; 475: 0.044, 1.1; 487.5: 0.044, 0.61 | none printed |
+| +60 C | 400: 0.046, 11.8; 450: 0.044, 1.9; 475: 0.045, 0.29; 487.5: 0.046, 0.56 | none printed |
+
+Every trial fell to the dead state, so no trial reached 1.0 V and the deck printed no vin_mv, as its
+rule says. The other corners were not run, since the load bench already shows the collapse there.
 
 ## Run cost
 
