@@ -18,7 +18,7 @@ VMIN_TRIALS = 4
 REACHED_V = 1.0
 LOAD_TEMPS_C = (-40, 27, 60)
 LOAD_FIGURES = ("vout_w1", "vout_w2", "vout", "pce_pct", "drift_pct", "well_drift_mv")
-WINDOW_CYCLES = 150
+WINDOW_CYCLES = 200
 # A chain whose fit heads below this is taken for the dead state rather than a slow settle.
 DEAD_V = 0.2
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
@@ -27,17 +27,17 @@ HEADERS = {
     "load": (
         "* Drives RF with {vdd} V at 13.56 MHz from an ideal source into rect5 (instance xdut) and loads VDD with\n"
         "* 180 kOhm and nothing else. Runs -40, 27 and +60 C in turn, each from the design record's solved state\n"
-        "* (.ic) for 750 RF cycles at 100 steps a cycle, with the wells' junctions on their hierarchical nets.\n"
-        "* Each window is 150 cycles, longer than the slowest settling time constant measured so far (131 cycles,\n"
+        "* (.ic) for 900 RF cycles at 100 steps a cycle, with the wells' junctions on their hierarchical nets.\n"
+        "* Each window is 200 cycles, longer than the slowest settling time constant measured so far (157 cycles,\n"
         "* SG13G2 at tt and -40 C).\n"
-        "* Prints per temperature: temp_c, vout (V, mean of cycles 600 to 750), pce_pct (mean of v(VDD)^2/R over\n"
+        "* Prints per temperature: temp_c, vout (V, mean of cycles 700 to 900), pce_pct (mean of v(VDD)^2/R over\n"
         "* mean of v(RF) i(RF) in that window), drift_pct (vout against the window before), the two earlier window\n"
         "* means vout_w1 and vout_w2, and well_drift_mv (the largest move of a well's window mean); then\n"
         "* tempdev_pct once, the larger |vout(T) - vout(27 C)| / vout(27 C) over -40 and +60 C.\n"),
     "vmin": (
         "* Loads VDD of rect5 (instance xdut) with 500 kOhm. Each of four trials starts from the design record's\n"
         "* state settled at 0.5 V into 500 kOhm (.ic) and runs at the trial's amplitude, 13.56 MHz, for 900 RF\n"
-        "* cycles and then two windows of 150, at 100 steps a cycle. A trial reaches 1.0 V only when the mean of\n"
+        "* cycles and then two windows of 200, at 100 steps a cycle. A trial reaches 1.0 V only when the mean of\n"
         "* its last window does and moved 0.5 % or less against the window before; any other trial counts as\n"
         "* collapsed. The first trial is 400 mV, and each next one bisects the bracket of the last trial that\n"
         "* reached 1.0 V (500 mV at first) and the last that did not (200 mV at first), so no amplitude is\n"

@@ -135,7 +135,7 @@ def test_finished_deck_refuses_a_netlist_without_the_dut(tmp_path: Path) -> None
                                           ((0.0, 0.9, 0.99), 43.43)])
 def test_time_constant_in_both_directions(windows: tuple[float, float, float], tau: float) -> None:
     """Halving steps over 100-cycle windows give 100 / ln 2 cycles; a tenth gives 100 / ln 10."""
-    assert bench.time_constant_cycles(0.0, 0.9, 0.99) == pytest.approx(1.5 * 43.43, rel=1e-3)
+    assert bench.time_constant_cycles(0.0, 0.9, 0.99) == pytest.approx(2 * 43.43, rel=1e-3)
     assert bench.time_constant_cycles(*windows, window_cycles=100) == pytest.approx(tau, rel=1e-4)
     assert bench.time_constant_cycles(1.0, 1.5, 2.5) is None
 
@@ -144,7 +144,7 @@ def test_time_constant_in_both_directions(windows: tuple[float, float, float], t
 
 def standin_deck(threshold_mv: float, unsettled_mv: tuple[float, float] = (0.0, 0.0)) -> str:
     """The committed vmin deck with rect5 replaced by a source: 1.5 V at or above the threshold, 0.3 V below it,
-    and inside the unsettled band a 1.5 V output that still falls by about 1.5 % a window."""
+    and inside the unsettled band a 1.5 V output that still falls by about 2 % a window."""
     lines = [line for line in (ROOT / "benches" / "sky130" / "vmin.spice").read_text().splitlines()[1:]
              if not line.startswith(("D", "X", ".ic"))]
     low, high = unsettled_mv
@@ -212,3 +212,11 @@ def test_the_least_reaching_trial_is_found_in_either_order() -> None:
     assert bench.read_vmin(later_lower, "case", 27).vin_mv == 300
     later_higher = trial_lines((400, 0.4, 0.1), (450, 1.2, 0.2)) + "vin_mv = 450\ndrift_pct = 0.2\n"
     assert bench.read_vmin(later_higher, "case", 27).vin_mv == 450
+
+
+def test_committed_testbenches_are_the_generated_ones(tmp_path: Path) -> None:
+    import subprocess
+    import sys
+    subprocess.run([sys.executable, str(ROOT / "xschem" / "tb" / "make_testbenches.py"), str(tmp_path)], check=True)
+    for name in ("tb_load.sch", "tb_vmin.sch"):
+        assert (tmp_path / name).read_text() == (ROOT / "xschem" / "tb" / name).read_text(), name

@@ -34,7 +34,7 @@ def test_pce_equals_a_numpy_integration_of_the_same_run(tmp_path: Path) -> None:
                            tmp_path)
     waves = spice.read_waves(result.raw, ("time", "v(vdd)", "v(rf)", "i(vrf)"))
     cycle = 1 / FREQUENCY_HZ
-    start, stop = 500 * cycle, 600 * cycle
+    start, stop = 700 * cycle, 900 * cycle
     inside = (waves["time"] >= start * (1 - 1e-9)) & (waves["time"] <= stop * (1 + 1e-9))
     time = waves["time"][inside]
     p_in = np.trapezoid(-waves["v(rf)"][inside] * waves["i(vrf)"][inside], time) / (time[-1] - time[0])
