@@ -168,13 +168,8 @@ def read_load(log: str, run: str) -> LoadResult:
         match = PRINTED.match(line.strip())
         if not match:
             continue
-        name, text = match[1], match[2]
-        try:
-            value = float(text)
-        except ValueError:
-            raise OlarectError(f"run {run}: {name} = {text} is not a number") from None
-        if not math.isfinite(value):
-            raise OlarectError(f"run {run}: {name} = {text} is not finite")
+        name = match[1]
+        value = spice.figure_value(name, match[2], run)
         if name == "temp_c":
             if current is not None:
                 windows.append(_window(temp, current, run))
@@ -232,13 +227,7 @@ def read_vmin(log: str, run: str, temp_c: float) -> VminResult:
     for line in log.splitlines():
         match = PRINTED.match(line.strip())
         if match and match[1] in ("trial_mv", "trial_vout", "trial_drift_pct", "vin_mv", "drift_pct"):
-            try:
-                value = float(match[2])
-            except ValueError:
-                raise OlarectError(f"run {run}: {match[1]} = {match[2]} is not a number") from None
-            if not math.isfinite(value):
-                raise OlarectError(f"run {run}: {match[1]} = {match[2]} is not finite")
-            printed.append((match[1], value))
+            printed.append((match[1], spice.figure_value(match[1], match[2], run)))
     names = [name for name, _ in printed]
     trial_names = ["trial_mv", "trial_vout", "trial_drift_pct"]
     size = len(trial_names)

@@ -51,12 +51,8 @@ def _state(args: argparse.Namespace) -> None:
 def _deck(args: argparse.Namespace) -> None:
     from .bench import finished_deck
     text = finished_deck(args.kit, args.bench, Path(args.netlist))
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    partial = out.with_name(f".{out.name}.partial")
-    partial.write_text(text)
-    partial.replace(out)
-    print(f"wrote {out}")
+    from .files import write_whole
+    print(f"wrote {write_whole(Path(args.out), text)}")
 
 
 def _sizes(args: argparse.Namespace) -> None:

@@ -1,15 +1,14 @@
 """Stage and rect5 schematics"""
 from __future__ import annotations
 
-import os
 import re
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Any
 
 from .design import load_record, record_path
 from .errors import OlarectError
+from .files import write_whole
 from .kit import Kit, load_kit
 
 # Bias networks that rect5 can be drawn with; the rails need the half-stage cells.
@@ -225,22 +224,9 @@ def write(kit_name: str, folder: Path | None = None, record_file: Path | None = 
     written = []
     texts = files(kit, record, folder)
     for name, text in texts.items():
-        written.append(_write(folder / name, text))
-    written.append(_write(folder / "rect5.sch", rect5_sheet(kit, record, folder)))
+        written.append(write_whole(folder / name, text))
+    written.append(write_whole(folder / "rect5.sch", rect5_sheet(kit, record, folder)))
     return written
-
-
-def _write(path: Path, text: str) -> Path:
-    handle, partial = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(partial, 0o644)
-        os.replace(partial, path)
-    except BaseException:
-        Path(partial).unlink(missing_ok=True)
-        raise
-    return path
 
 
 # The benches' start

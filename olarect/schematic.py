@@ -5,14 +5,13 @@ The schematics under xschem/K/ hold no number; each size is an attribute such as
 """
 from __future__ import annotations
 
-import os
 import re
-import tempfile
 from pathlib import Path
 from typing import Any
 
 from .design import OPTIONAL, REQUIRED, kit_sections, load_record, record_path
 from .errors import OlarectError
+from .files import write_whole
 
 CELLS: tuple[str, ...] = tuple(REQUIRED)
 _NAME = re.compile(r"[a-z][a-z0-9_]*")
@@ -58,17 +57,7 @@ def write_sizes_tcl(kit: str, record_path: Path, out: Path) -> None:
         from .macro import bench_lines
         text += "# The benches' start: junctions on the well nets and the solved state.\n"
         text += "".join(f"set ::{name} {{{value}}}\n" for name, value in bench_lines(load_kit(kit), record).items())
-    out.parent.mkdir(parents=True, exist_ok=True)
-    # Written beside the target and renamed, so xschem never reads a half-written file.
-    fd, tmp = tempfile.mkstemp(prefix=f".{out.name}.", dir=out.parent)
-    try:
-        with os.fdopen(fd, "w") as handle:
-            handle.write(text)
-        os.chmod(tmp, 0o644)
-        os.replace(tmp, out)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
+    write_whole(out, text)
 
 
 def sizes_path(kit: str, root: Path | None = None) -> Path:

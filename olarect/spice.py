@@ -182,6 +182,17 @@ def render(template: str, **values: Any) -> str:
         raise OlarectError(f"template {template}: {error}") from None
 
 
+def figure_value(name: str, text: str, run: str) -> float:
+    """One printed figure as a number; a garbled or non-finite one raises."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"run {run}: figure {name} = {text} is not a number") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"run {run}: figure {name} = {text} is not finite")
+    return value
+
+
 def parse_figures(log: str, names: tuple[str, ...], run: str) -> dict[str, float]:
     """Each named figure exactly once as `name = number`, finite; anything else raises."""
     stopped = re.search(r"^.*Timestep too small.*$", log, re.M)
@@ -207,13 +218,7 @@ def parse_figures(log: str, names: tuple[str, ...], run: str) -> dict[str, float
             raise SimulationError(f"run {run} printed no figure {name}")
         if len(set(values)) > 1:
             raise SimulationError(f"run {run} printed {name} more than once: {', '.join(values)}")
-        try:
-            value = float(values[0])
-        except ValueError:
-            raise SimulationError(f"run {run}: figure {name} = {values[0]} is not a number") from None
-        if not math.isfinite(value):
-            raise SimulationError(f"run {run}: figure {name} = {values[0]} is not finite")
-        figures[name] = value
+        figures[name] = figure_value(name, values[0], run)
     return figures
 
 

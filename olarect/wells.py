@@ -2,14 +2,13 @@
 from __future__ import annotations
 
 import math
-import os
 import re
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Any
 
 from .errors import OlarectError
+from .files import write_whole
 from .kit import Kit
 
 # Cells whose wells carry junctions
@@ -175,16 +174,7 @@ def write_models(kit: Kit, corner: str, out: Path, generator: str) -> Path:
     if "multipliers" in section(kit):
         note += (f"* The junction multipliers are those of {corner} at every corner of a run that includes this file; "
                  "olarect's own runs write their own corner's.\n")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    handle, partial = tempfile.mkstemp(prefix=f".{out.name}.", dir=out.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(note + text)
-        os.chmod(partial, 0o644)
-        os.replace(partial, out)
-    except BaseException:
-        Path(partial).unlink(missing_ok=True)
-        raise
+    write_whole(out, note + text)
     return out
 
 
