@@ -73,11 +73,11 @@ covers it in place of its pending keys.
        sample) join settled_180k in the locked table.
      - The three drift rows stand in signoff/rect5_sky130.limits.toml. The load bench starts each
        temperature from the record's solved state and prints drift_pct and the largest well move
-       over 150-cycle windows, and ``olarect bench`` fits its three windows to tell a slow settle
-       from the dead state (``olarect bench load`` at a6dbfee, doc/benches-sky130.md,
-       doc/benches-sg13g2.md). The slowest decay measured, 157 cycles at SG13G2 tt -40 C, is still
-       longer than the window (``olarect:test:load_window_sg13g2``); a 3,000-cycle run of that case
-       settled within 0.3 % of the fit. The benches are not in signoff until rect5 has a layout
+       over 200-cycle windows, and ``olarect bench`` fits its three windows to tell a slow settle
+       from the dead state (``olarect bench load`` at 188fbea and 8398ff1, doc/benches-sky130.md,
+       doc/benches-sg13g2.md). The slowest decay measured on an operating branch, 175 cycles at
+       SG13G2 tt -40 C, is inside the window; a 3,000-cycle run of that case settled within 0.7 %
+       of the fit. The benches are not in signoff until rect5 has a layout
        (``rect5_sky130:spec:settled_180k`` and the other drift rows stay listed), and mc is not
        built (``olarect:bench:mc_sky130``, ``olarect:bench:mc_sg13g2``).
 
@@ -223,7 +223,7 @@ covers it in place of its pending keys.
      - Each trial runs the step response measured at the worst corner plus two windows. A trial
        counts as reaching 1.0 V only when its own drift is 0.5 % or less, and an unsettled trial
        counts as collapsed when the search bisects.
-     - Each trial runs 900 cycles at its amplitude and then two windows of 150, from the measured
+     - Each trial runs 900 cycles at its amplitude and then two windows of 200, from the measured
        step response at SG13G2 tt and 27 C (500 to 425 mV: 0.23 % a window after 600 cycles, time
        constant 102 cycles, doc/benches-sg13g2.md). A trial reaches 1.0 V only with its own drift at
        0.5 % or less (tests/test_bench.py). The worst corner's step response is not measured yet

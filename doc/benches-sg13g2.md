@@ -16,23 +16,25 @@ well nets and starts from the record's state (.ic on the schematic net names).
 
 ## Load: 500 mV into 180 kOhm
 
-Runs: `olarect bench load --kit sg13g2 --corner C` for each locked corner at commit a6dbfee, 750
-cycles a temperature, windows of 150 cycles. vout is in V, PCE and drift in %.
+Runs: `olarect bench load --kit sg13g2 --corner C` for each locked corner at commit 188fbea, 900
+cycles a temperature, windows of 200 cycles. vout is in V, PCE and drift in %.
 
 | corner | -40 C vout, PCE, drift | 27 C vout, PCE, drift | +60 C vout, PCE, drift | tempdev_pct | state |
 |---|---|---|---|---|---|
-| tt | 1.050, 21.0, 6.885 | 2.012, 40.3, 0.000 | 1.990, 39.4, 0.000 | 47.8 | -40 C not settled |
+| tt | 1.022, 20.2, 5.895 | 2.012, 40.3, 0.000 | 1.990, 39.4, 0.000 | 49.2 | -40 C not settled |
 | ss_wcs | stopped | - | - | - | ngspice stopped at 3.93 us at -40 C |
 | ss_bcs | stopped | - | - | - | ngspice stopped at 6.51 us at -40 C |
-| ff_wcs | 2.326, 47.5, 0.001 | 2.217, 44.0, 0.000 | 2.148, 41.6, 0.000 | 4.92 | settled |
+| ff_wcs | 2.326, 47.5, 0.000 | 2.217, 44.0, 0.000 | 2.148, 41.6, 0.000 | 4.92 | settled |
 | ff_bcs | 2.294, 45.7, 0.000 | 2.201, 42.3, 0.000 | 2.138, 39.9, 0.000 | 4.23 | settled |
 
-At tt and -40 C the chain falls from the 27 C state and is still falling 6.9 % a window when the
+At tt and -40 C the chain falls from the 27 C state and is still falling 5.9 % a window when the
 run ends. The bench fits its three windows with one exponential and calls it a slow settle towards
-1.004 V with a time constant of 157 cycles. A 3,000-cycle run of the same -40 C block (the tt deck
-of the run above with the 27 and +60 C blocks cut out and the run lengthened, a one-off whose folder
-was not kept) settled at 1.0006 V after about 1,500 cycles, within 0.3 % of the fit. So at -40 C
-plain ISC holds an operating state, but at 1.0 V, below the 1.5 V of vout_180k.
+0.994 V with a time constant of 175 cycles. A 3,000-cycle run of the same -40 C block (the tt deck of
+`olarect bench load --kit sg13g2 --corner tt` at commit a6dbfee with the 27 and +60 C blocks cut out
+and the run lengthened, a one-off whose folder was not kept) settled at 1.0006 V after about 1,500
+cycles, within 0.7 % of the fit. So at -40 C plain ISC holds an operating state, but at 1.0 V, below
+the 1.5 V of vout_180k. At the ss corners the 27 and +60 C blocks of the void runs read 1.04 to
+1.19 V in their logs, also below it.
 
 At ss the -40 C block stops with "Timestep too small" at node xdut.gp1 while VDD falls through
 0.86 V, and the run is void. The same block without the kit's dpwdnw junctions (p-well to
@@ -42,7 +44,9 @@ subcircuits (`olarect:study:dpwdnw_timestep_sg13g2`).
 
 ## vmin: least amplitude for 1.0 V into 500 kOhm
 
-Runs: `olarect bench vmin --kit sg13g2 --corner C` at commit 3fcbed0 for tt and ff_wcs. Each trial starts from the
+Runs: `olarect bench vmin --kit sg13g2 --corner C` at commit 3fcbed0 for tt and ff_wcs, with the
+150-cycle windows of that commit. tt was run again at commit 188fbea with windows of 200 cycles and gave
+the same trials and the same vin_mv, with drifts within 0.1 %. Each trial starts from the
 record's state settled at 500 mV into 500 kOhm (`olarect state --kit sg13g2 --load 500k` at commit
 a6dbfee, VDD 2.801 V), and runs 900 cycles and two windows of 150.
 
@@ -65,15 +69,16 @@ figures of the table are read from their logs. The row vin_1v_500k (at most 400 
 
 ## Time constants and run cost
 
-The slowest decay of a window mean is 157 cycles (tt, -40 C, load). The load windows were 100
-cycles at first and are now 150 cycles, which still does not cover it; a window of 200 cycles is the
-next step. The step response of the vmin trials was measured once at tt and 27 C, from the 500 mV
-state to 425 mV: the window mean moved 0.6 % between cycles 500 and 600 after the step and 0.23 %
-between 600 and 700, with a time constant of 102 cycles, so a trial runs 900 cycles before its two
-windows. It was not measured at the other corners.
+The slowest decay of a window mean on the operating branch is 175 cycles (tt, -40 C, load, fitted
+over 200-cycle windows; 157 cycles over 150-cycle windows), so the windows are 200 cycles. The dead
+state on SKY130 decays more slowly still, up to 839 cycles (doc/benches-sky130.md), but that state is
+no operating state to measure. The step response of the vmin trials was measured once at tt and
+27 C, from the 500 mV state to 425 mV: the window mean moved 0.6 % between cycles 500 and 600 after
+the step and 0.23 % between 600 and 700, with a time constant of 102 cycles, so a trial runs 900
+cycles before its two windows. It was not measured at the other corners.
 
-A load run of 2,250 cycles took 167 s at tt on one core with five other runs beside it, about
-74 ms a cycle at 100 steps a cycle. A vmin run at one temperature is 4 x 1,200 cycles.
+A load run of 2,700 cycles took 218 s at tt on one core with seven other runs beside it, about 81 ms
+a cycle at 100 steps a cycle. A vmin run at one temperature is 4 x 1,300 cycles.
 
 ## Second opinions
 
@@ -81,7 +86,7 @@ A load run of 2,250 cycles took 167 s at tt on one core with five other runs bes
   180 kOhm over its last window: 40.256 % and 40.253 %, vout 2.0120 V both ways
   (tests/test_bench_pce.py, run in `make test`).
 - The settled vout against the exponential fit of a shorter run's windows: 1.0006 V against
-  1.004 V (above).
+  0.994 V from the 200-cycle windows (above).
 - The vmin search on a scripted stand-in for rect5 (a source at 1.5 V above a threshold and 0.3 V
   below, or still falling), run by ngspice with the committed control block: a collapsed lower trial
   makes it bisect, an unsettled trial counts as collapsed, and the printed amplitude is a settled

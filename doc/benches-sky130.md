@@ -19,25 +19,27 @@ files into the transistor corner's library section.
 
 ## Load: 500 mV into 180 kOhm
 
-Runs: `olarect bench load --kit sky130 --corner C` for each locked corner at commit a6dbfee, 750
-cycles a temperature, windows of 150 cycles.
+Runs: `olarect bench load --kit sky130 --corner C` for each locked corner at commit 8398ff1, 900
+cycles a temperature, windows of 200 cycles. The wells moved 56 to 95 mV between the last two windows
+in every run.
 
 | corner | -40 C vout (V), drift (%) | 27 C vout (V), drift (%) | +60 C vout (V), drift (%) | PCE at 27 C (%) |
 |---|---|---|---|---|
-| tt | 0.0166, 4.6 | 0.0162, 8.8 | 0.0166, 13.1 | 0.29 |
-| ss_low | 0.0201, 5.9 | 0.0195, 5.1 | 0.0197, 5.6 | 0.53 |
-| ss_high | 0.0175, 18.1 | 0.0174, 23.0 | 0.0185, 27.6 | 0.34 |
-| ff_low | 0.0182, 2.4 | 0.0179, 2.0 | 0.0187, 1.5 | 0.34 |
-| ff_high | 0.0143, 3.6 | 0.0142, 17.0 | 0.0156, 24.7 | 0.19 |
+| tt | 0.0163, 3.1 | 0.0161, 4.0 | 0.0165, 4.8 | 0.31 |
+| ss_low | 0.0197, 4.6 | 0.0196, 1.1 | 0.0200, 0.11 | 0.60 |
+| ss_high | 0.0160, 19.1 | 0.0155, 24.9 | 0.0161, 29.5 | 0.30 |
+| ff_low | 0.0180, 2.4 | 0.0178, 1.4 | 0.0188, 0.22 | 0.37 |
+| ff_high | 0.0141, 2.1 | 0.0139, 8.0 | 0.0149, 13.8 | 0.20 |
 
-Every run left the seeded state at once and ended in the dead state, about 16 to 20 mV, still
-drifting, with the window fits heading for 10 to 20 mV. No run settled, so no figure of this table
-meets a row. This is the collapse that the plan's probe runs found for plain ISC on this kit: MP_1
-and MN_5 cannot be compensated from VSS and VDD, and the chain falls.
+Every run left the seeded state at once and ended in the dead state, about 14 to 20 mV, with its
+wells still moving, so none settled, and the window fits head for 5 to 20 mV. No figure of this
+table meets a row. This is the collapse that the plan's probe runs found for plain ISC on this kit:
+MP_1 and MN_5 cannot be compensated from VSS and VDD, and the chain falls.
 
 ## vmin: least amplitude for 1.0 V into 500 kOhm
 
-Run: `olarect bench vmin --kit sky130 --corner tt` at commit 3fcbed0. Each trial starts from the
+Run: `olarect bench vmin --kit sky130 --corner tt` at commit 3fcbed0, with the 150-cycle windows of
+that commit. Each trial starts from the
 record's [state_500k], the ideal-source solve at 500 kOhm (VDD 2.440 V), since plain ISC holds no
 state here.
 
@@ -52,8 +54,8 @@ rule says. The other corners were not run, since the load bench already shows th
 
 ## Run cost
 
-A load run of 2,250 cycles took 253 s at tt on one core with five other runs beside it, about
-112 ms a cycle at 100 steps a cycle.
+A load run of 2,700 cycles took 318 s at tt on one core with seven other runs beside it, about
+118 ms a cycle at 100 steps a cycle.
 
 ## Not run yet
 
