@@ -28,7 +28,7 @@ HEADERS = {
         "* Drives RF with {vdd} V at 13.56 MHz from an ideal source into rect5 (instance xdut) and loads VDD with\n"
         "* 180 kOhm and nothing else. Runs -40, 27 and +60 C in turn, each from the design record's solved state\n"
         "* (.ic) for 900 RF cycles at 100 steps a cycle, with the wells' junctions on their hierarchical nets.\n"
-        "* Each window is 200 cycles, longer than the slowest settling time constant measured so far (157 cycles,\n"
+        "* Each window is 200 cycles, longer than the slowest settling time constant measured so far (175 cycles,\n"
         "* SG13G2 at tt and -40 C).\n"
         "* Prints per temperature: temp_c, vout (V, mean of cycles 700 to 900), pce_pct (mean of v(VDD)^2/R over\n"
         "* mean of v(RF) i(RF) in that window), drift_pct (vout against the window before), the two earlier window\n"
@@ -123,8 +123,8 @@ class Window:
             return text + ": NOT SETTLED, and its windows do not decay towards a level"
         state = "heading for the dead state" if limit < DEAD_V else "settling slowly"
         tau = time_constant_cycles(*(self.figures[name] for name in ("vout_w1", "vout_w2", "vout")))
-        return (text + f": NOT SETTLED, {state} (the windows fit an exponential towards {limit:.3f} V with a time "
-                f"constant of {tau:.0f} cycles)")
+        decay = "" if tau is None else f" with a time constant of {tau:.0f} cycles"
+        return text + f": NOT SETTLED, {state} (the windows fit an exponential towards {limit:.3f} V{decay})"
 
 
 def time_constant_cycles(first: float, second: float, third: float, window_cycles: int = WINDOW_CYCLES) -> float | None:

@@ -220,3 +220,11 @@ def test_committed_testbenches_are_the_generated_ones(tmp_path: Path) -> None:
     subprocess.run([sys.executable, str(ROOT / "xschem" / "tb" / "make_testbenches.py"), str(tmp_path)], check=True)
     for name in ("tb_load.sch", "tb_vmin.sch"):
         assert (tmp_path / name).read_text() == (ROOT / "xschem" / "tb" / name).read_text(), name
+
+
+def test_an_unsettled_run_whose_vout_stopped_but_wells_move_is_named() -> None:
+    """Flat windows with moving wells: no time constant to print, and the words still say it did not settle."""
+    flat = block(27, vout=2.0, drift_pct=0.0, well_mv=5.0, windows=(2.0, 2.0))
+    words = bench.read_load(log(block(-40), flat, block(60)), "case").windows[1].words()
+    print(words)
+    assert "NOT SETTLED" in words and "time constant" not in words

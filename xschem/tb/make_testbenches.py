@@ -7,7 +7,7 @@ HERE = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().pare
 # Measuring window and vmin trial length in RF cycles; the window covers the slowest time constant seen so far
 W = 200
 T = 900
-TAU = 157
+TAU = 175
 
 # Parts that both testbenches share: the version record, rect5 on rf and vdd, and the load resistor
 HEADER = """v {xschem version=3.4.7 file_version=1.2
