@@ -133,6 +133,33 @@ def _subckt(text: str, name: str, path: str) -> str:
     return match[0].strip()
 
 
+# A level-1 card's sidewall written as a bottom wall of its own, for the subcircuits' capacitance diodes
+SUBCKT_SIDEWALL = {"cj": "cjsw", "mj": "mjsw", "vj": "php"}
+
+
+def _split_device(subckt: str, device: str, name: str, path: str) -> str:
+    """The subcircuit with one diode's sidewall taken out into a diode of its own, sized by the perimeter that
+    the instance gave as pj; the same ngspice fault as the SKY130 cards' acts on it."""
+    line = re.search(rf"^{re.escape(device)}\s+(\S+)\s+(\S+)\s+(\S+)\s+area=(\S+)\s+pj=(\S+)\s*$", subckt, re.M)
+    if not line:
+        raise OlarectError(f"well junction file {path}: subcircuit {name} has no diode {device} with area and pj")
+    plus, minus, model, area, perimeter = line.groups()
+    card = re.search(rf"^\.model\s+{re.escape(model)}\s+d\b[^\n]*(?:\n\+[^\n]*)*", subckt, re.M)
+    if not card:
+        raise OlarectError(f"well junction file {path}: subcircuit {name} has no card {model}")
+    head = card[0].splitlines()[0]
+    values = dict(re.findall(r"^\+\s*(\w+)\s*=\s*(\S+)", card[0], re.M))
+    missing = sorted(set(SUBCKT_SIDEWALL.values()) - set(values))
+    if missing:
+        raise OlarectError(f"well junction file {path}: card {model} lacks {', '.join(missing)}")
+    side = [head.replace(model, f"{model}_sw", 1), f"+is={values.get('is', '0')}"]
+    side += [f"+{bottom}={values[wall]}" for bottom, wall in SUBCKT_SIDEWALL.items()]
+    lines = (f"{device} {plus} {minus} {model} area={area} pj=0\n"
+             f"{device}_sw {plus} {minus} {model}_sw area='{perimeter}' pj=0")
+    subckt = subckt[:line.start()] + lines + subckt[line.end():]
+    return subckt.replace(card[0], card[0] + "\n" + "\n".join(side), 1)
+
+
 def model_text(kit: Kit, corner: str) -> str:
     """The junction models of one kit at one process corner, as one SPICE file."""
     data = section(kit)
@@ -156,7 +183,13 @@ def model_text(kit: Kit, corner: str) -> str:
         text = _read(kit, source["file"])
         lines.append(f"* {', '.join(source['names'])} from {source['file']}, which has no corners for them, "
                      f"so every corner reads the same")
-        lines += [_subckt(text, name, source["file"]) for name in source["names"]]
+        splits = {entry["subckt"]: entry["device"] for entry in data.get("sidewalls", [])}
+        for name in source["names"]:
+            subckt = _subckt(text, name, source["file"])
+            if name in splits:
+                lines.append(f"* {name}: the sidewall of {splits[name]} is a diode of its own, as on SKY130")
+                subckt = _split_device(subckt, splits[name], name, source["file"])
+            lines.append(subckt)
     else:
         raise OlarectError(f"kit {kit.name}: [wells] names neither junction cards nor subcircuits")
     return "\n".join(lines) + "\n"

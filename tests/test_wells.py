@@ -94,6 +94,37 @@ def test_the_split_card_keeps_the_kits_capacitance_and_charges_smoothly(tmp_path
     assert smallest["split"] > 0
 
 
+def test_sg13g2_split_dpwdnw_keeps_the_kits_capacitance_and_current(tmp_path: Path) -> None:
+    """The generated dpwdnw, its capacitance diode's sidewall apart, against the kit's own subcircuit: the
+    same small-signal capacitance at 2 and 0 V reverse and 0.3 V forward within 0.5 %, and the same DC current
+    at 0.5 V forward within 0.1 %."""
+    kit = load_kit("sg13g2")
+    library = kit.pdk_dir / "libs.tech/ngspice/models/diodes.lib"
+    drawn = "w=22.53u l=9.605u aw=216.401p pw=64.27u"
+    kits_own = [f".include {library}", f"X1 a 0 dpwdnw {drawn}"]
+    ours = [f"X1 a 0 dpwdnw {drawn}"]
+    biases = (-2.0, 0.0, 0.3)
+    control = []
+    for index, bias in enumerate(biases):
+        control += [f"alter V1 dc = {bias}", "ac lin 1 1e6 1e6", f"let c{index}_f = abs(imag(i(V1)))/(2*pi*1e6)",
+                    f"print c{index}_f"]
+    control += ["alter V1 dc = 0.5", "op", "let i_a = -i(V1)", "print i_a"]
+    names = tuple(f"c{index}_f" for index in range(len(biases))) + ("i_a",)
+    found = {}
+    for label, junction in (("kit", kits_own), ("split", ours)):
+        deck = junction_deck(kit, junction, control, f"dpwdnw, {label}")
+        if label == "kit":
+            deck = deck.replace(".subckt dpwdnw", ".subckt dpwdnw_generated").replace(".ends dpwdnw", ".ends dpwdnw_generated")
+        found[label] = spice.run_one(kit, spice.Run(f"dpwdnw_{label}", deck, names), tmp_path).figures
+    assert "dincaparea_sw" in wells.model_text(kit, "tt")
+    for index, bias in enumerate(biases):
+        print(f"{bias:+.1f} V: {found['kit'][f'c{index}_f'] * 1e15:.3f} fF by the kit, "
+              f"{found['split'][f'c{index}_f'] * 1e15:.3f} fF split")
+        assert found["split"][f"c{index}_f"] == pytest.approx(found["kit"][f"c{index}_f"], rel=0.005)
+    print(f"0.5 V forward: {found['kit']['i_a']:.4g} A by the kit, {found['split']['i_a']:.4g} A split")
+    assert found["split"]["i_a"] == pytest.approx(found["kit"]["i_a"], rel=0.001)
+
+
 def test_pw2dn_forward_current_against_the_hand_value(tmp_path: Path) -> None:
     """V1: 567.6 um2 and 97.2 um at 0.4 V forward, tt 27 C, against the closed form from the card's
     figures: (js A + jsw P) scaled from tref 30 C with eg 1.17 eV and xti 3, times exp(V / (n Vt)): 9.8 nA."""
