@@ -16,14 +16,14 @@ well nets and starts from the record's state (.ic on the schematic net names).
 
 ## Load: 500 mV into 180 kOhm
 
-Runs: `olarect bench load --kit sg13g2 --corner C` for each locked corner at commit 188fbea, 900
+Runs: `olarect bench load --kit sg13g2 --corner C` for each locked corner at commit 1b1bf02, 900
 cycles a temperature, windows of 200 cycles. vout is in V, PCE and drift in %.
 
 | corner | -40 C vout, PCE, drift | 27 C vout, PCE, drift | +60 C vout, PCE, drift | tempdev_pct | state |
 |---|---|---|---|---|---|
 | tt | 1.022, 20.2, 5.895 | 2.012, 40.3, 0.000 | 1.990, 39.4, 0.000 | 49.2 | -40 C not settled |
-| ss_wcs | stopped | - | - | - | ngspice stopped at 3.93 us at -40 C |
-| ss_bcs | stopped | - | - | - | ngspice stopped at 6.51 us at -40 C |
+| ss_wcs | 0.009, 0.1, 222 | 0.811, 17.3, 19.8 | 1.114, 23.1, 2.05 | 98.9 | collapses at -40 C, none settled |
+| ss_bcs | 0.002, 0.05, 289 | 1.043, 20.6, 0.000 | 1.189, 23.1, 0.017 | 99.9 | collapses at -40 C |
 | ff_wcs | 2.326, 47.5, 0.000 | 2.217, 44.0, 0.000 | 2.148, 41.6, 0.000 | 4.92 | settled |
 | ff_bcs | 2.294, 45.7, 0.000 | 2.201, 42.3, 0.000 | 2.138, 39.9, 0.000 | 4.23 | settled |
 
@@ -33,39 +33,37 @@ run ends. The bench fits its three windows with one exponential and calls it a s
 `olarect bench load --kit sg13g2 --corner tt` at commit a6dbfee with the 27 and +60 C blocks cut out
 and the run lengthened, a one-off whose folder was not kept) settled at 1.0006 V after about 1,500
 cycles, within 0.7 % of the fit. So at -40 C plain ISC holds an operating state, but at 1.0 V, below
-the 1.5 V of vout_180k. At the ss corners the 27 and +60 C blocks of the void runs read 1.04 to
-1.19 V in their logs, also below it.
+the 1.5 V of vout_180k. At ss the chain collapses to the dead state at -40 C, and at 27 and +60 C it
+holds 0.8 to 1.2 V, also below the row. Only ff meets vout_180k and pce_180k at every temperature.
 
-At ss the -40 C block stops with "Timestep too small" at node xdut.gp1 while VDD falls through
-0.86 V, and the run is void. The same block without the kit's dpwdnw junctions (p-well to
-isolation) runs and collapses to 17 mV, and without the ddnwpsub junctions it still stops. So the
-chain collapses at ss and -40 C, and ngspice cannot follow the collapse through the kit's dpwdnw
-subcircuits (`olarect:study:dpwdnw_timestep_sg13g2`).
+Until commit 1b1bf02 the ss runs and every collapsing vmin trial stopped in ngspice with "Timestep too
+small" at xdut.gp1, because of the sidewall charge of the kit's dpwdnw junction in forward bias
+(doc/wells.md gives the fault and the split that ends it).
 
 ## vmin: least amplitude for 1.0 V into 500 kOhm
 
-Runs: `olarect bench vmin --kit sg13g2 --corner C` at commit 3fcbed0 for tt and ff_wcs, with the
-150-cycle windows of that commit. tt was run again at commit 188fbea with windows of 200 cycles and gave
-the same trials and the same vin_mv, with drifts within 0.1 %. Each trial starts from the
-record's state settled at 500 mV into 500 kOhm (`olarect state --kit sg13g2 --load 500k` at commit
-a6dbfee, VDD 2.801 V), and runs 900 cycles and two windows of 150.
+Runs: `olarect bench vmin --kit sg13g2 --corner C` at commit 1b1bf02 for tt, ss_wcs and ff_wcs. Each trial
+starts from the record's state settled at 500 mV into 500 kOhm (`olarect state --kit sg13g2 --load
+500k` at commit a6dbfee, VDD 2.801 V), and runs 900 cycles and two windows of 200.
 
-| temperature | trials (mV: VDD in V, drift in %) | vin_mv, drift_pct |
+| corner, temperature | trials (mV: VDD in V, drift in %) | vin_mv, drift_pct |
 |---|---|---|
-| -40 C | 400: stopped; 450: 2.335, 0.000; 425: 1.099, 0.016; 412.5: stopped | 425, 0.016 (run void) |
-| 27 C | 400: 0.780, 0.017; 450: 2.309, 0.000; 425: 1.994, 0.002; 412.5: 1.168, 0.017 | 412.5, 0.017 |
-| +60 C | 400: 1.087, 0.019; 300: stopped; 350: stopped; 375: stopped | 400, 0.019 (run void) |
-| ff_wcs, -40 C | 400: 1.914, 0.179; 300: stopped; 350: stopped; 375: stopped | 400, 0.179 (run void) |
-| ff_wcs, 27 C | 400: 1.921, 0.005; 300: stopped; 350: stopped; 375: 1.068, 0.081 | 375, 0.081 (run void) |
-| ff_wcs, +60 C | 400: 1.912, 0.002; 300: stopped; 350: 0.691, 0.231; 375: 1.615, 0.020 | 375, 0.020 (run void) |
+| tt, -40 C | 400: 0.036, 92; 450: 2.335, 0.000; 425: 1.099, 0.017; 412.5: 0.010, 92 | 425, 0.017 |
+| tt, 27 C | 400: 0.779, 0.11; 450: 2.309, 0.000; 425: 1.994, 0.002; 412.5: 1.168, 0.016 | 412.5, 0.016 |
+| tt, +60 C | 400: 1.087, 0.018; 300: 0.022, 90; 350: 0.043, 74; 375: 0.039, 67 | 400, 0.018 |
+| ss_wcs, -40 C | 400: 0.028, 93; 450: 0.027, 62; 475: 1.596, 0.000; 462.5: 1.137, 0.068 | 462.5, 0.068 |
+| ss_wcs, 27 C | 400: 0.052, 81; 450: 1.204, 0.019; 425: 0.039, 71; 437.5: 0.769, 0.55 | 450, 0.019 |
+| ss_wcs, +60 C | 400: 0.070, 44; 450: 1.427, 0.076; 425: 0.724, 0.35; 437.5: 1.107, 0.010 | 437.5, 0.010 |
+| ff_wcs, -40 C | 400: 1.912, 0.26; 300: 0.020, 110; 350: 0.032, 91; 375: 0.030, 52 | 400, 0.258 |
+| ff_wcs, 27 C | 400: 1.921, 0.005; 300: 0.032, 89; 350: 0.036, 64; 375: 1.068, 0.083 | 375, 0.083 |
+| ff_wcs, +60 C | 400: 1.912, 0.002; 300: 0.051, 70; 350: 0.690, 0.012; 375: 1.615, 0.020 | 375, 0.020 |
 
-The first three rows are tt.
-The search worked as written: 400 mV first, bisection, and vin_mv from a trial that settled at
-1.0 V or more with its own drift. At 27 C, 400 mV falls to 0.78 V and 412.5 mV holds 1.17 V, so the
-operating branch ends between them. Every trial that collapsed at -40 and +60 C stopped with the same
-"Timestep too small" at xdut.gp1, which voids those two runs, so `olarect bench` exits 2 on them. The
-figures of the table are read from their logs. The row vin_1v_500k (at most 400 mV) is missed at
-27 C by 12.5 mV.
+The search worked as written: 400 mV first, bisection between the last pass and the last miss, and
+vin_mv from a trial that settled at 1.0 V or more with its own drift. The operating branch ends
+abruptly: at tt and 27 C, 400 mV falls to 0.78 V while 412.5 mV holds 1.17 V and 425 mV 1.99 V. The row
+vin_1v_500k (at most 400 mV) is met at ff and at tt +60 C, and missed at tt by 25 mV at -40 C and
+12.5 mV at 27 C, and at ss_wcs by 37.5 to 62.5 mV. Before commit 1b1bf02 every collapsing trial stopped in ngspice (doc/wells.md); the
+same runs at commit 3fcbed0 gave the same vin_mv where they ran through.
 
 ## Time constants and run cost
 
@@ -96,5 +94,4 @@ a cycle at 100 steps a cycle. A vmin run at one temperature is 4 x 1,300 cycles.
 
 - The load and vmin benches in signoff: rect5 has no layout, so signoff has no extracted netlist to
   run them on, and its spec rows stay listed.
-- vmin at the ss corners and at ff_bcs, and the half-stage rail network
-  (`olarect:study:rails_network_sg13g2`).
+- vmin at ss_bcs and ff_bcs, and the half-stage rail network (`olarect:study:rails_network_sg13g2`).

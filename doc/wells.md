@@ -73,8 +73,16 @@ the split (its run folder was not kept), ISC round 1, whose upper p-wells pass 0
 collapsing VDD, stopped with "timestep too small" at 23 us, and runs with the sidewall capacitance
 of pw2dn set to zero did not. In reverse bias the split card has the small-signal capacitance of the card in one piece
 (44.993, 52.432 and 71.819 fF at 2, 1 and 0 V reverse, and 82.090 fF at 0.2 V forward, both ways,
-tests/test_wells.py at commit 82b0842). The SG13G2 subcircuits are not split. They are used as the
-kit ships them, so the same fault can act there where a p-well passes fc x php forward of its ring.
+tests/test_wells.py at commit 82b0842).
+
+The same fault acts on SG13G2. Every rect5 bench run in which the chain collapsed, so that p-wells
+passed forward of their isolation at VDD, stopped with "Timestep too small" (load at ss and -40 C,
+vmin trials at tt), and the same run without dpwdnw's capacitance diode dincaparea ran through. So the
+generated file writes dpwdnw with that diode's sidewall as a diode of its own (cj, mj and vj taken from
+cjsw, mjsw and php, sized by the perimeter that the kit gave as pj). It keeps the kit's small-signal
+capacitance (150.370, 236.017 and 282.921 fF at 2 V and 0 V reverse and 0.3 V forward) and its current
+at 0.5 V forward (6.915 nA), both ways alike (tests/test_wells.py at commit 1b1bf02). ddnwpsub is left
+as the kit ships it, because an n-well or the isolation body never passes forward of the substrate.
 
 ## Well ties (SKY130)
 
