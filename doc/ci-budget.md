@@ -93,3 +93,8 @@ isolation tests, both were measured on a clean clone with an empty HOME:
 | `taskset -c 0,1 bash .ci/run`, with `olarect bench` runs on cores 2 to 7 | 2 | ae90d89 | 821 s, exit status 0 | pytest 374 tests in 752 s; signoff SKY130: drc 5 s, lvs 3 s, pex 3 s, faults 3 s; SG13G2: drc 10 s, lvs 4 s, pex 4 s, faults 3 s |
 
 Both ended `SIGNOFF OPEN` on both configurations with every open item listed, inside the 60 minutes.
+
+With the rect5 schematics and the bench tests (the vmin search on its stand-in, the reader cases and one
+27 C load run whose PCE is integrated again with numpy), `bash .ci/run` on 8 cores at c2ed909 took 906 s
+and exited 0: pytest 436 tests in 834 s (431 passed, 5 listed misses), both configurations `SIGNOFF OPEN`.
+It was not measured on 2 cores at that commit.
