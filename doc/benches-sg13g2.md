@@ -42,7 +42,7 @@ small" at xdut.gp1, because of the sidewall charge of the kit's dpwdnw junction 
 
 ## vmin: least amplitude for 1.0 V into 500 kOhm
 
-Runs: `olarect bench vmin --kit sg13g2 --corner C` at commit 1b1bf02 for tt, ss_wcs and ff_wcs. Each trial
+Runs: `olarect bench vmin --kit sg13g2 --corner C` at commit 1b1bf02 for every locked corner. Each trial
 starts from the record's state settled at 500 mV into 500 kOhm (`olarect state --kit sg13g2 --load
 500k` at commit a6dbfee, VDD 2.801 V), and runs 900 cycles and two windows of 200.
 
@@ -54,15 +54,23 @@ starts from the record's state settled at 500 mV into 500 kOhm (`olarect state -
 | ss_wcs, -40 C | 400: 0.028, 93; 450: 0.027, 62; 475: 1.596, 0.000; 462.5: 1.137, 0.068 | 462.5, 0.068 |
 | ss_wcs, 27 C | 400: 0.052, 81; 450: 1.204, 0.019; 425: 0.039, 71; 437.5: 0.769, 0.55 | 450, 0.019 |
 | ss_wcs, +60 C | 400: 0.070, 44; 450: 1.427, 0.076; 425: 0.724, 0.35; 437.5: 1.107, 0.010 | 437.5, 0.010 |
+| ss_bcs, -40 C | 400: 0.010, 110; 450: -0.001, 287; 475: 1.638, 0.001; 462.5: 1.220, 0.054 | 462.5, 0.054 |
+| ss_bcs, 27 C | 400: 0.021, 92; 450: 1.281, 0.008; 425: 0.003, 169; 437.5: 0.881, 0.016 | 450, 0.008 |
+| ss_bcs, +60 C | 400: 0.015, 88; 450: 1.476, 0.003; 425: 0.831, 0.013; 437.5: 1.189, 0.008 | 437.5, 0.008 |
 | ff_wcs, -40 C | 400: 1.912, 0.26; 300: 0.020, 110; 350: 0.032, 91; 375: 0.030, 52 | 400, 0.258 |
 | ff_wcs, 27 C | 400: 1.921, 0.005; 300: 0.032, 89; 350: 0.036, 64; 375: 1.068, 0.083 | 375, 0.083 |
 | ff_wcs, +60 C | 400: 1.912, 0.002; 300: 0.051, 70; 350: 0.690, 0.012; 375: 1.615, 0.020 | 375, 0.020 |
+| ff_bcs, -40 C | 400: 1.718, 9.8; 450: 2.574, 0.000; 425: 2.271, 0.000; 412.5: 2.105, 0.000 | 412.5, 0.000 |
+| ff_bcs, 27 C | 400: 1.935, 0.000; 300: 0.008, 135; 350: 0.006, 72; 375: 1.129, 0.009 | 375, 0.009 |
+| ff_bcs, +60 C | 400: 1.927, 0.000; 300: 0.018, 84; 350: 0.777, 0.004; 375: 1.641, 0.002 | 375, 0.002 |
 
 The search worked as written: 400 mV first, bisection between the last pass and the last miss, and
 vin_mv from a trial that settled at 1.0 V or more with its own drift. The operating branch ends
 abruptly: at tt and 27 C, 400 mV falls to 0.78 V while 412.5 mV holds 1.17 V and 425 mV 1.99 V. The row
 vin_1v_500k (at most 400 mV) is met at ff and at tt +60 C, and missed at tt by 25 mV at -40 C and
-12.5 mV at 27 C, and at ss_wcs by 37.5 to 62.5 mV. Before commit 1b1bf02 every collapsing trial stopped in ngspice (doc/wells.md); the
+12.5 mV at 27 C, and at both ss corners by 37.5 to 62.5 mV. At ff_bcs and -40 C the 400 mV trial was
+still falling 9.8 % a window at 1.72 V after 900 cycles, so it counted as collapsed: the step response
+there is longer than the trial, and a longer trial may yet find 400 mV. Before commit 1b1bf02 every collapsing trial stopped in ngspice (doc/wells.md); the
 same runs at commit 3fcbed0 gave the same vin_mv where they ran through.
 
 ## Time constants and run cost
@@ -94,4 +102,4 @@ a cycle at 100 steps a cycle. A vmin run at one temperature is 4 x 1,300 cycles.
 
 - The load and vmin benches in signoff: rect5 has no layout, so signoff has no extracted netlist to
   run them on, and its spec rows stay listed.
-- vmin at ss_bcs and ff_bcs, and the half-stage rail network (`olarect:study:rails_network_sg13g2`).
+- The half-stage rail network (`olarect:study:rails_network_sg13g2`).
