@@ -67,11 +67,12 @@ starts from the record's state settled at 500 mV into 500 kOhm (`olarect state -
 The search worked as written: 400 mV first, bisection between the last pass and the last miss, and
 vin_mv from a trial that settled at 1.0 V or more with its own drift. The operating branch ends
 abruptly: at tt and 27 C, 400 mV falls to 0.78 V while 412.5 mV holds 1.17 V and 425 mV 1.99 V. The row
-vin_1v_500k (at most 400 mV) is met at ff and at tt +60 C, and missed at tt by 25 mV at -40 C and
-12.5 mV at 27 C, and at both ss corners by 37.5 to 62.5 mV. At ff_bcs and -40 C the 400 mV trial was
-still falling 9.8 % a window at 1.72 V after 900 cycles, so it counted as collapsed: the step response
-there is longer than the trial, and a longer trial may yet find 400 mV. Before commit 1b1bf02 every collapsing trial stopped in ngspice (doc/wells.md); the
-same runs at commit 3fcbed0 gave the same vin_mv where they ran through.
+vin_1v_500k (at most 400 mV) is met at ff_wcs, at ff_bcs at 27 and +60 C and at tt +60 C. It is
+missed at tt by 25 mV at -40 C and 12.5 mV at 27 C, at both ss corners by 37.5 to 62.5 mV, and at
+ff_bcs and -40 C by 12.5 mV. There the 400 mV trial was still falling 9.8 % a window at 1.72 V after
+900 cycles, so it counted as collapsed: the step response at that corner is longer than the trial,
+and a longer trial may yet find 400 mV. Before commit 1b1bf02 every collapsing trial stopped in
+ngspice (doc/wells.md); the same runs at commit 3fcbed0 gave the same vin_mv where they ran through.
 
 ## Time constants and run cost
 
