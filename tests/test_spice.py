@@ -158,3 +158,37 @@ def test_a_stopped_transient_is_named_before_the_errors_it_causes() -> None:
            "tran simulation(s) aborted\nError: argument out of range for divide\nvdd_v = 0.000000e+00\n")
     with pytest.raises(spice.SimulationError, match='Timestep too small.*trouble with node "gp1"'):
         spice.parse_figures(log, ("vdd_v",), "case")
+
+
+@pytest.mark.parametrize("res, swapped", [("low", "res_low__cap_low"), ("high", "res_high__cap_high")])
+def test_sky130_passive_corners_swap_the_parameter_files(sky130, res: str, swapped: str) -> None:
+    """The slow transistors with both passive extremes: the section written out with the res and cap files
+    of that extreme, and none of the typical ones left."""
+    lines = spice.model_lines(sky130, "ss", res, res)
+    print("\n".join(line for line in lines if "res" in line or "cap" in line or "fet_ss" in line))
+    text = "\n".join(lines)
+    assert f"parameters_res_{res}.spice" in text and f"parameters_cap_{res}.spice" in text
+    assert f"rescap/{swapped}.spice" in text and "parameters_fet_ss.spice" in text
+    assert "_nom" not in text and "res_typical" not in text
+    assert all(not line.startswith(".include continuous") for line in lines), "every include must be whole"
+
+
+def test_sg13g2_passive_corners_pick_their_sections() -> None:
+    kit = load_kit("sg13g2")
+    lines = spice.model_lines(kit, "ss", "wcs", "bcs")
+    assert lines[1].endswith("cornerRES.lib res_wcs") and lines[2].endswith("cornerCAP.lib cap_bcs")
+
+
+@pytest.mark.parametrize("kit_name, res, cap", [("sky130", "wcs", "wcs"), ("sg13g2", "low", "low"), ("sg13g2", "typ", "xx")])
+def test_a_passive_corner_of_another_kit_is_refused(kit_name: str, res: str, cap: str) -> None:
+    with pytest.raises(OlarectError, match="has no (res|cap) corner"):
+        spice.model_lines(load_kit(kit_name), "tt", res, cap)
+
+
+def test_a_section_without_the_file_to_swap_fails(sky130, tmp_path) -> None:
+    library = tmp_path / "lib.spice"
+    library.write_text(".lib ss\n.include continuous/parameters_fet_ss.spice\n.endl ss\n")
+    with pytest.raises(OlarectError, match="no include of parameters_res_nom"):
+        spice._expanded(library, "ss", {"parameters_res_nom": "parameters_res_low"})
+    with pytest.raises(OlarectError, match="has no section tt"):
+        spice._expanded(library, "tt", {})

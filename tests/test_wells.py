@@ -388,3 +388,19 @@ def test_well_tie_time_constant_is_well_below_a_bench_window(kind: str, tmp_path
           f"{BENCH_WINDOW_CYCLES}-cycle window")
     assert farad > junction_only
     assert cycles < BENCH_WINDOW_CYCLES / 4
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("dincaparea isosub NWell dincaparea_mod area=mf*aws pj=mf*pws-3",
+                               "dincaparea isosub NWell dincaparea_mod area=mf*aws"), "has no diode dincaparea"),
+    (lambda text: text.replace(".model dincaparea_mod d", ".model other_mod d"), "has no card dincaparea_mod"),
+    (lambda text: text.replace("+php=0.7036", ""), "lacks php"),
+])
+def test_a_subcircuit_that_cannot_be_split_fails(change, words: str) -> None:
+    kit = load_kit("sg13g2")
+    library = (kit.pdk_dir / "libs.tech/ngspice/models/diodes.lib").read_text()
+    subckt = wells._subckt(library, "dpwdnw", "diodes.lib")
+    split = wells._split_device(subckt, "dincaparea", "dpwdnw", "diodes.lib")
+    assert "dincaparea_sw isosub NWell dincaparea_mod_sw area='mf*pws-3' pj=0" in split
+    with pytest.raises(OlarectError, match=words):
+        wells._split_device(change(subckt), "dincaparea", "dpwdnw", "diodes.lib")
