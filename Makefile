@@ -45,8 +45,8 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 $(HOME)/.xschem:
 	mkdir -p $@
 
-$(B)/xschem/sizes.tcl: designs/$(KIT).toml olarect/schematic.py olarect/macro.py olarect/wells.py \
-		olarect/kits/$(KIT).toml | $(VENV)/.installed
+# The benches' junctions in it are sized from the drawn wells, so the layout code is a source too.
+$(B)/xschem/sizes.tcl: olarect/schematic.py olarect/macro.py olarect/wells.py $(LAYOUT_SOURCES) | $(VENV)/.installed
 	$(OLARECT) sizes --kit $(KIT)
 
 # xschem writes the netlist only on success; a missing size stops it in the rc file.
