@@ -3,10 +3,13 @@
 Every NMOS of a TCD stands in an isolated p-well. In tcd_n the p-well PW sits in a deep n-well DNW
 (SG13G2: an n-well ring over nBuLay), which is a port of the cell and which the parent ties to VDD,
 or to VX for a device whose terminals reach above VDD. Tied there, the deep n-well is reverse-biased
-everywhere, even where the device's own terminals lie below VSS. Two NMOS switches tie PW to the
-lower of the anode and the cathode, and in tcd_p two PMOS switches tie the n-well NW to the higher.
-On SKY130 the switches alone leave a well without a DC level of its own, so each switched well also
-has a tie of about 10 MOhm to its storage terminal: PW to the anode A, NW to the cathode K
+while VDD is the chain's highest node, even where the device's own terminals lie below VSS. When VDD
+falls below the inner storage nodes (a collapse, a load step or a falling RF amplitude), the p-wells
+of the upper stages pass forward of it. A forward p-well is also the emitter of a vertical PNP to
+the substrate, which the junction models below leave out. Two NMOS switches tie PW to the lower of
+the anode and the cathode, and in tcd_p two PMOS switches tie the n-well NW to the higher. On SKY130
+the switches alone leave a well without a DC level of its own, so each switched well also has a tie
+of about 10 MOhm to its storage terminal: PW to the anode A, NW to the cathode K
 (doc/cells-sky130.md gives the drawn ties). SG13G2 draws no tie.
 
 Magic extracts no well junction, only linear well capacitance, and signoff cannot extract the
