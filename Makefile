@@ -10,6 +10,10 @@ ISOLATED := tcd_n
 # project checks on SKY130 (olarect implants); SG13G2's rhigh enclosures are in signoff's deck.
 RESISTORS_sky130 := rbias tcd_n tcd_p
 RESISTORS_sg13g2 :=
+# Cells whose devices are all 5 V, whose every diffusion and tap the project holds inside the 5 V marker by
+# diff/tap.22 on SKY130 (olarect marker); SG13G2's thick-oxide marker is not checked here.
+MARKED_sky130 := tcd_n tcd_p
+MARKED_sg13g2 :=
 VENV := .venv
 PY := $(VENV)/bin/python
 OLARECT := $(PY) -m olarect.cli
@@ -98,12 +102,13 @@ netlists: $(CELLS:%=$(B)/netlist/%.spice) $(MACRO:%=$(B)/netlist/%.spice) $(B)/s
 layouts: $(CELLS:%=$(B)/gds/%.gds)
 pictures: $(CELLS:%=$(B)/png/%.png)
 
-# Isolation of every NMOS, a tied tap in every well and the substrate of every cell, and the implants
-# round every SKY130 poly resistor body.
+# Isolation of every NMOS, a tied tap in every well and the substrate of every cell, the implants round
+# every SKY130 poly resistor body, and the 5 V marker round every diffusion and tap of a SKY130 5 V cell.
 checks: layouts
 	set -e; for cell in $(ISOLATED); do $(OLARECT) isolation $(B)/gds/$$cell.gds --kit $(KIT) --cell $$cell; done
 	set -e; for cell in $(CELLS); do $(OLARECT) taps $(B)/gds/$$cell.gds --kit $(KIT) --cell $$cell; done
 	set -e; for cell in $(RESISTORS_$(KIT)); do $(OLARECT) implants $(B)/gds/$$cell.gds --kit $(KIT) --cell $$cell; done
+	set -e; for cell in $(MARKED_$(KIT)); do $(OLARECT) marker $(B)/gds/$$cell.gds --kit $(KIT) --cell $$cell; done
 
 # Half-wave TCD sweep of each kit: doc/sweep-K.md with its plot, and the copies whose optimum the tests run again.
 sweeps: | $(VENV)/.installed

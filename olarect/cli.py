@@ -86,6 +86,12 @@ def _implants(args: argparse.Namespace) -> int:
     return run(Path(args.gds), args.cell, load_kit(args.kit, need_pdk=False))
 
 
+def _marker(args: argparse.Namespace) -> int:
+    from .kit import load_kit
+    from .marker import run
+    return run(Path(args.gds), args.cell, load_kit(args.kit, need_pdk=False))
+
+
 def _sweep(args: argparse.Namespace) -> int:
     from .sweep import default_cores
     from .sweep_report import run
@@ -251,6 +257,11 @@ def parser() -> argparse.ArgumentParser:
     check.add_argument("--kit", required=True)
     check.add_argument("--cell", help="cell to check (default: the file's one top cell)")
     check.set_defaults(run=_implants)
+    check = sub.add_parser("marker", help="every diffusion and tap of a SKY130 5 V cell inside hvi by diff/tap.22")
+    check.add_argument("gds")
+    check.add_argument("--kit", required=True)
+    check.add_argument("--cell", help="cell to check (default: the file's one top cell)")
+    check.set_defaults(run=_marker)
     return top
 
 

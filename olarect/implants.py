@@ -64,8 +64,9 @@ def bodies(flat: Flat) -> db.Region:
     return found.merged()
 
 
-def _least(flat: Flat, implant: db.Region, body: db.Region) -> tuple[float, db.Point] | None:
-    """Least distance from the body's edges out to the implant's edges, and where; None if it sticks out."""
+def least_enclosure(flat: Flat, implant: db.Region, body: db.Region) -> tuple[float, db.Point] | None:
+    """Least distance from the body's edges out to the implant's edges, and where; None if it sticks out.
+    The 5 V marker check measures each diffusion and tap with it too."""
     if not (body - implant).is_empty():
         return None
     box = implant.bbox()
@@ -91,7 +92,7 @@ def enclosures(flat: Flat) -> list[Enclosure]:
         worst: Enclosure | None = None
         for polygon in found.each():
             body = db.Region(polygon)
-            measured = _least(flat, implant, body)
+            measured = least_enclosure(flat, implant, body)
             if measured is None:
                 outside = body - implant
                 x, y = flat.center(outside)

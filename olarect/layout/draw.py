@@ -75,10 +75,14 @@ class Drawing:
             half = self.nm(space_um / 2) + 5
             self.regions[layer] = self.regions[layer].merged().sized(half).sized(-half)
 
-    def bbox(self) -> Box:
+    def bbox(self, *layers: str) -> Box:
+        """The outline of the named layers' shapes, or of every shape drawn when none is named."""
         total = db.Box()
-        for region in self.regions.values():
-            total += region.bbox()
+        for key, region in self.regions.items():
+            if not layers or key in layers:
+                total += region.bbox()
+        if total.empty():
+            raise OlarectError(f"{self.name}: nothing drawn on {', '.join(layers) or 'any layer'}")
         return Box(total.left / 1000, total.bottom / 1000, total.right / 1000, total.top / 1000)
 
     def write(self, layout: db.Layout) -> db.Cell:

@@ -211,9 +211,11 @@ def nwell_over(d: Drawing, devices: Box) -> Box:
 
 
 def finish(d: Drawing) -> None:
-    """Cell-wide layers: the 5 V marker over everything drawn, implants and tip implant closed over small gaps."""
+    """Cell-wide layers: the 5 V marker over everything drawn and diff/tap.22 past every diffusion and tap,
+    implants and tip implant closed over small gaps."""
     k = d.kit
-    d.rect("hvi", d.bbox())
+    # An implant reaches only 0.125 um past a tap at the cell's edge, so the drawn outline alone is too near.
+    d.rect("hvi", d.bbox().union(d.bbox("diff", "tap").grown(k.rule("hvi_over_diff"))))
     d.close_gaps("hvntm", k.rule("hvntm_space"))
     d.close_gaps("nwell", k.rule("nwell_mv_space"))
 
