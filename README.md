@@ -24,8 +24,8 @@ Threshold CMOS for Energy-Harvesting Applications" (Xu and Ortmanns).
 The Python tool `olarect` holds the kit data, the design record `designs/KIT.toml` (the one
 source of every size) and the layout, drawn with our own `klayout.db` primitives. Built so far:
 the central cells `tcd_n`, `tcd_p` and `rbias` on both kits, each clean in DRC, LVS and
-extraction through `signoff` (doc/cells-sky130.md, doc/cells-sg13g2.md), with the project's own isolation, tap
-and resistor implant checks on their layouts (doc/isolation.md); the wells' junctions, added to
+extraction through `signoff` (doc/cells-sky130.md, doc/cells-sg13g2.md), with the project's own isolation, tap,
+resistor implant and 5 V marker checks on their layouts (doc/isolation.md); the wells' junctions, added to
 every simulated deck from one generated model file, the settle rule on VDD and every well, and the
 well-preset test (doc/wells.md); the half-wave TCD sweep that gives each kit's optimum gate bias
 against VT (doc/sweep-sky130.md, doc/sweep-sg13g2.md); and release 1's bias sizing, `olarect size`
@@ -39,7 +39,7 @@ built, and each figure not met yet.
 
     make         set-up, then the main job: every netlist and layout built from source
                  into build/sky130/... and build/sg13g2/..., and the wells' junction models
-    make test    set-up, then every test: the build, the isolation, tap and implant checks, pytest,
+    make test    set-up, then every test: the build, the isolation, tap, implant and marker checks, pytest,
                  `signoff run` on signoff/rect5_sky130.toml (with its planted faults) and rect5_sg13g2.toml,
                  then prints signoff/pending
 

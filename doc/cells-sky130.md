@@ -10,11 +10,12 @@ whose terminals reach above VDD). The p-well of tcd_n and the n-well of tcd_p ke
 and each well also has a DC tie of about 10 MOhm to its storage terminal, drawn inside the cell, so that
 the well has a DC level of its own (architecture section 2, Wells).
 
-Sign-off run: `signoff run signoff/rect5_sky130.toml --only drc,lvs,pex,faults -v` at commit 4f0c8e2 gave
-drc, lvs and pex PASS on all three cells, and caught both missing_isolation entries (KLayout deck sky130A_mr.drc and
-Magic's full rules for drc; Magic extraction and netgen's compare for lvs; Magic extraction with coupling
-capacitance for pex). The areas and wiring capacitances below are that run's figures. The sizes are the
-bounding boxes of the same build's GDS, as KLayout reads them:
+Sign-off run: `signoff run signoff/rect5_sky130.toml --only drc,lvs,pex,faults -v` at commit 4f0c8e2 gave drc,
+lvs and pex PASS on all three cells, and caught both missing_isolation entries (KLayout deck sky130A_mr.drc
+and Magic's full rules for drc; Magic extraction and netgen's compare for lvs; Magic extraction with coupling
+capacitance for pex). `signoff run signoff/rect5_sky130.toml --only drc,lvs,pex -v` at commit a4376c3 gave
+drc, lvs and pex PASS again on the cells as they are drawn now. The areas and wiring capacitances below are
+the second run's figures. The sizes are the bounding boxes of the same build's GDS, as KLayout reads them:
 
     .venv/bin/python -c "import klayout.db as d; l=d.Layout(); l.read('build/sky130/gds/tcd_n.gds'); print(l.top_cell().dbbox())"
 
@@ -22,8 +23,8 @@ Antenna and density rules were not run (signoff runs neither on these cells).
 
 | cell | ports | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|---|
-| tcd_n | A K G DNW VSS | 72.25 x 28.44 | 2054.6 | 140.6 |
-| tcd_p | A K G VSS | 67.89 x 28.25 | 1917.8 | 97.6 |
+| tcd_n | A K G DNW VSS | 72.36 x 28.50 | 2061.8 | 140.6 |
+| tcd_p | A K G VSS | 68.00 x 28.36 | 1928.3 | 97.6 |
 | rbias | P N VSS | 16.52 x 73.18 | 1208.9 | 14.8 |
 
 | port | tcd_n | tcd_p |
@@ -64,7 +65,7 @@ the port `DNW` of tcd_n. A bench reaches them there by those names.
   met1 riser at its left joins that tap to the substrate row. Both of its ends lie at its bottom. The PW
   and A tracks (met2) leave the ring side by side, PW below A, and step down to the near and the far end.
 - A contacted substrate p-tap row along the bottom, under the ring and the tie, carries VSS. The whole cell
-  is under the 5 V marker hvi.
+  is under the 5 V marker hvi, which reaches 0.18 um (diff/tap.22) past every diffusion and tap.
 
 ## tcd_p: the p-type threshold-compensated diode
 
@@ -98,7 +99,7 @@ capacitance of each well and the time constant that its tie gives it are in doc/
 
 The ties cost most of each cell's area. The figures before are from `signoff run
 signoff/rect5_sky130.toml --only drc,lvs,pex -v` at commit 9248a7a (clean tree) and the same bounding-box
-read of its GDS, and the figures after are from the sign-off run above.
+read of its GDS, and the figures after are from the sign-off run at 4f0c8e2 above.
 
 | cell | before: size (um) | before: area (um2) | after: size (um) | after: area (um2) | growth (um2) |
 |---|---|---|---|---|---|

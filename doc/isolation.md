@@ -1,25 +1,28 @@
-# Isolation, tap and implant checks
+# Isolation, tap, implant and 5 V marker checks
 
 Every NMOS of rect5 stands in an isolated p-well, and every well and the substrate under a cell must
 be tied to its net by a contacted tap. signoff's drc and lvs do not hold either of these in full: a
 missing deep n-well does fail lvs, but a cell whose substrate has no tap passes both when no device
 of its schematic connects to the substrate. Nor does it hold the implants round SKY130's
-res_xhigh_po body (below). Three commands of `olarect` check these on a built layout.
+res_xhigh_po body, or the 5 V marker round SKY130's diffusions and taps (below). Four commands of
+`olarect` check these on a built layout.
 
     olarect isolation build/sky130/gds/tcd_n.gds --kit sky130 --cell tcd_n
     olarect taps build/sky130/gds/tcd_p.gds --kit sky130 --cell tcd_p
     olarect implants build/sky130/gds/rbias.gds --kit sky130
+    olarect marker build/sky130/gds/tcd_n.gds --kit sky130 --cell tcd_n
 
 `make checks` runs the isolation check on every cell that holds isolated NMOS, the tap check on
 every cell and, on SKY130, the implant check on every cell that holds a res_xhigh_po body (rbias, and
-tcd_n and tcd_p for their well ties); `make test` runs `make checks` before pytest. Each command prints
-one line per device, body or implant and a last line with the count.
+tcd_n and tcd_p for their well ties) and the marker check on every cell whose devices are all 5 V
+(tcd_n and tcd_p); `make test` runs `make checks` before pytest. Each command prints one line per
+device, body, implant, diffusion or tap and a last line with the count.
 
 | exit status | meaning |
 |---|---|
 | 0 | every line passes |
 | 1 | at least one line fails |
-| 2 | the check could not run: a missing, empty or unreadable GDS, a cell not in the file, an unknown kit, kit data missing, or nothing to check (the isolation check on a cell without NMOS, the implant check on a cell without a resistor body or on SG13G2) |
+| 2 | the check could not run: a missing, empty or unreadable GDS, a cell not in the file, an unknown kit, kit data missing, or nothing to check (the isolation check on a cell without NMOS, the implant check on a cell without a resistor body, the marker check on a cell without diffusion or tap, and either of these two on SG13G2) |
 
 ## What is checked
 
@@ -78,6 +81,25 @@ rule that signoff's decks apply.
 SG13G2 gets no implant check, because signoff's SG13G2 deck holds rhigh's enclosures itself
 (doc/cells-sg13g2.md, design review V5).
 
+## 5 V marker (SKY130)
+
+The marker check takes every diffusion (65/20) and tap (65/44) of the flattened cell and holds it
+wholly inside hvi (75/20), as diff/tap.21 asks, with at least the 0.18 um enclosure of diff/tap.22 of
+the kit's periphery rules. It prints each shape's least enclosure with the place where it is least,
+and then the worst of them. A shape that is not wholly inside hvi is worse than any enclosure and
+fails with the area that lies outside. The check runs only on cells whose devices are all 5 V; a
+1.8 V cell, whose shapes lie outside hvi, is not given to it, and diff/tap.23 (the spacing of such a
+shape to hvi) is not checked.
+
+signoff's drc runs sky130A_mr.drc, which has no rule on hvi's enclosure of a diffusion or tap. The
+kit's other KLayout deck, sky130A.lydrc, holds it as hvdifftap.22, but only with its front-end rules
+switched on. Magic's rules, as signoff runs them, did not report a tap that hvi enclosed by 0.125 um.
+The layout draws hvi over the cell's outline widened to reach 0.18 um past the outline of every
+diffusion and tap.
+
+SG13G2 gets no marker check: its thick-oxide marker is drawn over the whole outline grown by the
+marker's enclosure rules (olarect/layout/sg13g2.py), and no project check holds it.
+
 ## Results on the SKY130 cells
 
 `make checks` at commit 4f0c8e2, on the layouts built from the first-estimate design record with
@@ -115,6 +137,18 @@ of Activ before it traces a tap's net, and it reads the well labels PW and NW on
 Every line passed. The primitives draw urpm and npc at their rules. psdm lies 0.125 um out, because one
 psdm box covers the resistor and the substrate tap beside it, and the tap's own enclosure is 0.125 um.
 
+`make checks` at commit a4376c3 ran the marker check:
+
+| cell | diffusions and taps | least enclosure by hvi | where (um) |
+|---|---|---|---|
+| tcd_n | 8 | 0.180 um | tap at (-2.790, 5.757) |
+| tcd_p | 7 | 0.180 um | tap at (-0.830, 8.690) |
+
+Every line passed. The same commit's layouts give no hvdifftap.22 item in the kit's sky130A.lydrc
+with its front-end rules switched on (run with one thread, from a copy of the deck outside the
+project), where the layouts of commit 9ec2078 gave 3 on tcd_n and 4 on tcd_p, all 0.125 um from the
+substrate tap row.
+
 ## Faults and test cases
 
 The planted fault missing_isolation (tests/faults/missing_isolation.patch) stops the SKY130
@@ -146,6 +180,15 @@ pass. Each implant exactly at its rule passes, and urpm at 0.19 um, psdm at 0.10
 0.15 and 0.18 um, in both orders, report the smaller with its place at that body. A body with no
 urpm fails with its whole area outside. A cell without a body, an empty cell, a garbled, empty or
 missing file, `nokit` and `sg13g2` each exit 2 with one line.
+
+The marker check has its own generator, tests/cases/marker_cases.py, and tests in
+tests/test_marker.py. The built tcd_n and tcd_p each pass with a least enclosure of 0.180 um, and
+each fails at 0.125 um when its hvi's bottom edge is moved up by 0.055 um. A diffusion and a tap
+each at 0.18 um pass and at 0.175 um fail, each figure equal to the drawn one. A diffusion and a tap
+at 0.20 and 0.175 um, and at 0.19 and 0.22 um, in both orders, report the smaller as the worst, at
+its own shape. A diffusion with half its area outside hvi is worse than the tap beside it in either
+order, and fails with that area; a cell without hvi fails. A cell without diffusion or tap, a garbled
+or missing file, `nokit` and `sg13g2` each exit 2 with one line.
 
 On SG13G2 the fault missing_isolation_sg13g2 stops the primitives from drawing nBuLay. Its two
 entries in signoff/rect5_sg13g2.toml were both caught by `signoff run signoff/rect5_sg13g2.toml -v`
