@@ -10,11 +10,9 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 from olarect.kit import Kit, load_kit
 
-from .layout_cases import Sketch
+from .layout_cases import Sketch, edge_moved_in
 
 BODY_W_UM = 0.35
 BODY_L_UM = 4.0
@@ -79,20 +77,7 @@ def all_cases(kit: Kit) -> list[Sketch]:
 
 def survivor(source: Path, cell: str, kit: Kit, folder: Path, cut_um: float = 0.13) -> Path:
     """The built cell with its urpm's left edge moved in by cut_um, written as CELL_urpm_in_0p130.gds."""
-    layout = db.Layout()
-    layout.read(str(source))
-    top = layout.cell(cell)
-    top.flatten(True)
-    layer = layout.layer(*kit.layer("urpm"))
-    urpm = db.Region(top.shapes(layer)).merged()
-    box = urpm.bbox()
-    cut = db.Box(box.left, box.bottom, box.left + int(round(cut_um / layout.dbu)), box.top)
-    top.shapes(layer).clear()
-    top.shapes(layer).insert(urpm - db.Region(cut))
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{cell}_urpm_in_{name_of(cut_um)}.gds"
-    layout.write(str(path))
-    return path
+    return edge_moved_in(source, cell, kit, folder, "urpm", "left", cut_um, f"{cell}_urpm_in_{name_of(cut_um)}")
 
 
 def main(argv: list[str]) -> int:

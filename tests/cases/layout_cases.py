@@ -70,6 +70,27 @@ class Sketch:
         return path
 
 
+def edge_moved_in(source: Path, cell: str, kit: Kit, folder: Path, layer: str, side: str, cut_um: float,
+                  name: str) -> Path:
+    """The built cell, flattened, with the outline of `layer` cut back by cut_um on its left or bottom side,
+    written as NAME.gds."""
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.cell(cell)
+    top.flatten(True)
+    index = layout.layer(*kit.layer(layer))
+    shapes = db.Region(top.shapes(index)).merged()
+    box, cut = shapes.bbox(), int(round(cut_um / layout.dbu))
+    strips = {"left": db.Box(box.left, box.bottom, box.left + cut, box.top),
+              "bottom": db.Box(box.left, box.bottom, box.right, box.bottom + cut)}
+    top.shapes(index).clear()
+    top.shapes(index).insert(shapes - db.Region(strips[side]))
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
 def isolated_nmos(sketch: Sketch, x: float, enclosure_um: float) -> None:
     """An NMOS whose gate lies enclosure_um inside the isolation well on every side, in an n-well ring."""
     sketch.mos("n", x, 0.0)

@@ -1,20 +1,17 @@
 """Generator of the 5 V marker check's test layouts (SKY130 hvi over diffusion and tap)
 
-Writes small GDS files into a folder (`python -m tests.cases.marker_cases FOLDER`); the tests call it into a
-scratch folder, and no GDS is committed. Every enclosure that a case draws is named in its cell name, so a test
-compares the check's figure with the drawn one. `moved_in` rewrites a built cell with the marker's bottom edge
-moved up, which leaves a substrate tap of that row under too little of it.
+Draws small layouts that the tests write into a scratch folder; no GDS is committed. Every enclosure that a
+case draws is named in its cell name, so a test compares the check's figure with the drawn one. `moved_in`
+rewrites a built cell with the marker's bottom edge moved up, which leaves the substrate tap row under too
+little of it.
 """
 from __future__ import annotations
 
-import sys
 from pathlib import Path
 
-import klayout.db as db
+from olarect.kit import Kit
 
-from olarect.kit import Kit, load_kit
-
-from .layout_cases import Sketch
+from .layout_cases import Sketch, edge_moved_in
 
 SHAPE_W_UM = 1.0
 SHAPE_H_UM = 0.6
@@ -78,31 +75,4 @@ def all_cases(kit: Kit) -> list[Sketch]:
 
 def moved_in(source: Path, cell: str, kit: Kit, folder: Path, cut_um: float) -> Path:
     """The built cell with its hvi's bottom edge moved up by cut_um, written as CELL_hvi_in_CUT.gds."""
-    layout = db.Layout()
-    layout.read(str(source))
-    top = layout.cell(cell)
-    top.flatten(True)
-    layer = layout.layer(*kit.layer("hvi"))
-    hvi = db.Region(top.shapes(layer)).merged()
-    box = hvi.bbox()
-    cut = db.Box(box.left, box.bottom, box.right, box.bottom + int(round(cut_um / layout.dbu)))
-    top.shapes(layer).clear()
-    top.shapes(layer).insert(hvi - db.Region(cut))
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{cell}_hvi_in_{name_of(cut_um)}.gds"
-    layout.write(str(path))
-    return path
-
-
-def main(argv: list[str]) -> int:
-    if len(argv) != 1:
-        print("usage: python -m tests.cases.marker_cases FOLDER", file=sys.stderr)
-        return 2
-    kit = load_kit("sky130", need_pdk=False)
-    for sketch in all_cases(kit):
-        print(sketch.write(Path(argv[0])))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    return edge_moved_in(source, cell, kit, folder, "hvi", "bottom", cut_um, f"{cell}_hvi_in_{name_of(cut_um)}")
