@@ -146,8 +146,8 @@ psdm box covers the resistor and the substrate tap beside it, and the tap's own 
 
 Every line passed. The same commit's layouts give no hvdifftap.22 item in the kit's sky130A.lydrc
 with its front-end rules switched on (run with one thread, from a copy of the deck outside the
-project), where the layouts of commit 9ec2078 gave 3 on tcd_n and 4 on tcd_p, all 0.125 um from the
-substrate tap row.
+project), where the layouts of commit 9ec2078 gave 3 on tcd_n and 4 on tcd_p, each an edge 0.125 um
+from a substrate p-tap at the cell's edge.
 
 ## Faults and test cases
 
