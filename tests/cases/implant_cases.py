@@ -12,17 +12,13 @@ from pathlib import Path
 
 from olarect.kit import Kit, load_kit
 
-from .layout_cases import Sketch, edge_moved_in
+from .layout_cases import Sketch, edge_moved_in, name_of
 
 BODY_W_UM = 0.35
 BODY_L_UM = 4.0
 HEAD_UM = 1.0
 # The enclosures that the rules ask: rpm.3 (urpm.3), rpm.4 and rpm.5
 AT_LIMIT = {"urpm": 0.20, "psdm": 0.11, "npc": 0.095}
-
-
-def name_of(value_um: float) -> str:
-    return f"{value_um:.3f}".replace(".", "p")
 
 
 def resistor(sketch: Sketch, x: float, enclosures: dict[str, float]) -> None:
@@ -77,7 +73,7 @@ def all_cases(kit: Kit) -> list[Sketch]:
 
 def survivor(source: Path, cell: str, kit: Kit, folder: Path, cut_um: float = 0.13) -> Path:
     """The built cell with its urpm's left edge moved in by cut_um, written as CELL_urpm_in_0p130.gds."""
-    return edge_moved_in(source, cell, kit, folder, "urpm", "left", cut_um, f"{cell}_urpm_in_{name_of(cut_um)}")
+    return edge_moved_in(source, cell, kit, folder, "urpm", "left", cut_um)
 
 
 def main(argv: list[str]) -> int:

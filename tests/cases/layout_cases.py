@@ -70,10 +70,14 @@ class Sketch:
         return path
 
 
-def edge_moved_in(source: Path, cell: str, kit: Kit, folder: Path, layer: str, side: str, cut_um: float,
-                  name: str) -> Path:
+def name_of(value_um: float) -> str:
+    """A distance as a case's name holds it: 0.125 um is 0p125."""
+    return f"{value_um:.3f}".replace(".", "p")
+
+
+def edge_moved_in(source: Path, cell: str, kit: Kit, folder: Path, layer: str, side: str, cut_um: float) -> Path:
     """The built cell, flattened, with the outline of `layer` cut back by cut_um on its left or bottom side,
-    written as NAME.gds."""
+    written as CELL_LAYER_in_CUT.gds (0.13 um of urpm in rbias: rbias_urpm_in_0p130.gds)."""
     layout = db.Layout()
     layout.read(str(source))
     top = layout.cell(cell)
@@ -86,7 +90,7 @@ def edge_moved_in(source: Path, cell: str, kit: Kit, folder: Path, layer: str, s
     top.shapes(index).clear()
     top.shapes(index).insert(shapes - db.Region(strips[side]))
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.gds"
+    path = folder / f"{cell}_{layer}_in_{name_of(cut_um)}.gds"
     layout.write(str(path))
     return path
 

@@ -11,14 +11,10 @@ from pathlib import Path
 
 from olarect.kit import Kit
 
-from .layout_cases import Sketch, edge_moved_in
+from .layout_cases import Sketch, edge_moved_in, name_of
 
 SHAPE_W_UM = 1.0
 SHAPE_H_UM = 0.6
-
-
-def name_of(value_um: float) -> str:
-    return f"{value_um:.3f}".replace(".", "p")
 
 
 def marked(sketch: Sketch, layer: str, x: float, enclosure_um: float | None) -> None:
@@ -75,4 +71,4 @@ def all_cases(kit: Kit) -> list[Sketch]:
 
 def moved_in(source: Path, cell: str, kit: Kit, folder: Path, cut_um: float) -> Path:
     """The built cell with its hvi's bottom edge moved up by cut_um, written as CELL_hvi_in_CUT.gds."""
-    return edge_moved_in(source, cell, kit, folder, "hvi", "bottom", cut_um, f"{cell}_hvi_in_{name_of(cut_um)}")
+    return edge_moved_in(source, cell, kit, folder, "hvi", "bottom", cut_um)
